@@ -1,0 +1,105 @@
+* discas headroom: operating points of the pixel, sink, off rows and buffer
+.include $ROOT/cells/colcore.spice
+.include $ROOT/cells/column.spice
+.include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+
+vdd vdd 0 {vdd}
+vcas vcas 0 0.25
+vrst vrst_s 0 0.3
+rvrst vrst_s vrst 200
+vfdoff fd_off 0 0.6
+vhigh hi 0 {vdd}
+xdhi hi 0 0 vdd vdd on sky130_fd_sc_hd__buf_2
+xdlo 0 0 0 vdd vdd off sky130_fd_sc_hd__buf_2
+
+* column in reset
+iba vdd iba 2u
+xa cola fda fd_off vcas on off off off off iba vrst vra vsa vdd 0 column
+rla vra 0 1meg
+rsa vsa 0 1meg
+
+* column integrating from vrst, fd at the reset level
+ibb vdd ibb 2u
+xb colb fdb fd_off vcas off on off on off ibb vrst vrb vsb vdd 0 column
+vfdb fdb 0 0.6
+vcolb colb 0 0.3
+rlb vrb 0 1meg
+rsb vsb 0 1meg
+
+* sink alone, col swept
+ibc vdd ibc 2u
+xc colc ibc vbpc vdd 0 sink
+vcolc colc 0 0.3
+
+* 255 unselected rows alone, col swept
+xd cold cold_core fd_off vdd 0 colwire
+vcold cold_core 0 0.3
+
+* buffer into the ADC load, input swept
+ibe vdd ibe 2u
+xe cole ibe vbpe vdd 0 sink
+vcole cole 0 0.3
+xbuf ine oute vbpe vdd 0 buffer
+vine ine 0 0.3
+radc oute adce 1k
+cadc adce 0 2p
+
+.control
+op
+let fd = v(fda)
+let vov = @m.xa.xpix.xrst.msky130_fd_pr__nfet_01v8_lvt[vgs] - @m.xa.xpix.xrst.msky130_fd_pr__nfet_01v8_lvt[vth]
+let xr = v(xa.xpix.x)
+let mrs_r = v(xa.xpix.x) - v(cola) - abs(@m.xa.xpix.xrs.msky130_fd_pr__pfet_01v8[vdsat])
+echo fd_reset = $&fd
+set fdv = $&fd
+set xrv = $&xr
+echo mrst_overdrive = $&vov
+echo mrs_margin_reset = $&mrs_r
+
+alter vfdb dc = $fdv
+op
+let xi = v(xb.xpix.x)
+let xstep = 1000 * (xi - $xrv)
+let mcs_i = v(vdd) - xi - abs(@m.xb.xpix.xcs.msky130_fd_pr__pfet_01v8[vdsat])
+let mrs_i = xi - v(colb) - abs(@m.xb.xpix.xrs.msky130_fd_pr__pfet_01v8[vdsat])
+let icol = 1e9 * i(vcolb)
+echo x_step_mv = $&xstep
+echo mcs_margin_integrate = $&mcs_i
+echo mrs_margin_integrate = $&mrs_i
+echo col_current_na = $&icol
+let vsg = v(oute) - v(ine)
+echo buffer_vsg = $&vsg
+
+dc vcolc 0.1 0.8 0.005
+let isink = -i(vcolc)
+let gout = deriv(isink)
+meas dc g_sink find gout at=0.25
+meas dc i_fd find isink at=$fdv
+meas dc i_rst find isink at=0.3
+let ro = 1e-6 / g_sink
+let di = 1e9 * (i_fd - i_rst)
+echo sink_ro_mohm = $&ro
+echo sink_di_na = $&di
+
+dc vcold 0.25 0.7 0.005
+let ioff = -i(vcold)
+let goff = deriv(ioff)
+let gmax = 1e9 * maximum(abs(goff))
+meas dc io_fd find ioff at=$fdv
+meas dc io_rst find ioff at=0.3
+let dio = 1e9 * (io_fd - io_rst)
+echo offrows_ns = $&gmax
+echo offrows_di_na = $&dio
+
+dc vine 0.25 0.75 0.005
+let gain = deriv(v(oute))
+meas dc g_low find gain at=0.3
+meas dc g_high find gain at=0.7
+meas dc out_top find v(oute) at=0.75
+let gdiff = 100 * abs(g_high - g_low) / g_low
+let vsd = v(vdd) - out_top
+echo buffer_gain = $&g_low
+echo buffer_gain_change_pct = $&gdiff
+echo buffer_source_vsd_top = $&vsd
+.endc
+.end

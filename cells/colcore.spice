@@ -1,0 +1,7 @@
+* discas column core: sink, sample-and-hold bank and output buffers
+.subckt colcore col ibias vrst shr shs caprst vr_out vs_out vdd vss
+xsink col ibias vbp vdd vss sink
+xbank col vrst shr shs caprst cr cs vdd vss shbank
+xbufr cr vr_out vbp vdd vss buffer
+xbufs cs vs_out vbp vdd vss buffer
+.ends colcore

@@ -1,0 +1,128 @@
+`timescale 1ns / 1ps
+
+// Row sequencer for one pixel-row read of the charge-domain column.
+// A phase register and a down counter walk through Reset, Clamp r, Integrate r,
+// Clamp s, Transfer, Settle and Integrate s (with all-open gaps between them) and
+// park in Hold, where the clamp stays closed. Every switch output is a flop loaded
+// from the decode of the next phase, and both integration windows are tch clocks
+// long, with tch sampled when a start is accepted and raised to 4 if smaller.
+// The rising edge that samples start high in Hold sets rst, so rst is high for
+// the 16 clocks that follow that edge.
+module row_sequencer (
+    input  logic       clk,
+    input  logic       rst_n,
+    input  logic       start,
+    input  logic [7:0] tch,
+    output logic       rst,
+    output logic       tg,
+    output logic       caprst,
+    output logic       shr,
+    output logic       shs,
+    output logic       busy
+);
+
+    typedef enum logic [3:0] {
+        RESET,
+        GAP_RESET,
+        CLAMP_R,
+        INTEGRATE_R,
+        GAP_R,
+        CLAMP_S,
+        TRANSFER,
+        SETTLE,
+        INTEGRATE_S,
+        GAP_S,
+        HOLD
+    } phase_t;
+
+    localparam logic [7:0] TCH_MIN = 8'd4;
+
+    phase_t     phase, phase_next;
+    logic [7:0] count, count_next;
+    logic [7:0] tch_row, tch_row_next;
+    logic [7:0] length_next;
+    logic       accept;
+
+    // Start handling
+    // In Hold the counter holds the clocks still needed before a start counts.
+    // It is 0 after one Hold clock, and reset loads 1 so that the partial clock
+    // after rst_n rises is not taken as the Hold clock.
+    assign accept = (phase == HOLD) && (count == 8'd0) && start;
+
+    // Phase lengths
+    always_comb begin
+        case (phase_next)
+            RESET:       length_next = 8'd16;
+            GAP_RESET:   length_next = 8'd2;
+            CLAMP_R:     length_next = 8'd6;
+            INTEGRATE_R: length_next = tch_row_next;
+            CLAMP_S:     length_next = 8'd4;
+            TRANSFER:    length_next = 8'd12;
+            SETTLE:      length_next = 8'd4;
+            INTEGRATE_S: length_next = tch_row_next;
+            default:     length_next = 8'd1;
+        endcase
+    end
+
+    // Next phase
+    always_comb begin
+        phase_next   = phase;
+        tch_row_next = tch_row;
+
+        if (phase == HOLD) begin
+            if (accept) begin
+                phase_next   = RESET;
+                tch_row_next = (tch < TCH_MIN) ? TCH_MIN : tch;
+            end
+        end else if (count == 8'd0) begin
+            case (phase)
+                RESET:       phase_next = GAP_RESET;
+                GAP_RESET:   phase_next = CLAMP_R;
+                CLAMP_R:     phase_next = INTEGRATE_R;
+                INTEGRATE_R: phase_next = GAP_R;
+                GAP_R:       phase_next = CLAMP_S;
+                CLAMP_S:     phase_next = TRANSFER;
+                TRANSFER:    phase_next = SETTLE;
+                SETTLE:      phase_next = INTEGRATE_S;
+                INTEGRATE_S: phase_next = GAP_S;
+                default:     phase_next = HOLD;
+            endcase
+        end
+
+        if (phase_next != phase)
+            count_next = length_next - 8'd1;
+        else if (count != 8'd0)
+            count_next = count - 8'd1;
+        else
+            count_next = count;
+    end
+
+    // State and output flops
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            phase   <= HOLD;
+            count   <= 8'd1;
+            tch_row <= TCH_MIN;
+            rst     <= 1'b0;
+            tg      <= 1'b0;
+            caprst  <= 1'b1;
+            shr     <= 1'b0;
+            shs     <= 1'b0;
+            busy    <= 1'b0;
+        end else begin
+            phase   <= phase_next;
+            count   <= count_next;
+            tch_row <= tch_row_next;
+            rst     <= (phase_next == RESET);
+            tg      <= (phase_next == TRANSFER);
+            caprst  <= (phase_next == CLAMP_R) || (phase_next == CLAMP_S) ||
+                       (phase_next == TRANSFER) || (phase_next == SETTLE) ||
+                       (phase_next == HOLD);
+            shr     <= (phase_next == CLAMP_R) || (phase_next == INTEGRATE_R);
+            shs     <= (phase_next == CLAMP_S) || (phase_next == TRANSFER) ||
+                       (phase_next == SETTLE) || (phase_next == INTEGRATE_S);
+            busy    <= (phase_next != HOLD);
+        end
+    end
+
+endmodule
