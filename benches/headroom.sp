@@ -70,7 +70,17 @@ echo col_current_na = $&icol
 let vsg = v(oute) - v(ine)
 echo buffer_vsg = $&vsg
 
-dc vcolc 0.1 0.8 0.005
+dc vcolb 0.2 0.8 0.005
+let icolb = i(vcolb)
+let gcol = deriv(icolb)
+meas dc gcol_low find gcol at=0.3
+meas dc gcol_high find gcol at=0.7
+let gl = 1e9 * gcol_low
+let gh = 1e9 * gcol_high
+echo column_ns_0p3 = $&gl
+echo column_ns_0p7 = $&gh
+
+dc vcolc 0.1 1.2 0.005
 let isink = -i(vcolc)
 let gout = deriv(isink)
 meas dc g_sink find gout at=0.25
@@ -81,7 +91,7 @@ let di = 1e9 * (i_fd - i_rst)
 echo sink_ro_mohm = $&ro
 echo sink_di_na = $&di
 
-dc vcold 0.25 0.7 0.005
+dc vcold 0.25 1.2 0.005
 let ioff = -i(vcold)
 let goff = deriv(ioff)
 let gmax = 1e9 * maximum(abs(goff))

@@ -1,11 +1,13 @@
 * discas pixel transconductor
 .subckt gmcell col fd rs rst rst_b vdd vss
-* transconductor, 6 um2 gate for flicker and fd capacitance, gm/ID near 10 at 5 uA
+* transconductor, 0.83 uA/um at 5 uA puts gm/ID near 11 at tt (pfet_01v8, L = 1 table),
+* and 6 um2 of gate keeps flicker noise down
 xcs x fd vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
-* row-select cascode, long for off-row leakage and drain conductance
-xrs col rs x vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* reset, lvt to keep 0.1 V overdrive with fd near 1 V at ff_hot
+* row-select cascode, 0.5 um long for off-row leakage and drain conductance,
+* 4 um wide so that Mcs stays saturated at ss_cold with vcas = 0.25 V
+xrs col rs x vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* reset, lvt for at least 0.1 V of overdrive with fd near 1 V at ff_hot, 0.5 um long for leakage
 xrst col rst fd vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* injection dummy on rst_b, about half the reset channel charge with both ends on fd
+* injection dummy on rst_b with both ends on fd, sized against the row-line edge
 xdm fd rst_b fd vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 .ends gmcell

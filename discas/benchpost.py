@@ -26,6 +26,170 @@ def report(name, value):
     print(f"{name} = {value:.6g}")
 
 
+def supply():
+    value = os.environ.get("SIGNOFF_VDD")
+    if value is None:
+        raise measure.MeasureError("SIGNOFF_VDD is not set")
+    return float(value)
+
+
+# Sequenced rows
+
+ROW_SIGNALS = ["v(rst)", "v(tg)", "v(caprst)", "v(shs)", "v(fd)",
+               "v(xcol.xcore.cr)", "v(xcol.xcore.cs)",
+               "v(xadcr.sample)", "v(xadcs.sample)", "i(vdd)"]
+
+# fd is read this long before the edge that ends a phase, ahead of the
+# gate's own feedthrough
+LOOKAHEAD = 2e-9
+
+
+def crossings(time, value, level, rising):
+    above = value > level
+    index = np.flatnonzero(above[1:] != above[:-1])
+    if rising:
+        index = index[~above[index]]
+    else:
+        index = index[above[index]]
+    fraction = (level - value[index]) / (value[index + 1] - value[index])
+    return time[index] + fraction * (time[index + 1] - time[index])
+
+
+def first_after(edges, time, label):
+    later = edges[edges > time]
+    if later.size == 0:
+        raise measure.MeasureError(f"no {label} after {time * 1e9:.1f} ns")
+    return float(later[0])
+
+
+class Row:
+    """One sequenced row: its edges, held levels and settling."""
+
+    def __init__(self, data, start, end, vdd):
+        time = data["time"]
+        half = vdd / 2
+        self.start = start
+        self.end = end
+        reset_end = first_after(crossings(time, data["v(rst)"], half, False), start, "end of Reset")
+        clamp_start = first_after(crossings(time, data["v(caprst)"], half, True), reset_end, "Clamp r")
+        clamp_end = first_after(crossings(time, data["v(caprst)"], half, False), clamp_start,
+                                "end of Clamp r")
+        self.fd_reset = measure.value_at(time, data["v(fd)"], reset_end - LOOKAHEAD)
+        self.fd_gap = measure.value_at(time, data["v(fd)"], clamp_start - LOOKAHEAD)
+        self.fd_clamp = measure.value_at(time, data["v(fd)"], clamp_end - LOOKAHEAD)
+        self.clamp_residual = measure.value_at(time, data["v(xcol.xcore.cr)"], clamp_end - LOOKAHEAD) - VRST
+        tg_rise = first_after(crossings(time, data["v(tg)"], half, True), start, "tg rise")
+        tg_fall = first_after(crossings(time, data["v(tg)"], half, False), tg_rise, "tg fall")
+        settle_end = first_after(crossings(time, data["v(caprst)"], half, False), tg_fall,
+                                 "end of Settle")
+        self.hold = first_after(crossings(time, data["v(shs)"], half, False), settle_end,
+                                "end of Integrate s")
+        if self.hold > end:
+            raise measure.MeasureError(f"row at {start * 1e9:.1f} ns has no Hold before {end * 1e9:.1f} ns")
+        read = end - LOOKAHEAD
+        self.levels = measure.RowLevels(
+            vr=measure.value_at(time, data["v(xadcr.sample)"], read),
+            vs=measure.value_at(time, data["v(xadcs.sample)"], read),
+            fd_before=measure.value_at(time, data["v(fd)"], tg_rise - LOOKAHEAD),
+            fd_after=measure.value_at(time, data["v(fd)"], settle_end - LOOKAHEAD))
+        self.cr = measure.value_at(time, data["v(xcol.xcore.cr)"], read)
+        self.cs = measure.value_at(time, data["v(xcol.xcore.cs)"], read)
+
+        first = max(int(np.searchsorted(time, start)) - 1, 0)
+        window = np.zeros(time.size, dtype=bool)
+        window[first:] = True
+        window &= time <= read
+        settled = []
+        for name, final in (("v(xadcr.sample)", self.levels.vr), ("v(xadcs.sample)", self.levels.vs)):
+            settled.append(measure.settling_time(time[window], data[name][window], start, final, 1e-3))
+        self.row_time = measure.worst(settled, "max")
+
+        current = -data["i(vdd)"][window]
+        self.power = vdd * measure._trapezoid(current, time[window]) / (time[window][-1] - start)
+
+    @property
+    def cds(self):
+        return self.levels.vs - self.levels.vr
+
+    @property
+    def step(self):
+        return self.levels.fd_before - self.levels.fd_after
+
+    def gain(self, dark=None):
+        return measure.row_gain(*self.levels, dark=dark.levels if dark else None)
+
+
+def read_rows(path, count):
+    data = measure.read_wrdata(path, ROW_SIGNALS)
+    vdd = supply()
+    starts = crossings(data["time"], data["v(rst)"], vdd / 2, True)
+    if starts.size != count:
+        raise measure.MeasureError(f"{starts.size} rows in {path.name}, expected {count}")
+    ends = list(starts[1:]) + [data["time"][-1]]
+    return [Row(data, start, end, vdd) for start, end in zip(starts, ends)]
+
+
+def report_row(prefix, row):
+    report(f"{prefix}fd_step_mv", row.step * 1e3)
+    report(f"{prefix}cds_mv", row.cds * 1e3)
+    report(f"{prefix}vr_mv", (row.cr - VRST) * 1e3)
+    report(f"{prefix}vs_mv", (row.cs - VRST) * 1e3)
+
+
+def column(folder):
+    dark, lit = read_rows(folder / "column.txt", 2)
+    report("fd_reset_end", dark.fd_reset)
+    report("fd_gap_end", dark.fd_gap)
+    report("fd_clamp_r_end", dark.fd_clamp)
+    report("clamp_r_residual_mv", dark.clamp_residual * 1e3)
+    report_row("dark_", dark)
+    report_row("lit_", lit)
+    report("dark_mv", dark.cds * 1e3)
+    report("reset_offset_mv", (dark.cr - VRST) * 1e3)
+    report("row_time_us", lit.row_time * 1e6)
+    report("power_mw", lit.power * 1e3)
+    report("gain_raw", lit.gain())
+    report("gain", lit.gain(dark))
+
+
+def ratio(folder):
+    short_dark, short, long_dark, long = read_rows(folder / "ratio.txt", 4)
+    report_row("short_dark_", short_dark)
+    report_row("short_", short)
+    report_row("long_dark_", long_dark)
+    report_row("long_", long)
+    report("reset_offset_mv", (long_dark.cr - VRST) * 1e3)
+    report("dark_step_pct", 100 * long_dark.step / long.step)
+    report("gain_250ns_raw", short.gain())
+    report("gain_4us_raw", long.gain())
+    short_gain = short.gain(short_dark)
+    long_gain = long.gain(long_dark)
+    report("gain_250ns", short_gain)
+    report("gain_4us", long_gain)
+    report("row_time_us", long.row_time * 1e6)
+    report("ratio", long_gain / short_gain)
+
+
+# Rows whose held signal level passes vrst + 0.4 V are left out of the fit
+SWING = 0.4
+
+
+def linearity(folder):
+    rows = read_rows(folder / "linearity.txt", 12)
+    inside = [row for row in rows if row.cs - VRST <= SWING]
+    if len(inside) < 5:
+        raise measure.MeasureError(f"only {len(inside)} rows inside the swing")
+    top = max(row.cs for row in inside) - VRST
+    if top < 0.9 * SWING:
+        raise measure.MeasureError(f"rows reach only {top * 1e3:.0f} mV of the swing")
+    step = np.array([row.step for row in inside])
+    cds = np.array([row.cds for row in inside])
+    report("rows_fitted", len(inside))
+    report("swing_mv", top * 1e3)
+    report("gain", np.polyfit(step, cds, 1)[0])
+    report("nonlinearity_pct", measure.nonlinearity_pct(step, cds))
+
+
 # Start-up
 
 def startup(folder):
@@ -62,7 +226,8 @@ def noise(folder):
     report("noise_uv", total * 1e6)
 
 
-BENCHES = {"startup": startup, "loop": loop, "noise": noise}
+BENCHES = {"startup": startup, "loop": loop, "noise": noise, "column": column,
+           "ratio": ratio, "linearity": linearity}
 
 
 def main(argv=None):

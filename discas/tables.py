@@ -51,6 +51,7 @@ DEVICES = {
 }
 # W = 2 um sits inside the 1 to 3 um bin of every device, away from bin edges
 WIDTH = 2.0
+# Source and drain each get one contacted diffusion strip of this length (um)
 DIFFUSION = 0.29
 VDS_VALUES = (0.2, 0.6)
 VGS_STEP = 0.01
@@ -65,8 +66,8 @@ LOADS = (2e-15, 5e-15, 10e-15, 20e-15, 50e-15, 100e-15)
 INPUT_EDGE = 100e-12
 EDGE_START = 0.5e-9
 HALF_PERIOD = 10e-9
+# Steps of 5 ps keep the 10 to 90% edges within 1 ps of a run at 2 ps
 TRAN_STEP = 5e-12
-TRAN_MAX_STEP = 5e-12
 
 LOG_ERRORS = re.compile(
     r"error|could not find a valid modelname|no such vector|timestep too small"
@@ -95,24 +96,22 @@ def read_corners(path):
     return corners
 
 
-def model_library():
+def kit_file(*parts):
     root = os.environ.get("PDK_ROOT")
     if not root:
         raise RuntimeError("PDK_ROOT is not set")
-    library = Path(root) / KIT / "libs.tech" / "combined" / "sky130.lib.spice"
-    if not library.is_file():
-        raise FileNotFoundError(library)
-    return library
+    path = Path(root, KIT, *parts)
+    if not path.is_file():
+        raise FileNotFoundError(path)
+    return path
+
+
+def model_library():
+    return kit_file("libs.tech", "combined", "sky130.lib.spice")
 
 
 def cell_library():
-    root = os.environ.get("PDK_ROOT")
-    if not root:
-        raise RuntimeError("PDK_ROOT is not set")
-    library = Path(root) / KIT / "libs.ref" / "sky130_fd_sc_hd" / "spice" / "sky130_fd_sc_hd.spice"
-    if not library.is_file():
-        raise FileNotFoundError(library)
-    return library
+    return kit_file("libs.ref", "sky130_fd_sc_hd", "spice", "sky130_fd_sc_hd.spice")
 
 
 # Table paths
@@ -349,7 +348,7 @@ def extract_cells(library_text, cells):
             if keyword == ".ends":
                 current.append(line)
                 current = None
-            elif keyword.startswith("x"):
+            elif keyword[0] in "xm":
                 current.append(with_junctions(line))
             else:
                 current.append(line)
@@ -491,7 +490,7 @@ def corner_deck(corner, instances, cells):
     lines += ["delete all", "save v(in)"]
     for cell in cells:
         lines.append("save " + " ".join(f"v({cell_node(cell, load)})" for load in LOADS))
-    lines.append(f"tran {TRAN_STEP:g} {stop:g} 0 {TRAN_MAX_STEP:g}")
+    lines.append(f"tran {TRAN_STEP:g} {stop:g} 0 {TRAN_STEP:g}")
     for cell in cells:
         vectors = " ".join(f"v({cell_node(cell, load)})" for load in LOADS)
         lines.append(f"wrdata delay_{cell}.dat v(in) {vectors}")
@@ -523,6 +522,8 @@ def run_corner(corner, out_dir, cells):
 # Outputs
 
 def write_outputs(out_dir, corner, mos, delays):
+    for stale in (Path(out_dir) / "mos" / corner.name).glob("*.csv"):
+        stale.unlink()
     for (device, length, vds), table in mos.items():
         title = (f"{KIT} {corner.process} at {corner.vdd:g} V and {corner.temp:g} C "
                  f"(corner {corner.name}), sky130_fd_pr__{device} W={WIDTH:g} um L={length:g} um "

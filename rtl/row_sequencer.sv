@@ -1,13 +1,11 @@
 `timescale 1ns / 1ps
 
 // Row sequencer for one pixel-row read of the charge-domain column.
-// A phase register and a down counter walk through Reset, Clamp r, Integrate r,
-// Clamp s, Transfer, Settle and Integrate s (with all-open gaps between them) and
-// park in Hold, where the clamp stays closed. Every switch output is a flop loaded
-// from the decode of the next phase, and both integration windows are tch clocks
-// long, with tch sampled when a start is accepted and raised to 4 if smaller.
-// The rising edge that samples start high in Hold sets rst, so rst is high for
-// the 16 clocks that follow that edge.
+// A phase register and a down counter step from Reset through both integrations
+// to Hold, where the clamp stays closed, and every switch output is a flop loaded
+// from the decode of the next phase. tch is sampled when a start is accepted and
+// raised to 4 if smaller. The rising edge that samples start high in Hold sets
+// rst, so rst is high for the 16 clocks that follow that edge.
 module row_sequencer (
     input  logic       clk,
     input  logic       rst_n,
@@ -88,7 +86,10 @@ module row_sequencer (
                 default:     phase_next = HOLD;
             endcase
         end
+    end
 
+    // Counter
+    always_comb begin
         if (phase_next != phase)
             count_next = length_next - 8'd1;
         else if (count != 8'd0)

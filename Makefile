@@ -1,0 +1,39 @@
+# discas builds and checks
+
+PYTHON ?= python3
+CONFIG := signoff/discas.toml
+CORNER ?= tt
+
+.PHONY: all rtl tables column test pytest signoff pending clean
+
+all: rtl tables
+
+rtl: build/rtl/row_sequencer_cosim.vvp
+
+build/rtl/row_sequencer_cosim.vvp: rtl/row_sequencer.sv rtl/row_sequencer_cosim.sv
+	mkdir -p build/rtl
+	iverilog -g2012 -o $@ $^
+
+tables: build/tables/summary.txt
+
+build/tables/summary.txt: discas/tables.py signoff/discas.limits.toml
+	$(PYTHON) -m discas.tables --out build/tables
+
+# one sequenced dark and lit row at Tch = 1 us, figures printed
+column: rtl
+	signoff sim $(CONFIG) column --corner $(CORNER)
+
+test: all pytest pending signoff
+
+pytest:
+	$(PYTHON) -m pytest -q tests
+
+signoff: all
+	signoff run $(CONFIG)
+
+pending:
+	@echo "Open items (signoff/pending):"
+	@cat signoff/pending
+
+clean:
+	rm -rf build

@@ -1,0 +1,148 @@
+Design review
+=============
+
+The plan of the column was read against the specification by reviewers who
+had no part in it. Each fault below was shown with a failing case and fixed
+in the plan before the cells were written. A second reading of the plan added
+the cases S1 to S3. No limit of the specification was eased.
+
+Severity is *fatal* (the column cannot do its job), *serious* (a limit is
+missed at some corner) or *minor*.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 38 8 27 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run
+   * - R1
+     - A PMOS reset assumed a threshold near 0.5 V. The kit's long pfet_01v8
+       has about 1.05 V, so fd resets near 0.45 V at ss_cold and 1.0 V at
+       ff_hot, where a PMOS reset with its gate at 0 V is far below
+       threshold. The loop would not settle within Reset.
+     - fatal
+     - Mrst is an nfet_01v8_lvt, gate driven 0 to vdd, body on vss. gmcell
+       has a vss port.
+     - ``headroom`` prints ``fd_reset`` and ``mrst_overdrive`` (at least
+       0.1 V) at every corner; ``loop`` and ``startup`` at ss_cold.
+   * - R2
+     - Mrst's channel charge and overlap pull fd down by about 10 mV when
+       it opens. At 4 us the gain of about 63 moves Vr some 0.6 V above
+       vrst, which leaves no signal range.
+     - serious
+     - A dummy nfet on rst_b with both ends on fd takes back about half the
+       channel charge. Its size was set with the row-line edge of the
+       bench.
+     - ``column`` and ``ratio`` print ``reset_offset_mv`` (held Vr less
+       vrst of a dark row) at 1 us and 4 us at every corner.
+   * - R3
+     - With vcas at 0.5 V, Mcs's drain sits near 1.6 V at ss_cold and Mcs
+       leaves saturation, so gm collapses.
+     - serious
+     - vcas is 0.25 V.
+     - ``headroom`` prints ``mcs_margin_integrate``,
+       ``mrs_margin_reset``, ``mrs_margin_integrate`` (Vsd less Vdsat) and
+       ``x_step_mv`` at every corner.
+   * - R4
+     - A strong-inversion sink needs 0.3 to 0.66 V, but integration starts
+       at vrst = 0.3 V. Its current would follow col and the ratio would
+       fall to about 11.
+     - fatal
+     - Both sink devices are in weak inversion with a low-voltage cascode
+       bias. Each matched unit is 40 um2 and a separate instance.
+     - ``headroom`` sweeps the sink and prints ``sink_ro_mohm`` at 0.25 V
+       and ``sink_di_na`` between the fd level and 0.3 V.
+   * - R5
+     - shs falling on the clock edge where caprst rises would drain Cs
+       through the clamp. A start accepted on the last clock of a row has
+       the same race with rst.
+     - serious
+     - One all-open clock follows each integration, a start is taken only
+       after one Hold clock, and every switch output comes from a flop.
+     - The sequencer testbench checks the all-open clocks and the ignored
+       starts.
+   * - R6
+     - With short Mrs devices the 255 unselected rows leak tens of nA and
+       add 70 to 260 nS at ff_hot. The 4 us gain drops by up to 21 %.
+     - serious
+     - Mrs and Mrst are 0.5 um long.
+     - ``headroom`` sweeps the unselected rows alone and prints
+       ``offrows_ns`` and ``offrows_di_na``; ``ratio`` at ff_hot.
+   * - R7
+     - The model had no effective window offset, which reads the 250 ns gain
+       6 to 8 % high.
+     - serious
+     - The model will take the window offset and the col-to-fd coupling
+       from block simulations at the same corner.
+     - Model bench at ss_hot and ff_hot (not built yet, listed in
+       signoff/pending).
+   * - R8
+     - A pfet_01v8_lvt follower has a VSG of 0.77 to 0.87 V at ss_cold, so
+       its current source leaves saturation at the top of the swing.
+     - serious
+     - The follower runs in weak inversion with a VSG near 0.5 V at tt. Its
+       length is 0.5 um rather than 0.35 um because the shorter device's
+       gain moved by 1.8 % over the swing.
+     - ``headroom`` sweeps the buffer into the ADC load and prints
+       ``buffer_gain_change_pct`` and ``buffer_source_vsd_top``;
+       ``linearity`` at ss_cold.
+   * - R9
+     - Reading fd before the clamp puts the col-to-fd coupling into the fd
+       step and reads the 4 us gain 6 % low.
+     - serious
+     - A clamp phase holds col at vrst before tg rises, and the level
+       before transfer is read at the end of that phase.
+     - Known-answer test of the gain measurement with a step at the clamp
+       edge; ``ratio`` prints ``dark_step_pct``.
+   * - R10
+     - A slow reset edge needs about 100 ns but the gap after Reset was one
+       clock, so Clamp r would pull fd down with Mrst still on.
+     - serious
+     - The gap after Reset is two clocks. The reset edge is set by the row
+       driver and the row line, a few ns.
+     - ``column`` with the row line at ss_cold and ff_hot.
+   * - R11
+     - The worst-case gain was miscomputed and the MIM's edge growth at cap
+       high was left out, leaving about 4 % margin.
+     - minor
+     - The pixel runs at 5 uA and vrst is fed through 200 Ohm in every
+       bench.
+     - ``column`` at ss_hot prints the gain.
+   * - R12
+     - Clamp r starts from the fd level and four clocks leave 0.2 to 0.5 mV
+       on Cr.
+     - minor
+     - Clamp r is six clocks.
+     - ``column`` and ``ratio`` at ff_hot print the dark Vr.
+   * - S1
+     - A reset offset that takes a quarter of the swing at 4 us passes every
+       row, since the ratio bench needs only 50 mV of output and linearity
+       runs at 1 us.
+     - serious
+     - Still open. The dark Vr at 4 us is printed but not yet bounded.
+     - ``ratio`` prints ``reset_offset_mv``; the bound and a full-swing
+       4 us row are listed in signoff/pending.
+   * - S2
+     - kT/C noise sampled on fd when Mrst opens (0.41 mV rms on 25 fF) is
+       multiplied by the 4 us gain. A +2 sigma row near the bottom of the
+       Vr window drives the sink out of saturation and CDS no longer
+       cancels the offset. Transient benches are silent and cannot show it.
+     - serious
+     - Still open. The measured fd capacitance is near 40 fF, which lowers
+       the noise to about 0.32 mV rms, but the 3 sigma reserve and the
+       offset rows are not built.
+     - Listed in signoff/pending.
+   * - S3
+     - The injection dummy would be tuned to a fast single-pixel edge,
+       while a row line of 256 pixels is several times slower at its far
+       end.
+     - serious
+     - Every sequenced bench drives rst, rst_b and tg through an estimated
+       row line (1 kOhm and 1 pF in eight sections) from kit row drivers,
+       with the selected pixel at the far end. The near end is not run
+       yet.
+     - ``column`` and ``ratio`` at the far end; the near-end run is listed
+       in signoff/pending.
