@@ -25,11 +25,11 @@ vt2 t2 0 0
 vt1 t1 0 0
 vt0 t0 0 0
 
-* 0 to 1.4 fC, closer near the top, so that every corner has rows just under vrst + 0.4 V
-vpkt pkt 0 pwl(0 0 3800n 0 3801n 0.12 7600n 0.12 7601n 0.24
-+ 11400n 0.24 11401n 0.36 15200n 0.36 15201n 0.48 19000n 0.48 19001n 0.58
-+ 22800n 0.58 22801n 0.68 26600n 0.68 26601n 0.8 30400n 0.8 30401n 0.94
-+ 34200n 0.94 34201n 1.1 38000n 1.1 38001n 1.25 41800n 1.25 41801n 1.4)
+* 0 to 1.2 fC, closer near the top, so that every corner has rows just under vrst + 0.4 V
+vpkt pkt 0 pwl(0 0 3800n 0 3801n 0.15 7600n 0.15 7601n 0.3
++ 11400n 0.3 11401n 0.45 15200n 0.45 15201n 0.6 19000n 0.6 19001n 0.72
++ 22800n 0.72 22801n 0.84 26600n 0.84 26601n 0.92 30400n 0.92 30401n 0.98
++ 34200n 0.98 34201n 1.04 38000n 1.04 38001n 1.12 41800n 1.12 41801n 1.2)
 
 .tran 0.5n 45.75u
 .control

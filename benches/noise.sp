@@ -27,6 +27,9 @@ ibref vdd ibref 2u
 xref cref fdref fd_off vcas on off off off off ibref vrst vrref vsref vdd 0 column
 rlrr vrref 0 1meg
 rlsr vsref 0 1meg
+* input of the second .noise, which reads only the total at fdref
+vnin nin 0 dc 0 ac 1
+rnin nin 0 1k
 
 .control
 op
@@ -41,5 +44,10 @@ setplot previous
 set wr_singlescale
 set wr_vecnames
 wrdata noise.txt inoise_spectrum
+
+* fd noise of the closed reset loop, which the row keeps when Mrst opens
+noise v(fdref) vnin dec 20 1 10g
+let fd_reset_noise_uv = 1e6 * onoise_total
+echo fd_reset_noise_uv = $&fd_reset_noise_uv
 .endc
 .end

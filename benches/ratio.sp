@@ -19,8 +19,8 @@ vt2 t2 0 0
 vt1 t1 0 pwl(0 {vdd} 4500n {vdd} 4501n 0)
 vt0 t0 0 0
 
-* dark and 0.5 fC at 250 ns (at least 50 mV out), dark and 0.15 fC at 4 us (inside the swing)
-vpkt pkt 0 pwl(0 0 2300n 0 2301n 0.5 4600n 0.5 4601n 0 14400n 0 14401n 0.15)
+* dark and 0.7 fC at 250 ns (at least 50 mV out), dark and 0.15 fC at 4 us (inside the swing)
+vpkt pkt 0 pwl(0 0 2300n 0 2301n 0.7 4600n 0.7 4601n 0 14400n 0 14401n 0.15)
 
 .tran 0.5n 24.35u
 .control

@@ -1,13 +1,14 @@
 * discas pixel transconductor
 .subckt gmcell col fd rs rst rst_b vdd vss
-* transconductor, 0.83 uA/um at 5 uA puts gm/ID near 11 at tt (pfet_01v8, L = 1 table),
-* and 6 um2 of gate keeps flicker noise down
-xcs x fd vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+* transconductor, 0.42 uA/um at 5 uA puts gm/ID near 14 at tt (pfet_01v8, L = 1 table).
+* 12 um2 of gate gives fd about 70 fF, which halves the reset injection and its
+* spread between the near and far ends of the row line
+xcs x fd vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
 * row-select cascode, 0.5 um long for off-row leakage and drain conductance,
 * 4 um wide so that Mcs stays saturated at ss_cold with vcas = 0.25 V
 xrs col rs x vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * reset, lvt for at least 0.1 V of overdrive with fd near 1 V at ff_hot, 0.5 um long for leakage
 xrst col rst fd vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * injection dummy on rst_b with both ends on fd, sized against the row-line edge
-xdm fd rst_b fd vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xdm fd rst_b fd vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 .ends gmcell

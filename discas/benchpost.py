@@ -30,7 +30,10 @@ def supply():
     value = os.environ.get("SIGNOFF_VDD")
     if value is None:
         raise measure.MeasureError("SIGNOFF_VDD is not set")
-    return float(value)
+    try:
+        return float(value)
+    except ValueError:
+        raise measure.MeasureError(f"SIGNOFF_VDD is not a number: {value!r}") from None
 
 
 # Sequenced rows
@@ -42,6 +45,10 @@ ROW_SIGNALS = ["v(rst)", "v(tg)", "v(caprst)", "v(shs)", "v(fd)",
 # fd is read this long before the edge that ends a phase, ahead of the
 # gate's own feedthrough
 LOOKAHEAD = 2e-9
+
+# a held level counts as settled only when it stays so this long before it is read
+HELD = 100e-9
+TOLERANCE = 1e-3
 
 
 def crossings(time, value, level, rising):
@@ -84,6 +91,7 @@ class Row:
                                  "end of Settle")
         self.hold = first_after(crossings(time, data["v(shs)"], half, False), settle_end,
                                 "end of Integrate s")
+        self.window = self.hold - settle_end
         if self.hold > end:
             raise measure.MeasureError(f"row at {start * 1e9:.1f} ns has no Hold before {end * 1e9:.1f} ns")
         read = end - LOOKAHEAD
@@ -101,11 +109,19 @@ class Row:
         window &= time <= read
         settled = []
         for name, final in (("v(xadcr.sample)", self.levels.vr), ("v(xadcs.sample)", self.levels.vs)):
-            settled.append(measure.settling_time(time[window], data[name][window], start, final, 1e-3))
+            drift = final - measure.value_at(time, data[name], read - 2 * HELD)
+            if abs(drift) > TOLERANCE / 4:
+                raise measure.MeasureError(
+                    f"{name} still moves by {drift * 1e3:.3g} mV in the last "
+                    f"{2 * HELD * 1e9:.0f} ns of the row at {start * 1e9:.1f} ns")
+            settled.append(measure.settling_time(time[window], data[name][window], start, final,
+                                                 TOLERANCE, min_hold=HELD))
         self.row_time = measure.worst(settled, "max")
 
-        current = -data["i(vdd)"][window]
-        self.power = vdd * measure._trapezoid(current, time[window]) / (time[window][-1] - start)
+        inside = (time > start) & (time < read)
+        span = np.concatenate(([start], time[inside], [read]))
+        current = -np.interp(span, time, data["i(vdd)"])
+        self.power = vdd * measure._trapezoid(current, span) / (read - start)
 
     @property
     def cds(self):
@@ -129,6 +145,14 @@ def read_rows(path, count):
     return [Row(data, start, end, vdd) for start, end in zip(starts, ends)]
 
 
+def check_period(rows, clocks):
+    for row in rows:
+        if abs(row.window - clocks * CLOCK) > 0.2 * CLOCK:
+            raise measure.MeasureError(
+                f"row at {row.start * 1e9:.1f} ns integrates for {row.window * 1e9:.1f} ns, "
+                f"expected {clocks * CLOCK * 1e9:.0f} ns")
+
+
 def report_row(prefix, row):
     report(f"{prefix}fd_step_mv", row.step * 1e3)
     report(f"{prefix}cds_mv", row.cds * 1e3)
@@ -138,6 +162,7 @@ def report_row(prefix, row):
 
 def column(folder):
     dark, lit = read_rows(folder / "column.txt", 2)
+    check_period([dark, lit], 40)
     report("fd_reset_end", dark.fd_reset)
     report("fd_gap_end", dark.fd_gap)
     report("fd_clamp_r_end", dark.fd_clamp)
@@ -154,6 +179,8 @@ def column(folder):
 
 def ratio(folder):
     short_dark, short, long_dark, long = read_rows(folder / "ratio.txt", 4)
+    check_period([short_dark, short], 10)
+    check_period([long_dark, long], 160)
     report_row("short_dark_", short_dark)
     report_row("short_", short)
     report_row("long_dark_", long_dark)
@@ -176,6 +203,7 @@ SWING = 0.4
 
 def linearity(folder):
     rows = read_rows(folder / "linearity.txt", 12)
+    check_period(rows, 40)
     inside = [row for row in rows if row.cs - VRST <= SWING]
     if len(inside) < 5:
         raise measure.MeasureError(f"only {len(inside)} rows inside the swing")
@@ -188,6 +216,25 @@ def linearity(folder):
     report("swing_mv", top * 1e3)
     report("gain", np.polyfit(step, cds, 1)[0])
     report("nonlinearity_pct", measure.nonlinearity_pct(step, cds))
+
+
+def swing(folder):
+    dark, half, *large = read_rows(folder / "swing.txt", 6)
+    check_period([dark, half, *large], 160)
+    report("reset_offset_mv", (dark.cr - VRST) * 1e3)
+    inside = [row for row in large if row.cs - VRST <= SWING]
+    if not inside:
+        raise measure.MeasureError("every large packet passes vrst + 0.4 V")
+    top = max(inside, key=lambda row: row.cs)
+    reach = top.cs - VRST
+    report("reach_mv", reach * 1e3)
+    if reach < 0.9 * SWING:
+        raise measure.MeasureError(f"the largest row inside the swing reaches only {reach * 1e3:.0f} mV")
+    half_gain = half.gain(dark)
+    top_gain = top.gain(dark)
+    report("gain_half_swing", half_gain)
+    report("gain_full_swing", top_gain)
+    report("compression_pct", 100 * (1 - top_gain / half_gain))
 
 
 # Start-up
@@ -227,7 +274,8 @@ def noise(folder):
 
 
 BENCHES = {"startup": startup, "loop": loop, "noise": noise, "column": column,
-           "ratio": ratio, "linearity": linearity}
+           "ratio": ratio, "linearity": linearity,
+           "swing": swing}
 
 
 def main(argv=None):

@@ -35,9 +35,10 @@ missed at some corner) or *minor*.
      - serious
      - A dummy nfet on rst_b with both ends on fd takes back about half the
        channel charge. Its size was set with the row-line edge of the
-       bench.
+       bench, and fd was made larger (S3).
      - ``column`` and ``ratio`` print ``reset_offset_mv`` (held Vr less
-       vrst of a dark row) at 1 us and 4 us at every corner.
+       vrst of a dark row) at 1 us and 4 us at every corner, and
+       ``review_dark_level_4us`` holds it between -50 and +150 mV at 4 us.
    * - R3
      - With vcas at 0.5 V, Mcs's drain sits near 1.6 V at ss_cold and Mcs
        leaves saturation, so gm collapses.
@@ -83,9 +84,10 @@ missed at some corner) or *minor*.
      - A pfet_01v8_lvt follower has a VSG of 0.77 to 0.87 V at ss_cold, so
        its current source leaves saturation at the top of the swing.
      - serious
-     - The follower runs in weak inversion with a VSG near 0.5 V at tt. Its
-       length is 0.5 um rather than 0.35 um because the shorter device's
-       gain moved by 1.8 % over the swing.
+     - The follower is 80 by 0.7 um in weak inversion, with a VSG of 0.66 V
+       at ss_cold, and its current source is 160 by 2 um. The length is
+       above 0.35 um because the shorter device's gain moved by 1.8 % over
+       the swing.
      - ``headroom`` sweeps the buffer into the ADC load and prints
        ``buffer_gain_change_pct`` and ``buffer_source_vsd_top``;
        ``linearity`` at ss_cold.
@@ -122,18 +124,22 @@ missed at some corner) or *minor*.
        row, since the ratio bench needs only 50 mV of output and linearity
        runs at 1 us.
      - serious
-     - Still open. The dark Vr at 4 us is printed but not yet bounded.
-     - ``ratio`` prints ``reset_offset_mv``; the bound and a full-swing
-       4 us row are listed in signoff/pending.
+     - The dark Vr at 4 us is a row of the project's configuration, and a
+       4 us row whose held signal ends within 10 % of vrst + 0.4 V must keep
+       the gain of a small packet within 4 %.
+     - ``review_dark_level_4us`` and ``review_full_swing_4us`` (bench
+       ``swing``) at every corner.
    * - S2
      - kT/C noise sampled on fd when Mrst opens (0.41 mV rms on 25 fF) is
        multiplied by the 4 us gain. A +2 sigma row near the bottom of the
        Vr window drives the sink out of saturation and CDS no longer
        cancels the offset. Transient benches are silent and cannot show it.
      - serious
-     - Still open. The measured fd capacitance is near 40 fF, which lowers
-       the noise to about 0.32 mV rms, but the 3 sigma reserve and the
-       offset rows are not built.
+     - Still open. fd is now near 70 fF, but the fd noise of the closed
+       reset loop is 0.31 mV rms at tt (``noise`` prints
+       ``fd_reset_noise_uv``), so 3 sigma at the 4 us gain of about 100 is
+       near 94 mV, and the dark Vr spread of -2 to +117 mV leaves no room
+       for it inside -50 to +150 mV.
      - Listed in signoff/pending.
    * - S3
      - The injection dummy would be tuned to a fast single-pixel edge,
@@ -141,8 +147,8 @@ missed at some corner) or *minor*.
        end.
      - serious
      - Every sequenced bench drives rst, rst_b and tg through an estimated
-       row line (1 kOhm and 1 pF in eight sections) from kit row drivers,
-       with the selected pixel at the far end. The near end is not run
-       yet.
-     - ``column`` and ``ratio`` at the far end; the near-end run is listed
-       in signoff/pending.
+       row line (1 kOhm and 1 pF in eight sections) from kit row drivers.
+       Mcs was doubled to 12 um2, which halves the injection and its
+       dependence on the edge.
+     - ``review_dark_level_4us`` runs ``ratio`` with the pixel near the
+       driver (``rowpos`` 0.03) and at the far end (1) at every corner.

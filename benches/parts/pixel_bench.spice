@@ -10,25 +10,26 @@ rpin hold pd 1meg
 bpkt pd vss i = v(pkt) * 1e-15 / 300e-9 * 0.5 * (1 + tanh((v(tg) - 0.9) / 0.05))
 .ends ppd
 
-* Row line of 256 pixels at 10 um: about 1 kOhm and 1 pF with the gate loads,
-* in eight sections. The selected pixel sits at the near or the far end.
-.subckt rowline in near far vss
-r1 in near 125
-c1 near vss 125f
-r2 near n2 125
-c2 n2 vss 125f
-r3 n2 n3 125
-c3 n3 vss 125f
-r4 n3 n4 125
-c4 n4 vss 125f
-r5 n4 n5 125
-c5 n5 vss 125f
-r6 n5 n6 125
-c6 n6 vss 125f
-r7 n6 n7 125
-c7 n7 vss 125f
-r8 n7 far 125
-c8 far vss 125f
+* Row line of 256 pixels at 10 um: about 1 kOhm and 1 pF with the gate loads.
+* The selected pixel taps it at pos (0.03 near the driver, 1 at the far end);
+* four sections lie before the tap and four after it.
+.subckt rowline in tap vss pos=1
+r1 in n1 {250*pos}
+c1 n1 vss {250f*pos}
+r2 n1 n2 {250*pos}
+c2 n2 vss {250f*pos}
+r3 n2 n3 {250*pos}
+c3 n3 vss {250f*pos}
+r4 n3 tap {250*pos}
+c4 tap vss {250f*pos}
+r5 tap n5 {250*(1.001-pos)}
+c5 n5 vss {250f*(1.001-pos)}
+r6 n5 n6 {250*(1.001-pos)}
+c6 n6 vss {250f*(1.001-pos)}
+r7 n6 n7 {250*(1.001-pos)}
+c7 n7 vss {250f*(1.001-pos)}
+r8 n7 end {250*(1.001-pos)}
+c8 end vss {250f*(1.001-pos)}
 .ends rowline
 
 * ADC input: 1 kOhm into 2 pF

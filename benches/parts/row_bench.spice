@@ -17,10 +17,11 @@ rstart start_s start 100
 
 xseq clk start rst_n t7 t6 t5 t4 t3 t2 t1 t0 rst_d rstb_d tg_d caprst shr shs busy vdd 0 sequencer
 
-* row lines, selected pixel at the far end
-xlrst rst_d rst_near rst 0 rowline
-xlrstb rstb_d rstb_near rst_b 0 rowline
-xltg tg_d tg_near tg 0 rowline
+* row lines, selected pixel at rowpos (far end by default)
+.param rowpos=1
+xlrst rst_d rst 0 rowline pos={rowpos}
+xlrstb rstb_d rst_b 0 rowline pos={rowpos}
+xltg tg_d tg 0 rowline pos={rowpos}
 
 xpd fd tg pkt 0 ppd
 xcol col fd fd_off vcas rst rst_b shr shs caprst ibias vrst vr_out vs_out vdd 0 column

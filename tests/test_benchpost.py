@@ -1,0 +1,511 @@
+from dataclasses import dataclass
+
+import numpy as np
+import pytest
+
+from discas import benchpost
+from discas.measure import MeasureError
+
+VDD = 1.8
+VRST = 0.3
+CLOCK = 25e-9
+EDGE = 2e-9
+GRID = 1e-9
+LOOKAHEAD = 2e-9
+BAND = 1e-3
+CURRENT = 0.3e-3
+
+FD_RESET = 1.20
+FD_GAP = 1.17
+FD_CLAMPED = 1.15
+COUPLING = 5e-3
+FEEDTHROUGH = 8e-3
+SETTLING = 0.5e-3
+
+SAMPLE_R = "v(xadcr.sample)"
+SAMPLE_S = "v(xadcs.sample)"
+
+
+# Synthetic rows
+
+@dataclass
+class RowSpec:
+    step: float
+    vr: float
+    vs: float
+    tch: int = 40
+    hold: int = 80
+    lag: tuple = (20e-3, 20e-3)
+    tau: tuple = (20e-9, 20e-9)
+
+
+def phases(origin, tch):
+    clocks = {"reset": 0, "gap": 16, "clamp_r": 18, "integrate_r": 24, "gap_r": 24 + tch,
+              "clamp_s": 25 + tch, "transfer": 29 + tch, "settle": 41 + tch,
+              "integrate_s": 45 + tch, "gap_s": 45 + 2 * tch, "hold": 46 + 2 * tch}
+    return {name: origin + count * CLOCK for name, count in clocks.items()}
+
+
+def logic(time, intervals, vdd):
+    level = np.zeros(time.size)
+    for rise, fall in intervals:
+        level += np.clip((time - rise) / EDGE, 0, 1) - np.clip((time - fall) / EDGE, 0, 1)
+    return vdd * level
+
+
+def tail_crossing(window_end, lag, tau, read):
+    return window_end - tau * np.log(BAND / abs(lag) + np.exp(-(read - window_end) / tau))
+
+
+def held(time, rows, timings, output):
+    """Sample node that holds, is clamped to vrst, ramps while integrating and then settles."""
+    index, clamp, begin, end = {"r": (0, "clamp_r", "integrate_r", "gap_r"),
+                                "s": (1, "clamp_s", "integrate_s", "gap_s")}[output]
+    level = np.full(time.size, VRST)
+    for row, timing in zip(rows, timings):
+        final = VRST + (row.vr, row.vs)[index]
+        lag, tau = row.lag[index], row.tau[index]
+        before = np.interp(timing[clamp], time, level)
+        ramp = np.interp(time, [timing[clamp], timing[clamp] + EDGE, timing[begin], timing[end]],
+                         [before, VRST, VRST, final - lag])
+        settle = final - lag * np.exp(-np.clip(time - timing[end], 0, None) / tau)
+        level = np.where(time < timing[clamp], level, np.where(time > timing[end], settle, ramp))
+    return level
+
+
+def build_rows(rows, vdd=VDD, current=CURRENT, first=4 * CLOCK):
+    """Waveforms of consecutive sequenced rows, with the start and settling times they imply."""
+    timings = []
+    origin = first
+    for row in rows:
+        timings.append(phases(origin, row.tch))
+        origin = timings[-1]["hold"] + row.hold * CLOCK
+    stop = origin
+
+    # Row starts, reads and settling
+    truth = []
+    for number, (row, timing) in enumerate(zip(rows, timings)):
+        end = timings[number + 1]["reset"] + EDGE / 2 if number + 1 < len(rows) else stop
+        read = end - LOOKAHEAD
+        settled = (tail_crossing(timing["gap_r"], row.lag[0], row.tau[0], read),
+                   tail_crossing(timing["gap_s"], row.lag[1], row.tau[1], read))
+        truth.append({"start": timing["reset"] + EDGE / 2, "settled": settled})
+
+    # Time grid with every corner and crossing on it
+    marks = [0.0, stop] + [value for timing in timings for value in timing.values()]
+    marks += [value + offset for value in list(marks) for offset in (EDGE / 2, EDGE)]
+    marks += [value for row in truth for value in row["settled"]]
+    time = np.concatenate((np.arange(0, stop, GRID), marks))
+    time = np.unique(np.round(time[time <= stop] * 1e13)) / 1e13
+
+    # Sequencer outputs
+    starts = [timing["reset"] for timing in timings]
+    table = {"time": time}
+    table["v(rst)"] = logic(time, [(t["reset"], t["gap"]) for t in timings], vdd)
+    table["v(tg)"] = logic(time, [(t["transfer"], t["settle"]) for t in timings], vdd)
+    table["v(shs)"] = logic(time, [(t["clamp_s"], t["gap_s"]) for t in timings], vdd)
+    clamps = [(-np.inf, starts[0])]
+    for number, t in enumerate(timings):
+        following = starts[number + 1] if number + 1 < len(timings) else np.inf
+        clamps += [(t["clamp_r"], t["integrate_r"]), (t["clamp_s"], t["integrate_s"]),
+                   (t["hold"], following)]
+    table["v(caprst)"] = logic(time, clamps, vdd)
+
+    # Floating diffusion
+    corners = [(0.0, FD_CLAMPED)]
+    level = FD_CLAMPED
+    for row, t in zip(rows, timings):
+        after = FD_CLAMPED - row.step
+        corners += [
+            (t["reset"], level), (t["reset"] + EDGE, FD_RESET),
+            (t["gap"], FD_RESET), (t["gap"] + EDGE, FD_GAP),
+            (t["clamp_r"], FD_GAP), (t["clamp_r"] + EDGE, FD_CLAMPED),
+            (t["integrate_r"], FD_CLAMPED), (t["gap_r"], FD_CLAMPED + COUPLING),
+            (t["clamp_s"], FD_CLAMPED + COUPLING), (t["clamp_s"] + EDGE, FD_CLAMPED),
+            (t["transfer"], FD_CLAMPED), (t["transfer"] + EDGE, FD_CLAMPED + FEEDTHROUGH),
+            (t["transfer"] + 4 * CLOCK, FD_CLAMPED + FEEDTHROUGH - row.step),
+            (t["settle"], FD_CLAMPED + FEEDTHROUGH - row.step),
+            (t["settle"] + EDGE, after + SETTLING), (t["settle"] + 2 * CLOCK, after),
+            (t["integrate_s"], after), (t["gap_s"], after + COUPLING),
+        ]
+        level = after + COUPLING
+    corners.append((stop, level))
+    corner_times, corner_levels = np.array(corners).T
+    table["v(fd)"] = np.interp(time, corner_times, corner_levels)
+
+    # Held outputs and supply
+    table["v(xcol.xcore.cr)"] = table[SAMPLE_R] = held(time, rows, timings, "r")
+    table["v(xcol.xcore.cs)"] = table[SAMPLE_S] = held(time, rows, timings, "s")
+    table["i(vdd)"] = np.full(time.size, -current)
+    return table, truth
+
+
+def write_wrdata(path, table, names=None, rename=None):
+    names = benchpost.ROW_SIGNALS if names is None else names
+    rename = rename or {}
+    header = ["time"] + [rename.get(name, name) for name in names]
+    data = np.column_stack([table["time"]] + [table[name] for name in names])
+    with open(path, "w") as file:
+        file.write(" ".join(header) + "\n")
+        np.savetxt(file, data, fmt="%.12e")
+    return path
+
+
+def figures(text):
+    values = {}
+    for line in text.splitlines():
+        name, value = line.split(" = ")
+        values[name] = float(value)
+    return values
+
+
+def run_bench(bench, folder, capsys):
+    bench(folder)
+    return figures(capsys.readouterr().out)
+
+
+@pytest.fixture(autouse=True)
+def supply(monkeypatch):
+    monkeypatch.setenv("SIGNOFF_VDD", str(VDD))
+    monkeypatch.delenv("SIGNOFF_DIR", raising=False)
+
+
+# Column bench
+
+GAIN = 25.0
+DARK = RowSpec(step=2e-3, vr=20e-3, vs=80e-3)
+LIT = RowSpec(step=12e-3, vr=21e-3, vs=21e-3 + 60e-3 + GAIN * 10e-3)
+
+
+def column_file(folder, dark=DARK, lit=LIT, **options):
+    table, truth = build_rows([dark, lit], **options)
+    write_wrdata(folder / "column.txt", table)
+    return table, truth
+
+
+def test_column_gain(tmp_path, capsys):
+    column_file(tmp_path)
+    values = run_bench(benchpost.column, tmp_path, capsys)
+    assert values["gain"] == pytest.approx(GAIN, rel=1e-5)
+    assert values["gain_raw"] == pytest.approx((LIT.vs - LIT.vr) / LIT.step, rel=1e-5)
+    assert values["lit_fd_step_mv"] == pytest.approx(12.0, rel=1e-5)
+    assert values["dark_fd_step_mv"] == pytest.approx(2.0, rel=1e-5)
+    assert values["dark_mv"] == pytest.approx(60.0, rel=1e-5)
+    assert values["reset_offset_mv"] == pytest.approx(20.0, rel=1e-5)
+    assert values["lit_vs_mv"] == pytest.approx(LIT.vs * 1e3, rel=1e-5)
+
+
+def test_column_fd_levels_after_reset_and_clamp(tmp_path, capsys):
+    column_file(tmp_path)
+    values = run_bench(benchpost.column, tmp_path, capsys)
+    assert values["fd_reset_end"] == pytest.approx(FD_RESET, abs=1e-6)
+    assert values["fd_gap_end"] == pytest.approx(FD_GAP, abs=1e-6)
+    assert values["fd_clamp_r_end"] == pytest.approx(FD_CLAMPED, abs=1e-6)
+    assert values["clamp_r_residual_mv"] == pytest.approx(0.0, abs=1e-6)
+
+
+def test_column_swapped_outputs_give_negative_gain(tmp_path, capsys):
+    table, _ = build_rows([DARK, LIT])
+    write_wrdata(tmp_path / "column.txt", table, rename={SAMPLE_R: SAMPLE_S, SAMPLE_S: SAMPLE_R})
+    values = run_bench(benchpost.column, tmp_path, capsys)
+    assert values["gain"] == pytest.approx(-GAIN, rel=1e-5)
+    assert values["gain_raw"] == pytest.approx(-(LIT.vs - LIT.vr) / LIT.step, rel=1e-5)
+
+
+def test_column_fd_rising_in_transfer_gives_negative_gain(tmp_path, capsys):
+    dark = RowSpec(step=-DARK.step, vr=DARK.vr, vs=DARK.vs)
+    lit = RowSpec(step=-LIT.step, vr=LIT.vr, vs=LIT.vs)
+    column_file(tmp_path, dark, lit)
+    values = run_bench(benchpost.column, tmp_path, capsys)
+    assert values["gain"] == pytest.approx(-GAIN, rel=1e-5)
+
+
+@pytest.mark.parametrize("lag, tau, slower", [
+    ((-50e-3, 20e-3), (500e-9, 20e-9), 0),
+    ((20e-3, 50e-3), (20e-9, 200e-9), 1),
+], ids=["vr_slower", "vs_slower"])
+@pytest.mark.parametrize("vdd", [1.8, 1.2])
+def test_column_row_time_is_the_slower_output(tmp_path, capsys, monkeypatch, lag, tau, slower, vdd):
+    monkeypatch.setenv("SIGNOFF_VDD", str(vdd))
+    lit = RowSpec(step=LIT.step, vr=LIT.vr, vs=LIT.vs, lag=lag, tau=tau)
+    _, truth = column_file(tmp_path, lit=lit, vdd=vdd)
+    row = truth[1]
+    settled = [value - row["start"] for value in row["settled"]]
+    assert settled[slower] - settled[1 - slower] > 0.2e-6
+
+    values = run_bench(benchpost.column, tmp_path, capsys)
+    assert values["row_time_us"] == pytest.approx(settled[slower] * 1e6, abs=2e-5)
+
+
+@pytest.mark.parametrize("vdd", [1.8, 1.2])
+def test_column_power(tmp_path, capsys, monkeypatch, vdd):
+    monkeypatch.setenv("SIGNOFF_VDD", str(vdd))
+    column_file(tmp_path, vdd=vdd)
+    values = run_bench(benchpost.column, tmp_path, capsys)
+    # one grid step before the row start falls inside the averaging window
+    assert values["power_mw"] == pytest.approx(vdd * CURRENT * 1e3, rel=1e-3)
+
+
+def test_power_window_starts_at_row_start(tmp_path, capsys):
+    column_file(tmp_path)
+    values = run_bench(benchpost.column, tmp_path, capsys)
+    assert values["power_mw"] == pytest.approx(VDD * CURRENT * 1e3, rel=1e-5)
+
+
+def test_column_main(tmp_path, monkeypatch, capsys):
+    column_file(tmp_path)
+    assert benchpost.main(["column", "--folder", str(tmp_path)]) == 0
+    assert figures(capsys.readouterr().out)["gain"] == pytest.approx(GAIN, rel=1e-5)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert benchpost.main(["column"]) == 0
+
+
+# Bad column data
+
+def truncate_lines(path, keep):
+    lines = path.read_text().splitlines(keepends=True)
+    path.write_text("".join(lines[:keep]))
+
+
+def cut_last_line(path):
+    text = path.read_text().rstrip("\n")
+    path.write_text(text[:text.rfind(" ")])
+
+
+def test_missing_file(tmp_path, capsys):
+    with pytest.raises(MeasureError):
+        benchpost.column(tmp_path)
+    assert benchpost.main(["column", "--folder", str(tmp_path)]) != 0
+
+
+@pytest.mark.parametrize("missing", ["i(vdd)", SAMPLE_S, "v(fd)"])
+def test_missing_column(tmp_path, capsys, missing):
+    table, _ = build_rows([DARK, LIT])
+    names = [name for name in benchpost.ROW_SIGNALS if name != missing]
+    write_wrdata(tmp_path / "column.txt", table, names=names)
+    with pytest.raises(MeasureError):
+        benchpost.column(tmp_path)
+    assert benchpost.main(["column", "--folder", str(tmp_path)]) != 0
+
+
+def test_truncated_last_line(tmp_path, capsys):
+    column_file(tmp_path)
+    cut_last_line(tmp_path / "column.txt")
+    with pytest.raises(MeasureError):
+        benchpost.column(tmp_path)
+    assert benchpost.main(["column", "--folder", str(tmp_path)]) != 0
+
+
+def test_truncated_before_hold(tmp_path, capsys):
+    table, truth = column_file(tmp_path)
+    integrate_s = truth[1]["start"] + phases(0, LIT.tch)["integrate_s"] + 10 * CLOCK
+    truncate_lines(tmp_path / "column.txt", int(np.searchsorted(table["time"], integrate_s)) + 1)
+    with pytest.raises(MeasureError):
+        benchpost.column(tmp_path)
+    assert benchpost.main(["column", "--folder", str(tmp_path)]) != 0
+
+
+def test_truncated_while_outputs_settle(tmp_path, capsys):
+    lit = RowSpec(step=LIT.step, vr=LIT.vr, vs=LIT.vs, hold=8, lag=(-50e-3, 20e-3),
+                  tau=(500e-9, 20e-9))
+    column_file(tmp_path, lit=lit)
+    with pytest.raises(MeasureError):
+        benchpost.column(tmp_path)
+    assert benchpost.main(["column", "--folder", str(tmp_path)]) != 0
+
+
+@pytest.mark.parametrize("count", [1, 3])
+def test_wrong_number_of_rows(tmp_path, capsys, count):
+    table, _ = build_rows([DARK, LIT, LIT][:count])
+    write_wrdata(tmp_path / "column.txt", table)
+    with pytest.raises(MeasureError, match="rows"):
+        benchpost.column(tmp_path)
+    assert benchpost.main(["column", "--folder", str(tmp_path)]) != 0
+
+
+def test_supply_not_set(tmp_path, monkeypatch, capsys):
+    column_file(tmp_path)
+    monkeypatch.delenv("SIGNOFF_VDD")
+    with pytest.raises(MeasureError):
+        benchpost.column(tmp_path)
+    assert benchpost.main(["column", "--folder", str(tmp_path)]) != 0
+
+
+# Linearity bench
+
+def linearity_file(folder, slope, curvature, vr=20e-3, count=12, unit=4e-3):
+    steps = unit * np.arange(1, count + 1)
+    rows = [RowSpec(step=step, vr=vr, vs=vr + slope * step + curvature * step ** 2,
+                    tch=40, hold=20, lag=(5e-3, 5e-3), tau=(10e-9, 10e-9))
+            for step in steps]
+    table, _ = build_rows(rows)
+    write_wrdata(folder / "linearity.txt", table)
+    return steps, np.array([row.vs for row in rows])
+
+
+def quadratic_fit(slope, curvature, steps):
+    """Best-line slope and nonlinearity of y = a x + b x^2 on at least six evenly spaced x."""
+    count = steps.size
+    middle = (steps[0] + steps[-1]) / 2
+    half = (steps[-1] - steps[0]) / 2
+    line = slope + 2 * curvature * middle
+    residual = abs(curvature) * half ** 2 * (2 * count - 4) / (3 * (count - 1))
+    return line, 100 * residual / (2 * half * line)
+
+
+def test_linearity_of_quadratic_transfer(tmp_path, capsys):
+    steps, levels = linearity_file(tmp_path, slope=12.0, curvature=-60.0)
+    inside = steps[levels <= benchpost.SWING]
+    assert inside.size == 9
+    line, nonlinearity = quadratic_fit(12.0, -60.0, inside)
+    everything = quadratic_fit(12.0, -60.0, steps)[1]
+    assert abs(everything - nonlinearity) > 0.5
+
+    values = run_bench(benchpost.linearity, tmp_path, capsys)
+    assert values["rows_fitted"] == 9
+    assert values["swing_mv"] == pytest.approx(levels[8] * 1e3, rel=1e-5)
+    assert values["gain"] == pytest.approx(line, rel=1e-5)
+    assert values["nonlinearity_pct"] == pytest.approx(nonlinearity, rel=1e-4)
+
+
+def test_linearity_of_straight_transfer(tmp_path, capsys):
+    linearity_file(tmp_path, slope=8.0, curvature=0.0, unit=3.8e-3)
+    values = run_bench(benchpost.linearity, tmp_path, capsys)
+    assert values["gain"] == pytest.approx(8.0, rel=1e-5)
+    assert values["nonlinearity_pct"] == pytest.approx(0.0, abs=1e-4)
+
+
+def test_linearity_too_few_rows_inside_swing(tmp_path, capsys):
+    steps, levels = linearity_file(tmp_path, slope=40.0, curvature=-60.0)
+    assert np.count_nonzero(levels <= benchpost.SWING) < 5
+    with pytest.raises(MeasureError, match="inside the swing"):
+        benchpost.linearity(tmp_path)
+    assert benchpost.main(["linearity", "--folder", str(tmp_path)]) != 0
+
+
+def test_linearity_rows_short_of_swing(tmp_path, capsys):
+    linearity_file(tmp_path, slope=2.0, curvature=0.0)
+    with pytest.raises(MeasureError, match="of the swing"):
+        benchpost.linearity(tmp_path)
+    assert benchpost.main(["linearity", "--folder", str(tmp_path)]) != 0
+
+
+# Ratio bench
+
+SHORT_GAIN = 1.5
+LONG_GAIN = 24.0
+SHORT_DARK = RowSpec(step=1e-3, vr=10e-3, vs=25e-3, tch=10)
+SHORT_LIT = RowSpec(step=11e-3, vr=11e-3, vs=11e-3 + 15e-3 + SHORT_GAIN * 10e-3, tch=10)
+LONG_DARK = RowSpec(step=2e-3, vr=20e-3, vs=100e-3, tch=160)
+LONG_LIT = RowSpec(step=12e-3, vr=21e-3, vs=21e-3 + 80e-3 + LONG_GAIN * 10e-3, tch=160)
+RATIO_ROWS = [SHORT_DARK, SHORT_LIT, LONG_DARK, LONG_LIT]
+
+
+def ratio_file(folder, rows=RATIO_ROWS):
+    table, truth = build_rows(rows)
+    write_wrdata(folder / "ratio.txt", table)
+    return truth
+
+
+def corrected(row, dark):
+    return ((row.vs - row.vr) - (dark.vs - dark.vr)) / (row.step - dark.step)
+
+
+def test_ratio_gains(tmp_path, capsys):
+    truth = ratio_file(tmp_path)
+    values = run_bench(benchpost.ratio, tmp_path, capsys)
+    assert values["gain_250ns"] == pytest.approx(SHORT_GAIN, rel=1e-5)
+    assert values["gain_4us"] == pytest.approx(LONG_GAIN, rel=1e-5)
+    assert values["ratio"] == pytest.approx(LONG_GAIN / SHORT_GAIN, rel=1e-5)
+    assert values["gain_250ns_raw"] == pytest.approx(30e-3 / 11e-3, rel=1e-5)
+    assert values["gain_4us_raw"] == pytest.approx(320e-3 / 12e-3, rel=1e-5)
+    assert values["reset_offset_mv"] == pytest.approx(20.0, rel=1e-5)
+    assert values["dark_step_pct"] == pytest.approx(100 * 2 / 12, rel=1e-5)
+    assert values["short_dark_cds_mv"] == pytest.approx(15.0, rel=1e-5)
+    assert values["long_vs_mv"] == pytest.approx(LONG_LIT.vs * 1e3, rel=1e-5)
+
+    settled = max(truth[3]["settled"]) - truth[3]["start"]
+    assert values["row_time_us"] == pytest.approx(settled * 1e6, abs=2e-5)
+
+
+def test_ratio_dark_correction_uses_own_period(tmp_path, capsys):
+    crossed = (corrected(SHORT_LIT, LONG_DARK), corrected(LONG_LIT, SHORT_DARK))
+    assert crossed[0] < 0
+    assert crossed[1] > 1.1 * LONG_GAIN
+
+    ratio_file(tmp_path)
+    values = run_bench(benchpost.ratio, tmp_path, capsys)
+    assert values["gain_250ns"] == pytest.approx(corrected(SHORT_LIT, SHORT_DARK), rel=1e-5)
+    assert values["gain_4us"] == pytest.approx(corrected(LONG_LIT, LONG_DARK), rel=1e-5)
+
+
+def test_ratio_long_rows_first_raise(tmp_path, capsys):
+    ratio_file(tmp_path, [LONG_DARK, LONG_LIT, SHORT_DARK, SHORT_LIT])
+    with pytest.raises(MeasureError, match="integrates for"):
+        benchpost.ratio(tmp_path)
+    assert benchpost.main(["ratio", "--folder", str(tmp_path)]) != 0
+
+
+@pytest.mark.parametrize("count", [3, 5])
+def test_ratio_wrong_number_of_rows(tmp_path, capsys, count):
+    ratio_file(tmp_path, (RATIO_ROWS + [LONG_LIT])[:count])
+    with pytest.raises(MeasureError, match="rows"):
+        benchpost.ratio(tmp_path)
+    assert benchpost.main(["ratio", "--folder", str(tmp_path)]) != 0
+
+
+# Swing bench
+
+SMALL_GAIN = 20.0
+SWING_DARK = RowSpec(step=1e-3, vr=20e-3, vs=60e-3, tch=160, hold=20)
+SWING_SMALL = RowSpec(step=3e-3, vr=20e-3, vs=60e-3 + SMALL_GAIN * 2e-3, tch=160, hold=20)
+
+
+def large_row(level, gain):
+    """Row whose held signal sits level above vrst, with the given dark-corrected gain."""
+    signal = level - SWING_DARK.vs
+    return RowSpec(step=SWING_DARK.step + signal / gain, vr=SWING_DARK.vr, vs=level,
+                   tch=160, hold=20)
+
+
+def swing_file(folder, large):
+    table, _ = build_rows([SWING_DARK, SWING_SMALL] + large)
+    write_wrdata(folder / "swing.txt", table)
+
+
+def test_swing_compression(tmp_path, capsys):
+    top_gain = SMALL_GAIN * 0.8
+    large = [large_row(level, top_gain) for level in (0.20, 0.28, 0.33, 0.38)]
+    swing_file(tmp_path, large)
+    values = run_bench(benchpost.swing, tmp_path, capsys)
+    assert values["gain_half_swing"] == pytest.approx(SMALL_GAIN, rel=1e-5)
+    assert values["gain_full_swing"] == pytest.approx(top_gain, rel=1e-5)
+    assert values["compression_pct"] == pytest.approx(20.0, rel=1e-4)
+    assert values["reach_mv"] == pytest.approx(380.0, rel=1e-5)
+    assert values["reset_offset_mv"] == pytest.approx(20.0, rel=1e-5)
+
+
+def test_swing_picks_highest_row_inside(tmp_path, capsys):
+    # the last row is out of the swing and the row after the top one is lower, so
+    # picking the last row or the last one inside shows as a wrong gain
+    levels = (0.25, 0.38, 0.30, 0.41)
+    gains = (19.0, 17.0, 18.0, 14.0)
+    swing_file(tmp_path, [large_row(level, gain) for level, gain in zip(levels, gains)])
+    values = run_bench(benchpost.swing, tmp_path, capsys)
+    assert values["reach_mv"] == pytest.approx(380.0, rel=1e-5)
+    assert values["gain_full_swing"] == pytest.approx(17.0, rel=1e-5)
+    assert values["compression_pct"] == pytest.approx(100 * (1 - 17.0 / SMALL_GAIN), rel=1e-4)
+
+
+def test_swing_every_row_above_swing(tmp_path, capsys):
+    swing_file(tmp_path, [large_row(level, 16.0) for level in (0.41, 0.45, 0.50, 0.55)])
+    with pytest.raises(MeasureError, match="passes"):
+        benchpost.swing(tmp_path)
+    assert benchpost.main(["swing", "--folder", str(tmp_path)]) != 0
+
+
+def test_swing_top_row_short_of_swing(tmp_path, capsys):
+    swing_file(tmp_path, [large_row(level, 16.0) for level in (0.10, 0.35, 0.30, 0.45)])
+    with pytest.raises(MeasureError, match="reaches only"):
+        benchpost.swing(tmp_path)
+    assert benchpost.main(["swing", "--folder", str(tmp_path)]) != 0
