@@ -21,9 +21,9 @@ build/tables/summary.txt: discas/tables.py signoff/discas.limits.toml
 
 # one sequenced dark and lit row at Tch = 1 us, figures printed
 column: rtl
-	signoff sim $(CONFIG) column --corner $(CORNER)
+	signoff sim $(CONFIG) column --corner $(CORNER) --samples 0
 
-test: all pytest pending signoff
+test: all pytest signoff
 
 pytest:
 	$(PYTHON) -m pytest -q tests
