@@ -200,6 +200,13 @@ module row_sequencer_tb;
         end
     endtask
 
+    // One row from Hold: idle clocks, the row, then its check
+    task automatic read_row(input logic [7:0] count, input int idle, input bit chatter);
+        start_row(count, idle);
+        finish_row(chatter);
+        check_row(count, idle + 1);
+    endtask
+
     // Release rst_n mid-clock with start already high, so that the first edge
     // after release must ignore it and the second must accept it
     task automatic release_and_start(input logic [7:0] count);
@@ -234,29 +241,12 @@ module row_sequencer_tb;
         check_row(8'd4, 0);
 
         // Rows with start pulses and tch changes while busy
-        start_row(8'd40, 2);
-        finish_row(1'b1);
-        check_row(8'd40, 3);
-
-        start_row(8'd2, 0);
-        finish_row(1'b1);
-        check_row(8'd2, 1);
-
-        start_row(8'd0, 0);
-        finish_row(1'b1);
-        check_row(8'd0, 1);
-
-        start_row(8'd3, 4);
-        finish_row(1'b1);
-        check_row(8'd3, 5);
-
-        start_row(8'd5, 0);
-        finish_row(1'b0);
-        check_row(8'd5, 1);
-
-        start_row(8'd255, 1);
-        finish_row(1'b1);
-        check_row(8'd255, 2);
+        read_row(8'd40, 2, 1'b1);
+        read_row(8'd2, 0, 1'b1);
+        read_row(8'd0, 0, 1'b1);
+        read_row(8'd3, 4, 1'b1);
+        read_row(8'd5, 0, 1'b0);
+        read_row(8'd255, 1, 1'b1);
 
         // Reset in the middle of a row
         start_row(8'd40, 0);

@@ -12,8 +12,10 @@ sink, 0.6 pF on col, tt) moved fd by -27 mV when rst fell in 0.1 ns and by
 0.42 by 0.35 um on rst_b over-compensated to +14 mV at 0.1 ns. The dummy is
 now a 0.42 by 0.15 um nfet_01v8, which gave -2.3 mV at 0.3 ns and +1.0 mV at
 2 ns in the same run. The benches drive rst through an estimated row line,
-so the dummy is sized for that edge. The dark Vr at 1 us is 6 mV above vrst
-at tt and 26 mV at ss_hot (``column``), about four times that at 4 us.
+so the dummy is sized for that edge. With the first 6 by 1 um Mcs, the dark Vr
+at 1 us was 6 mV above vrst at tt and 26 mV at ss_hot (``column``), about four
+times that at 4 us. The section on the near end of the row line follows it
+further.
 
 ## Cascode bias of the sink
 
@@ -62,6 +64,42 @@ With the follower 20 by 0.35 um, its gain moved by 1.75 % between inputs of
   0.30 % at ff_hot and 0.09 % at ss_hot, with a VSG of 0.66 V at ss_cold. Its
   length is above the 0.35 um of the plan, which was set only to keep the
   VSG under 0.72 V.
+
+## Gain ratio at ss_cold
+
+The first ratio runs read 13.2 at ss_cold against the lower limit of 13.6
+(``ratio``, ss_cold, schematic), with 16.2 at tt. Three effects added up. In
+the dark 4 us row fd rose by 0.25 mV during Integrate r with no packet, a
+leakage drift that CDS turns into an offset of about -17 mV at the 4 us gain
+and that read the 4 us gain 7 % low. The 250 ns row used a 15 mV fd step
+against 4 mV at 4 us, so the square law of Mcs read the short gain about 4 %
+high. The column's conductance lost about 2 % more at 4 us. Each gain is now
+taken against a dark row at the same Tch, which removes the drift and the
+transfer gate's own step, and the 250 ns packet is the smallest that still
+gives 50 mV of output. The ratio is 14.85 at ss_cold and 15.02 at tt in the
+last whole run.
+
+## Transfer-gate step in the dark row
+
+The bench transfer gate was first 0.42 by 0.5 um. Its channel charge left fd
+1.9 mV higher after an empty transfer (``column``, tt), against a lit step of
+under 10 mV, and pushed the dark Vs below vrst, where the sink compresses. At
+0.42 by 0.15 um the dark step is about 0.5 mV.
+
+## Linearity rows short of the swing
+
+The linearity bench picks the rows whose held signal stays under vrst + 0.4 V
+and needs the highest of them within 10 % of it. Packets up to 1.2 fC left
+only five rows inside at tt, and after Mcs was doubled, packets up to 1.4 fC
+reached only 355 mV at ss_hot and 359 mV at ff_hot. The packets now run to
+1.2 fC with finer steps near the top, and every corner has seven to ten rows
+inside, reaching 369 to 392 mV in the last whole run (schematic).
+
+## Sequencer image for d_cosim
+
+The first compiled sequencer came from Icarus 12, which ngspice's Icarus 13
+runtime refused. The Makefile compiles it with the iverilog on PATH, which is
+the one ngspice loads.
 
 ## Mcs at the edge of saturation at ss_cold
 
