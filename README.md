@@ -40,8 +40,7 @@ the transfer gate's own feedthrough and the fd drift between the two windows.
 ## Results
 
 Worst value over the corners tt, ss_cold, ss_hot and ff_hot, from a whole
-`signoff run signoff/discas.toml` of this version (the swing row from
-`signoff sim` of its bench at each corner). Every figure comes from the
+`signoff run signoff/discas.toml` of this version. Every figure comes from the
 schematic, since the core is not drawn yet, and the bench that made it is
 named beside it. The last four rows are the project's own, from the design
 review (doc/design_review.rst).
