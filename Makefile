@@ -4,9 +4,9 @@ PYTHON ?= python3
 CONFIG := signoff/discas.toml
 CORNER ?= tt
 
-.PHONY: all rtl tables column test pytest signoff pending clean
+.PHONY: all rtl tables layout column test pytest signoff pending clean
 
-all: rtl tables
+all: rtl tables layout
 
 rtl: build/rtl/row_sequencer_cosim.vvp
 
@@ -18,6 +18,12 @@ tables: build/tables/summary.txt
 
 build/tables/summary.txt: discas/tables.py signoff/discas.limits.toml
 	$(PYTHON) -m discas.tables --out build/tables
+
+layout: build/gds/colcore.gds
+
+build/gds/colcore.gds: layout/colcore.py
+	mkdir -p build/gds
+	$(PYTHON) layout/colcore.py $@
 
 # one sequenced dark and lit row at Tch = 1 us, figures printed
 column: rtl

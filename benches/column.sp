@@ -1,4 +1,5 @@
 * discas column: a dark row then a lit row at Tch = 1 us, sequenced
+.include $ROOT/cells/gmcell.spice
 .include $ROOT/cells/colcore.spice
 .include $ROOT/cells/column.spice
 .include $ROOT/benches/parts/pixel_bench.spice

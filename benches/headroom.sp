@@ -1,4 +1,7 @@
 * discas headroom: operating points of the pixel, sink, off rows and buffer
+.include $ROOT/cells/gmcell.spice
+.include $ROOT/cells/sink.spice
+.include $ROOT/cells/buffer.spice
 .include $ROOT/cells/colcore.spice
 .include $ROOT/cells/column.spice
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
@@ -13,13 +16,13 @@ xdhi hi 0 0 vdd vdd on sky130_fd_sc_hd__buf_2
 xdlo 0 0 0 vdd vdd off sky130_fd_sc_hd__buf_2
 
 * column in reset
-iba vdd iba 2u
+iba vdd iba 1u
 xa cola fda fd_off vcas on off off off off iba vrst vra vsa vdd 0 column
 rla vra 0 1meg
 rsa vsa 0 1meg
 
 * column integrating from vrst, fd at the reset level
-ibb vdd ibb 2u
+ibb vdd ibb 1u
 xb colb fdb fd_off vcas off on off on off ibb vrst vrb vsb vdd 0 column
 vfdb fdb 0 0.6
 vcolb colb 0 0.3
@@ -27,7 +30,7 @@ rlb vrb 0 1meg
 rsb vsb 0 1meg
 
 * sink alone, col swept
-ibc vdd ibc 2u
+ibc vdd ibc 1u
 xc colc ibc vbpc vdd 0 sink
 vcolc colc 0 0.3
 
@@ -36,7 +39,7 @@ xd cold cold_core fd_off vdd 0 colwire
 vcold cold_core 0 0.3
 
 * buffer into the ADC load, input swept
-ibe vdd ibe 2u
+ibe vdd ibe 1u
 xe cole ibe vbpe vdd 0 sink
 vcole cole 0 0.3
 xbuf ine oute vbpe vdd 0 buffer

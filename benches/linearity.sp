@@ -1,4 +1,5 @@
 * discas linearity: twelve rows at Tch = 1 us, packets from empty to beyond the swing
+.include $ROOT/cells/gmcell.spice
 .include $ROOT/cells/colcore.spice
 .include $ROOT/cells/column.spice
 .include $ROOT/benches/parts/pixel_bench.spice

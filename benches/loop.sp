@@ -1,4 +1,5 @@
 * discas reset loop gain, broken at fd
+.include $ROOT/cells/gmcell.spice
 .include $ROOT/cells/colcore.spice
 .include $ROOT/cells/column.spice
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
@@ -8,7 +9,7 @@ vcas vcas 0 0.25
 vrst vrst_s 0 0.3
 rvrst vrst_s vrst 200
 vfdoff fd_off 0 0.6
-ibias vdd ibias 2u
+ibias vdd ibias 1u
 vhigh hi 0 {vdd}
 xdrst hi 0 0 vdd vdd rst sky130_fd_sc_hd__buf_2
 xdrstb hi 0 0 vdd vdd rst_b sky130_fd_sc_hd__inv_2

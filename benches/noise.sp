@@ -1,4 +1,5 @@
 * discas input-referred noise at the integration bias, estimate from .noise
+.include $ROOT/cells/gmcell.spice
 .include $ROOT/cells/colcore.spice
 .include $ROOT/cells/column.spice
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
@@ -13,7 +14,7 @@ xdhi hi 0 0 vdd vdd on sky130_fd_sc_hd__buf_2
 xdlo 0 0 0 vdd vdd off sky130_fd_sc_hd__buf_2
 
 * integrating column: reset open, Cs on col, fd from the reset level of the replica
-ibias vdd ibias 2u
+ibias vdd ibias 1u
 xcol col fd fd_off vcas off on off on off ibias vrst vr_out vs_out vdd 0 column
 vfd fd 0 dc 0.6 ac 1
 * col held at vrst for the operating point only
@@ -23,7 +24,7 @@ rlr vr_out 0 1meg
 rls vs_out 0 1meg
 
 * replica in reset gives the fd level
-ibref vdd ibref 2u
+ibref vdd ibref 1u
 xref cref fdref fd_off vcas on off off off off ibref vrst vrref vsref vdd 0 column
 rlrr vrref 0 1meg
 rlsr vsref 0 1meg

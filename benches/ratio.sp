@@ -1,4 +1,5 @@
 * discas gain ratio: dark and lit rows at 250 ns, then at 4 us, sequenced
+.include $ROOT/cells/gmcell.spice
 .include $ROOT/cells/colcore.spice
 .include $ROOT/cells/column.spice
 .include $ROOT/benches/parts/pixel_bench.spice

@@ -1,4 +1,5 @@
 * discas reset start-up from the worst fd and col states
+.include $ROOT/cells/gmcell.spice
 .include $ROOT/cells/colcore.spice
 .include $ROOT/cells/column.spice
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
@@ -15,12 +16,12 @@ xdrstb hi 0 0 vdd vdd rst_b sky130_fd_sc_hd__inv_2
 xdlow 0 0 0 vdd vdd lo sky130_fd_sc_hd__buf_2
 
 * one column for each starting state: fd low or high, col at vrst, low or high
-ib1 vdd ib1 2u
-ib2 vdd ib2 2u
-ib3 vdd ib3 2u
-ib4 vdd ib4 2u
-ib5 vdd ib5 2u
-ib6 vdd ib6 2u
+ib1 vdd ib1 1u
+ib2 vdd ib2 1u
+ib3 vdd ib3 1u
+ib4 vdd ib4 1u
+ib5 vdd ib5 1u
+ib6 vdd ib6 1u
 x1 c1 fd1 fd_off vcas rst rst_b lo lo lo ib1 vrst vr1 vs1 vdd 0 column
 x2 c2 fd2 fd_off vcas rst rst_b lo lo lo ib2 vrst vr2 vs2 vdd 0 column
 x3 c3 fd3 fd_off vcas rst rst_b lo lo lo ib3 vrst vr3 vs3 vdd 0 column

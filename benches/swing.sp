@@ -1,4 +1,5 @@
 * discas full swing at Tch = 4 us: dark, half-swing and four large packets, sequenced
+.include $ROOT/cells/gmcell.spice
 .include $ROOT/cells/colcore.spice
 .include $ROOT/cells/column.spice
 .include $ROOT/benches/parts/pixel_bench.spice

@@ -1,4 +1,8 @@
 * discas column core: sink, sample-and-hold bank and output buffers
+.include sink.spice
+.include shbank.spice
+.include buffer.spice
+
 .subckt colcore col ibias vrst shr shs caprst vr_out vs_out vdd vss
 xsink col ibias vbp vdd vss sink
 xbank col vrst shr shs caprst cr cs vdd vss shbank

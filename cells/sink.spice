@@ -1,11 +1,11 @@
 * discas column current sink and bias
 .subckt sink col ibias vbp vdd vss
-* reference: two 1 uA units, low-voltage cascode, gate taken from the cascode drain
+* reference: two 0.5 uA units, low-voltage cascode, gate taken from the cascode drain
 xr1 nr1 ibias vss vss sky130_fd_pr__nfet_01v8 w=16 l=2.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
 xr2 nr1 ibias vss vss sky130_fd_pr__nfet_01v8 w=16 l=2.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
 xrc ibias vcn nr1 vss sky130_fd_pr__nfet_01v8 w=32 l=4 ad=9.28 as=9.28 pd=64.58 ps=64.58
 
-* output: five 1 uA units, 62 nA/um for gm/ID near 22 at tt (nfet_01v8, L = 2.5),
+* output: five 0.5 uA units, 31 nA/um for gm/ID near 24 at tt (nfet_01v8, L = 2.5),
 * 40 um2 each for 1.9 % current matching
 xo1 no ibias vss vss sky130_fd_pr__nfet_01v8 w=16 l=2.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
 xo2 no ibias vss vss sky130_fd_pr__nfet_01v8 w=16 l=2.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
@@ -15,9 +15,10 @@ xo5 no ibias vss vss sky130_fd_pr__nfet_01v8 w=16 l=2.5 ad=4.64 as=4.64 pd=32.58
 * long wide cascode in weak inversion, leaves the units about 0.12 V
 xoc col vcn no vss sky130_fd_pr__nfet_01v8 w=80 l=4 ad=23.2 as=23.2 pd=160.58 ps=160.58
 
-* pmos bias branch, 2 uA into the vbp diode, long for the buffers' output resistance
+* pmos bias branch, ibias into the vbp diode, long for the buffers' output resistance
 xp1 vbp ibias vss vss sky130_fd_pr__nfet_01v8 w=32 l=2.5 ad=9.28 as=9.28 pd=64.58 ps=64.58
-xpd vbp vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
+* diode at 1 uA, so the buffers get twenty times ibias and the cascode branch twice
+xpd vbp vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * cascode gate branch, 2 uA into a square diode that sets the units' drain near 4 Ut
 xcp vcn vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58

@@ -2,7 +2,7 @@
 * The deck around it gives the start pulses (start_s), the tch bits (t7 to t0)
 * and the packet level (pkt, in fC).
 vdd vdd 0 {vdd}
-ibias vdd ibias 2u
+ibias vdd ibias 1u
 vcas vcas 0 0.25
 vrst vrst_s 0 0.3
 rvrst vrst_s vrst 200
