@@ -273,9 +273,15 @@ def noise(folder):
     report("noise_uv", total * 1e6)
 
 
-BENCHES = {"startup": startup, "loop": loop, "noise": noise, "column": column,
-           "ratio": ratio, "linearity": linearity,
-           "swing": swing}
+BENCHES = {
+    "startup": startup,
+    "loop": loop,
+    "noise": noise,
+    "column": column,
+    "ratio": ratio,
+    "linearity": linearity,
+    "swing": swing,
+}
 
 
 def main(argv=None):
