@@ -4,7 +4,7 @@ PYTHON ?= python3
 CONFIG := signoff/discas.toml
 CORNER ?= tt
 
-.PHONY: all rtl tables layout column test pytest signoff pending clean
+.PHONY: all rtl tables layout plot column test pytest signoff pending clean
 
 all: rtl tables layout
 
@@ -25,6 +25,10 @@ build/gds/colcore.gds: layout/colcore.py
 	mkdir -p build/gds
 	$(PYTHON) layout/colcore.py $@
 
+# layout picture for the README and the datasheet
+plot: build/gds/colcore.gds
+	$(PYTHON) layout/plot.py build/gds/colcore.gds doc/colcore_layout.png
+
 # one sequenced dark and lit row at Tch = 1 us, figures printed
 column: rtl
 	signoff sim $(CONFIG) column --corner $(CORNER) --samples 0
@@ -34,8 +38,13 @@ test: all pytest signoff
 pytest:
 	$(PYTHON) -m pytest -q tests
 
+# the drawn core first, then the whole column; each prints its wall time
 signoff: all
-	signoff run $(CONFIG)
+	@for config in signoff/colcore.toml $(CONFIG); do \
+		start=$$(date +%s); \
+		signoff run $$config || exit 1; \
+		echo "$$config: $$(( $$(date +%s) - start )) s wall"; \
+	done
 
 pending:
 	@echo "Open items (signoff/pending):"

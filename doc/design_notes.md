@@ -39,6 +39,12 @@ column's total conductance during integration is 20 to 50 nS at 0.3 V.
   the worst corner is best (13.8 MOhm). At 2 and 3 um it is near 5 and 11
   MOhm at ss_hot, and at 8 and 16 um the units leave saturation.
 
+- Attempt 3: the pixel current halved to 2.5 uA (ibias 1 uA), which the
+  dark-level budget asked for anyway, so that both sink devices run at half
+  the current with the same drain voltages. The sink gives 57 MOhm at tt,
+  80 MOhm at ss_cold, 30 MOhm at ss_hot and 29 MOhm at ff_hot (``headroom``,
+  schematic), about twice the first cut and still a factor of 7 short.
+
 Both devices sit at about 5 Ut of drain voltage when col is at 0.25 V, and
 the weak-inversion term exp(-Vds/Ut) then sets each device's output
 conductance near 1 to 2 uS at 5 uA. The cascode's gain of about 65 on that
