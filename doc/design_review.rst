@@ -4,7 +4,9 @@ Design review
 The plan of the column was read against the specification by reviewers who
 had no part in it. Each fault below was shown with a failing case and fixed
 in the plan before the cells were written. A second reading of the plan added
-the cases S1 to S3. No limit of the specification was eased.
+the cases S1 to S3. After the first cut had run at every corner, its figures
+and the plan of the drawn core were read again, which added V1 to V7. No
+limit of the specification was eased.
 
 Severity is *fatal* (the column cannot do its job), *serious* (a limit is
 missed at some corner) or *minor*.
@@ -152,3 +154,72 @@ missed at some corner) or *minor*.
        dependence on the edge.
      - ``review_dark_level_4us`` runs ``ratio`` with the pixel near the
        driver (``rowpos`` 0.03) and at the far end (1) at every corner.
+   * - V1
+     - At Tch = 4 us the dark Vr spread over -2 to +117 mV across corners
+       and row-line ends with nothing left for the closed-loop reset noise
+       on fd (0.31 mV rms, about 31 mV rms at the 4 us gain near 100) or
+       for the threshold mismatch of Mrst and its dummy (a dark Vr sigma of
+       8.9 mV at 1 us in 30 mismatch samples at tt). A +3 sigma row near the
+       driver at ss_cold passes +150 mV and a -3 sigma row at the far end at
+       ff_hot falls below -50 mV, where the sink leaves saturation.
+     - serious
+     - The pixel current was halved to 2.5 uA, Mrst and its dummy became a
+       matched nfet_01v8 pair and the injection was centred. The whole
+       spread, mean plus 3 sigma of the root sum of reset noise and
+       mismatch at each corner's gain, is held for Vr and for the dark Vs.
+     - ``darkmc`` under 30 mismatch samples at tt; ``dark`` at every corner
+       and both row-line ends with the plus and minus 3 sigma offsets added
+       to fd after Mrst opens.
+   * - V2
+     - fd is about 66 fF, so 32 uV at fd is about 13 e- rms. Nothing
+       reported the noise in electrons, which is how a low-light sensor is
+       judged.
+     - serious for the product, no limit
+     - The noise bench measures the fd capacitance and prints the
+       conversion gain and the noise in electrons. The column bench prints
+       the capacitance that its packet implies.
+     - ``noise`` figures ``cfd_ff``, ``conversion_uv_per_e`` and
+       ``noise_e``; ``column`` figure ``cfd_implied_ff``.
+   * - V3
+     - A retarget to a 1 us gain of 14 at tt would give about 10.2 to 11 at
+       ss_hot before extraction, since the worst corner reads 0.79 of tt and
+       a lower current widens that.
+     - serious
+     - The target is about 12 at the worst corner on the extracted core.
+       ibias is 1 uA, so the pixel runs at 2.5 uA.
+     - ``gain_1us`` on the extracted core at every corner, in both
+       configurations.
+   * - V4
+     - With the lvt reset pair the dark window still needed about 230 mV
+       of its 200 mV, and the dark Vs, below Vr by the transfer gate's own
+       step, was not counted.
+     - serious
+     - Matched nfet_01v8 pair (the smaller mismatch slope), the window
+       checked per corner at that corner's gain for Vr and Vs.
+     - As V1.
+   * - V5
+     - Lowering gm by running Mcs at a lower gm/ID at 5 uA raises its Vdsat
+       by about 0.1 V, which Mcs's 20 mV margin at ss_cold cannot spare, and
+       raises the sink-dominated noise as 1/gm.
+     - serious
+     - The gain is lowered by the pixel current, with the sink following
+       ibias. Mcs keeps its size.
+     - ``headroom`` (``review_mcs_saturation``) and ``noise`` at every
+       corner.
+   * - V6
+     - A lower pixel current slows the reset loop. Start-up from col at a
+       rail took 223 ns at ss_hot and would take about 420 to 540 ns at 0.4
+       of the current.
+     - serious
+     - The current is 0.5 of the first cut's, and the start-up cases are
+       unchanged.
+     - ``startup`` at every corner (``reset_startup``).
+   * - V7
+     - The whole CI run of the first cut took 35 minutes in a clean clone
+       (174 CPU-minutes), most of it in the sequenced benches, before
+       extraction, the core's configuration and the faults were added.
+     - serious
+     - The 40 MHz clock reaches the sequencer's adc bridge from its 100 Ohm
+       source without a kit buffer, the ratio bench runs once a corner, and
+       rows that no figure needs were cut.
+     - The CI log prints each configuration's wall time.
