@@ -50,7 +50,7 @@ cadc adce 0 2p
 .control
 op
 let fd = v(fda)
-let vov = @m.xa.xpix.xrst.msky130_fd_pr__nfet_01v8_lvt[vgs] - @m.xa.xpix.xrst.msky130_fd_pr__nfet_01v8_lvt[vth]
+let vov = @m.xa.xpix.xrst.msky130_fd_pr__nfet_01v8[vgs] - @m.xa.xpix.xrst.msky130_fd_pr__nfet_01v8[vth]
 let xr = v(xa.xpix.x)
 let mrs_r = v(xa.xpix.x) - v(cola) - abs(@m.xa.xpix.xrs.msky130_fd_pr__pfet_01v8[vdsat])
 echo fd_reset = $&fd
@@ -72,6 +72,14 @@ echo mrs_margin_integrate = $&mrs_i
 echo col_current_na = $&icol
 let vsg = v(oute) - v(ine)
 echo buffer_vsg = $&vsg
+
+* vcas window: Mrs saturated in Reset, Mcs saturated while integrating
+save all @m.xa.xpix.xrs.msky130_fd_pr__pfet_01v8[vdsat] @m.xb.xpix.xcs.msky130_fd_pr__pfet_01v8[vdsat]
+dc vcas -1.0 1.2 0.02
+let mrs_w = v(xa.xpix.x) - v(cola) - abs(@m.xa.xpix.xrs.msky130_fd_pr__pfet_01v8[vdsat])
+let mcs_w = v(vdd) - v(xb.xpix.x) - abs(@m.xb.xpix.xcs.msky130_fd_pr__pfet_01v8[vdsat])
+meas dc vcas_min when mrs_w=0 rise=1
+meas dc vcas_max when mcs_w=0 fall=1
 
 dc vcolb 0.2 0.8 0.005
 let icolb = i(vcolb)
@@ -109,8 +117,9 @@ let gain = deriv(v(oute))
 meas dc g_low find gain at=0.3
 meas dc g_high find gain at=0.7
 meas dc out_top find v(oute) at=0.75
+meas dc vdd_top find v(vdd) at=0.75
 let gdiff = 100 * abs(g_high - g_low) / g_low
-let vsd = v(vdd) - out_top
+let vsd = vdd_top - out_top
 echo buffer_gain = $&g_low
 echo buffer_gain_change_pct = $&gdiff
 echo buffer_source_vsd_top = $&vsd

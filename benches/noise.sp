@@ -39,11 +39,15 @@ echo fd_level = $&level
 alter vfd dc = $&level
 op
 echo col_bias = $&v(col)
-noise v(col) vfd dec 20 1 10g
-setplot previous
 
+* fd admittance, capacitive at 1 MHz
+ac lin 1 1meg 1meg
 set wr_singlescale
 set wr_vecnames
+wrdata noise_fd.txt i(vfd)
+
+noise v(col) vfd dec 20 1 10g
+setplot previous
 wrdata noise.txt inoise_spectrum
 
 * fd noise of the closed reset loop, which the row keeps when Mrst opens

@@ -11,6 +11,7 @@ from discas import measure
 
 CLOCK = 25e-9
 VRST = 0.3
+ELECTRON = 1.602176634e-19
 
 
 def run_folder():
@@ -160,6 +161,10 @@ def report_row(prefix, row):
     report(f"{prefix}vs_mv", (row.cs - VRST) * 1e3)
 
 
+# charge of the lit row's packet in column.sp
+COLUMN_PACKET = 0.4e-15
+
+
 def column(folder):
     dark, lit = read_rows(folder / "column.txt", 2)
     check_period([dark, lit], 40)
@@ -175,6 +180,11 @@ def column(folder):
     report("power_mw", lit.power * 1e3)
     report("gain_raw", lit.gain())
     report("gain", lit.gain(dark))
+    report("cfd_implied_ff", COLUMN_PACKET / (lit.step - dark.step) * 1e15)
+
+
+# the short row's packet gives at least this much CDS output over its dark row
+SHORT_MINIMUM = 50e-3
 
 
 def ratio(folder):
@@ -185,6 +195,11 @@ def ratio(folder):
     report_row("short_", short)
     report_row("long_dark_", long_dark)
     report_row("long_", long)
+    short_signal = short.cds - short_dark.cds
+    if short_signal < SHORT_MINIMUM:
+        raise measure.MeasureError(f"the 250 ns row gives only {short_signal * 1e3:.1f} mV of CDS output")
+    if long.cs - VRST > SWING:
+        raise measure.MeasureError(f"the 4 us row holds {(long.cs - VRST) * 1e3:.0f} mV, past the swing")
     report("reset_offset_mv", (long_dark.cr - VRST) * 1e3)
     report("dark_step_pct", 100 * long_dark.step / long.step)
     report("gain_250ns_raw", short.gain())
@@ -199,10 +214,11 @@ def ratio(folder):
 
 # Rows whose held signal level passes vrst + 0.4 V are left out of the fit
 SWING = 0.4
+LINEARITY_ROWS = 9
 
 
 def linearity(folder):
-    rows = read_rows(folder / "linearity.txt", 12)
+    rows = read_rows(folder / "linearity.txt", LINEARITY_ROWS)
     check_period(rows, 40)
     inside = [row for row in rows if row.cs - VRST <= SWING]
     if len(inside) < 5:
@@ -235,6 +251,140 @@ def swing(folder):
     report("gain_half_swing", half_gain)
     report("gain_full_swing", top_gain)
     report("compression_pct", 100 * (1 - top_gain / half_gain))
+
+
+# Dark level at 4 us
+
+def darkmc(folder):
+    warm, row = read_rows(folder / "darkmc.txt", 2)
+    check_period([warm], 4)
+    check_period([row], 160)
+    report("vr_mv", (row.cr - VRST) * 1e3)
+    report("vs_mv", (row.cs - VRST) * 1e3)
+
+
+def signed_worst(values):
+    """The value of largest magnitude, with its sign."""
+    values = np.asarray(values, dtype=float)
+    if values.size == 0 or not np.all(np.isfinite(values)):
+        raise measure.MeasureError("no finite values to pick a worst from")
+    return float(values[np.argmax(np.abs(values))])
+
+
+def fd_capacitance(path, name):
+    """fd capacitance from the admittance of the source that drives fd in a .ac."""
+    data = measure.read_wrdata(path, [name])
+    frequency = data["frequency"][0]
+    current = np.asarray(data[name])[0]
+    if not np.iscomplexobj(current) or frequency <= 0:
+        raise measure.MeasureError(f"{path.name}: {name} is not an ac current")
+    capacitance = -current.imag / (2 * np.pi * frequency)
+    if capacitance <= 0:
+        raise measure.MeasureError(f"{path.name}: fd is not capacitive ({capacitance:.3g} F)")
+    return float(capacitance)
+
+
+# The dark deck cannot run a .noise of its own, because the Icarus runtime
+# serves one analysis a run. Its reserve takes the closed-loop reset noise on fd
+# from the noise bench (fd_reset_noise_uv, schematic) at each corner, and the
+# mismatch sigma on fd from darkmc at tt (21.5 mV of dark Vr over 30 samples at
+# the 4 us gain of 59.3).
+RESET_NOISE = {"tt": 316e-6, "ss_cold": 281e-6, "ss_hot": 349e-6, "ff_hot": 351e-6}
+MISMATCH = 363e-6
+
+
+def reserve_sigma():
+    corner = os.environ.get("SIGNOFF_CORNER")
+    if corner not in RESET_NOISE:
+        raise measure.MeasureError(f"no reset noise for corner {corner!r}")
+    return RESET_NOISE[corner], MISMATCH
+
+
+def dark(folder):
+    warm, *rows = read_rows(folder / "dark.txt", 7)
+    check_period([warm], 4)
+    check_period(rows, 160)
+    reset, mismatch = reserve_sigma()
+    sigma = np.hypot(reset, mismatch)
+    report("fd_reset_noise_uv", reset * 1e6)
+    report("fd_mismatch_uv", mismatch * 1e6)
+    report("fd_sigma_uv", sigma * 1e6)
+    named = dict(zip(["nominal", "plus", "minus"], zip(rows[0::2], rows[1::2])))
+    for name, (dark_row, lit_row) in named.items():
+        report_row(f"{name}_dark_", dark_row)
+        report_row(f"{name}_lit_", lit_row)
+
+    nominal_dark, nominal_lit = named["nominal"]
+    report("reset_offset_mv", (nominal_dark.cr - VRST) * 1e3)
+    nominal_gain = nominal_lit.gain(nominal_dark)
+    report("gain_4us", nominal_gain)
+    # The shifted rows move fd by at least 3 sigma, and their dark levels and
+    # gain changes are scaled back to exactly 3 sigma. Both are close to linear
+    # in the shift, since the gain moves by a few percent across it.
+    changes = []
+    vr = [nominal_dark.cr - VRST]
+    vs = [nominal_dark.cs - VRST]
+    for name, sign in (("plus", 1), ("minus", -1)):
+        dark_row, lit_row = named[name]
+        shift = dark_row.fd_gap - nominal_dark.fd_gap
+        report(f"{name}_fd_shift_mv", shift * 1e3)
+        if sign * shift < 3 * sigma:
+            raise measure.MeasureError(
+                f"the {name} rows move fd by {shift * 1e3:.3f} mV, short of 3 sigma "
+                f"({3 * sigma * 1e3:.3f} mV)")
+        scale = 3 * sigma / abs(shift)
+        vr.append(vr[0] + scale * (dark_row.cr - nominal_dark.cr))
+        vs.append(vs[0] + scale * (dark_row.cs - nominal_dark.cs))
+        report(f"{name}_vr_3sigma_mv", vr[-1] * 1e3)
+        report(f"{name}_vs_3sigma_mv", vs[-1] * 1e3)
+        change = 100 * (lit_row.gain(dark_row) / nominal_gain - 1)
+        report(f"{name}_gain_change_pct", change)
+        changes.append(scale * change)
+    report("gain_change_pct", signed_worst(changes))
+
+    vr = np.array(vr) * 1e3
+    vs = np.array(vs) * 1e3
+    report("vr_high_mv", vr.max())
+    report("vr_low_mv", vr.min())
+    report("vs_high_mv", vs.max())
+    report("vs_low_mv", vs.min())
+    report("dark_high_mv", max(vr.max(), vs.max()))
+    report("dark_low_mv", min(vr.min(), vs.min()))
+
+
+# Driver skew
+
+# the second column's signals, under the names of the normal column's
+LATE_SIGNALS = {"v(shs)": "v(shs_late)", "v(fd)": "v(fd_late)",
+                "v(xcol.xcore.cr)": "v(xlate.xcore.cr)", "v(xcol.xcore.cs)": "v(xlate.xcore.cs)",
+                "v(xadcr.sample)": "v(xadcrlate.sample)", "v(xadcs.sample)": "v(xadcslate.sample)"}
+LIT_MINIMUM = 50e-3
+
+
+def skew(folder):
+    path = folder / "skew.txt"
+    data = measure.read_wrdata(path, ROW_SIGNALS + list(LATE_SIGNALS.values()))
+    vdd = supply()
+    starts = crossings(data["time"], data["v(rst)"], vdd / 2, True)
+    if starts.size != 1:
+        raise measure.MeasureError(f"{starts.size} rows in {path.name}, expected 1")
+    end = data["time"][-1]
+    normal = Row(data, starts[0], end, vdd)
+    late = Row({**data, **{name: data[other] for name, other in LATE_SIGNALS.items()}},
+               starts[0], end, vdd)
+    check_period([normal, late], 40)
+
+    delay = late.hold - normal.hold
+    if delay <= 0:
+        raise measure.MeasureError(f"the delayed shs falls {-delay * 1e12:.0f} ps before the normal one")
+    signal = normal.cs - VRST
+    if signal < LIT_MINIMUM:
+        raise measure.MeasureError(f"the lit row holds only {signal * 1e3:.1f} mV above vrst")
+    report("shs_delay_ps", delay * 1e12)
+    report("vs_mv", signal * 1e3)
+    report("vs_late_mv", (late.cs - VRST) * 1e3)
+    report("vs_shift_uv", (late.cs - normal.cs) * 1e6)
+    report("vs_change_pct", 100 * abs(late.cs - normal.cs) / signal)
 
 
 # Start-up
@@ -271,6 +421,11 @@ def noise(folder):
     total = measure.input_referred_noise(
         data["frequency"], data["inoise_spectrum"], tch, t0, amplitude=True)
     report("noise_uv", total * 1e6)
+    capacitance = fd_capacitance(folder / "noise_fd.txt", "i(vfd)")
+    conversion = ELECTRON / capacitance
+    report("cfd_ff", capacitance * 1e15)
+    report("conversion_uv_per_e", conversion * 1e6)
+    report("noise_e", total / conversion)
 
 
 BENCHES = {
@@ -281,6 +436,9 @@ BENCHES = {
     "ratio": ratio,
     "linearity": linearity,
     "swing": swing,
+    "darkmc": darkmc,
+    "dark": dark,
+    "skew": skew,
 }
 
 

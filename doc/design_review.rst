@@ -48,7 +48,9 @@ missed at some corner) or *minor*.
      - vcas is 0.25 V.
      - ``headroom`` prints ``mcs_margin_integrate``,
        ``mrs_margin_reset``, ``mrs_margin_integrate`` (Vsd less Vdsat) and
-       ``x_step_mv`` at every corner.
+       ``x_step_mv`` at every corner, and sweeps vcas for the window
+       ``vcas_min`` to ``vcas_max`` (``review_vcas_window_low`` and
+       ``review_vcas_window_high``).
    * - R4
      - A strong-inversion sink needs 0.3 to 0.66 V, but integration starts
        at vrst = 0.3 V. Its current would follow col and the ratio would
@@ -66,7 +68,9 @@ missed at some corner) or *minor*.
      - One all-open clock follows each integration, a start is taken only
        after one Hold clock, and every switch output comes from a flop.
      - The sequencer testbench checks the all-open clocks and the ignored
-       starts.
+       starts. ``skew`` runs a lit 1 us row with two more kit buffers in the
+       shs path beside the normal one and prints ``vs_change_pct``
+       (``review_shs_skew``, at most 0.1 %).
    * - R6
      - With short Mrs devices the 255 unselected rows leak tens of nA and
        add 70 to 260 nS at ff_hot. The 4 us gain drops by up to 21 %.
@@ -220,6 +224,7 @@ missed at some corner) or *minor*.
        extraction, the core's configuration and the faults were added.
      - serious
      - The 40 MHz clock reaches the sequencer's adc bridge from its 100 Ohm
-       source without a kit buffer, the ratio bench runs once a corner, and
-       rows that no figure needs were cut.
+       source without a kit buffer, the sequenced benches take steps of up
+       to 1 ns, the ratio bench runs once a corner, and rows that no figure
+       needs were cut.
      - The CI log prints each configuration's wall time.

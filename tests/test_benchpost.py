@@ -1,4 +1,6 @@
+import shutil
 from dataclasses import dataclass
+from pathlib import Path
 
 import numpy as np
 import pytest
@@ -37,6 +39,7 @@ class RowSpec:
     hold: int = 80
     lag: tuple = (20e-3, 20e-3)
     tau: tuple = (20e-9, 20e-9)
+    shift: float = 0.0
 
 
 def phases(origin, tch):
@@ -118,8 +121,8 @@ def build_rows(rows, vdd=VDD, current=CURRENT, first=4 * CLOCK):
         after = FD_CLAMPED - row.step
         corners += [
             (t["reset"], level), (t["reset"] + EDGE, FD_RESET),
-            (t["gap"], FD_RESET), (t["gap"] + EDGE, FD_GAP),
-            (t["clamp_r"], FD_GAP), (t["clamp_r"] + EDGE, FD_CLAMPED),
+            (t["gap"], FD_RESET), (t["gap"] + EDGE, FD_GAP + row.shift),
+            (t["clamp_r"], FD_GAP + row.shift), (t["clamp_r"] + EDGE, FD_CLAMPED),
             (t["integrate_r"], FD_CLAMPED), (t["gap_r"], FD_CLAMPED + COUPLING),
             (t["clamp_s"], FD_CLAMPED + COUPLING), (t["clamp_s"] + EDGE, FD_CLAMPED),
             (t["transfer"], FD_CLAMPED), (t["transfer"] + EDGE, FD_CLAMPED + FEEDTHROUGH),
@@ -193,6 +196,7 @@ def test_column_gain(tmp_path, capsys):
     assert values["dark_mv"] == pytest.approx(60.0, rel=1e-5)
     assert values["reset_offset_mv"] == pytest.approx(20.0, rel=1e-5)
     assert values["lit_vs_mv"] == pytest.approx(LIT.vs * 1e3, rel=1e-5)
+    assert values["cfd_implied_ff"] == pytest.approx(0.4e-15 / 10e-3 * 1e15, rel=1e-5)
 
 
 def test_column_fd_levels_after_reset_and_clamp(tmp_path, capsys):
@@ -333,7 +337,7 @@ def test_supply_not_set(tmp_path, monkeypatch, capsys):
 
 # Linearity bench
 
-def linearity_file(folder, slope, curvature, vr=20e-3, count=12, unit=4e-3):
+def linearity_file(folder, slope, curvature, vr=20e-3, count=benchpost.LINEARITY_ROWS, unit=5e-3):
     steps = unit * np.arange(1, count + 1)
     rows = [RowSpec(step=step, vr=vr, vs=vr + slope * step + curvature * step ** 2,
                     tch=40, hold=20, lag=(5e-3, 5e-3), tau=(10e-9, 10e-9))
@@ -356,20 +360,20 @@ def quadratic_fit(slope, curvature, steps):
 def test_linearity_of_quadratic_transfer(tmp_path, capsys):
     steps, levels = linearity_file(tmp_path, slope=12.0, curvature=-60.0)
     inside = steps[levels <= benchpost.SWING]
-    assert inside.size == 9
+    assert inside.size == 7
     line, nonlinearity = quadratic_fit(12.0, -60.0, inside)
     everything = quadratic_fit(12.0, -60.0, steps)[1]
     assert abs(everything - nonlinearity) > 0.5
 
     values = run_bench(benchpost.linearity, tmp_path, capsys)
-    assert values["rows_fitted"] == 9
-    assert values["swing_mv"] == pytest.approx(levels[8] * 1e3, rel=1e-5)
+    assert values["rows_fitted"] == 7
+    assert values["swing_mv"] == pytest.approx(levels[6] * 1e3, rel=1e-5)
     assert values["gain"] == pytest.approx(line, rel=1e-5)
     assert values["nonlinearity_pct"] == pytest.approx(nonlinearity, rel=1e-4)
 
 
 def test_linearity_of_straight_transfer(tmp_path, capsys):
-    linearity_file(tmp_path, slope=8.0, curvature=0.0, unit=3.8e-3)
+    linearity_file(tmp_path, slope=8.0, curvature=0.0)
     values = run_bench(benchpost.linearity, tmp_path, capsys)
     assert values["gain"] == pytest.approx(8.0, rel=1e-5)
     assert values["nonlinearity_pct"] == pytest.approx(0.0, abs=1e-4)
@@ -383,6 +387,13 @@ def test_linearity_too_few_rows_inside_swing(tmp_path, capsys):
     assert benchpost.main(["linearity", "--folder", str(tmp_path)]) != 0
 
 
+def test_linearity_wrong_number_of_rows(tmp_path, capsys):
+    linearity_file(tmp_path, slope=8.0, curvature=0.0, count=12, unit=3.5e-3)
+    with pytest.raises(MeasureError, match="rows in"):
+        benchpost.linearity(tmp_path)
+    assert benchpost.main(["linearity", "--folder", str(tmp_path)]) != 0
+
+
 def test_linearity_rows_short_of_swing(tmp_path, capsys):
     linearity_file(tmp_path, slope=2.0, curvature=0.0)
     with pytest.raises(MeasureError, match="of the swing"):
@@ -392,7 +403,7 @@ def test_linearity_rows_short_of_swing(tmp_path, capsys):
 
 # Ratio bench
 
-SHORT_GAIN = 1.5
+SHORT_GAIN = 6.0
 LONG_GAIN = 24.0
 SHORT_DARK = RowSpec(step=1e-3, vr=10e-3, vs=25e-3, tch=10)
 SHORT_LIT = RowSpec(step=11e-3, vr=11e-3, vs=11e-3 + 15e-3 + SHORT_GAIN * 10e-3, tch=10)
@@ -417,7 +428,7 @@ def test_ratio_gains(tmp_path, capsys):
     assert values["gain_250ns"] == pytest.approx(SHORT_GAIN, rel=1e-5)
     assert values["gain_4us"] == pytest.approx(LONG_GAIN, rel=1e-5)
     assert values["ratio"] == pytest.approx(LONG_GAIN / SHORT_GAIN, rel=1e-5)
-    assert values["gain_250ns_raw"] == pytest.approx(30e-3 / 11e-3, rel=1e-5)
+    assert values["gain_250ns_raw"] == pytest.approx(75e-3 / 11e-3, rel=1e-5)
     assert values["gain_4us_raw"] == pytest.approx(320e-3 / 12e-3, rel=1e-5)
     assert values["reset_offset_mv"] == pytest.approx(20.0, rel=1e-5)
     assert values["dark_step_pct"] == pytest.approx(100 * 2 / 12, rel=1e-5)
@@ -442,6 +453,23 @@ def test_ratio_dark_correction_uses_own_period(tmp_path, capsys):
 def test_ratio_long_rows_first_raise(tmp_path, capsys):
     ratio_file(tmp_path, [LONG_DARK, LONG_LIT, SHORT_DARK, SHORT_LIT])
     with pytest.raises(MeasureError, match="integrates for"):
+        benchpost.ratio(tmp_path)
+    assert benchpost.main(["ratio", "--folder", str(tmp_path)]) != 0
+
+
+def test_ratio_short_row_under_minimum_output(tmp_path, capsys):
+    # 45 mV of packet signal on top of the dark row's 15 mV
+    short = RowSpec(step=11e-3, vr=11e-3, vs=11e-3 + 15e-3 + 45e-3, tch=10)
+    ratio_file(tmp_path, [SHORT_DARK, short, LONG_DARK, LONG_LIT])
+    with pytest.raises(MeasureError, match="CDS output"):
+        benchpost.ratio(tmp_path)
+    assert benchpost.main(["ratio", "--folder", str(tmp_path)]) != 0
+
+
+def test_ratio_long_row_past_swing(tmp_path, capsys):
+    long = RowSpec(step=20e-3, vr=21e-3, vs=0.41, tch=160)
+    ratio_file(tmp_path, [SHORT_DARK, SHORT_LIT, LONG_DARK, long])
+    with pytest.raises(MeasureError, match="past the swing"):
         benchpost.ratio(tmp_path)
     assert benchpost.main(["ratio", "--folder", str(tmp_path)]) != 0
 
@@ -509,3 +537,309 @@ def test_swing_top_row_short_of_swing(tmp_path, capsys):
     with pytest.raises(MeasureError, match="reaches only"):
         benchpost.swing(tmp_path)
     assert benchpost.main(["swing", "--folder", str(tmp_path)]) != 0
+
+
+# Dark benches
+
+DARK_STEP = -0.3e-3
+LIT_STEP = 2.7e-3
+DARK_SHIFT = 1.2e-3
+
+
+def dark_pair(vr, offset, gain, shift):
+    dark = RowSpec(step=DARK_STEP, vr=vr, vs=vr + offset, tch=160, hold=20, shift=shift)
+    lit = RowSpec(step=LIT_STEP, vr=vr, vs=vr + offset + gain * (LIT_STEP - DARK_STEP),
+                  tch=160, hold=20, shift=shift)
+    return [dark, lit]
+
+
+@pytest.fixture
+def reserve(monkeypatch):
+    monkeypatch.setenv("SIGNOFF_CORNER", "ss_hot")
+    monkeypatch.setattr(benchpost, "RESET_NOISE", {"tt": 0.5e-3, "ss_hot": 0.3e-3})
+    monkeypatch.setattr(benchpost, "MISMATCH", 0.2e-3)
+
+
+WARM = RowSpec(step=DARK_STEP, vr=-40e-3, vs=-40e-3, tch=4, hold=20, shift=-3e-3)
+
+
+def dark_file(folder, vr=(60e-3, 110e-3, 10e-3), offset=-15e-3, gains=(50.0, 51.0, 48.0),
+              shift=DARK_SHIFT):
+    rows = [WARM]
+    for level, gain, sign in zip(vr, gains, (0, 1, -1)):
+        rows += dark_pair(level, offset, gain, sign * shift)
+    table, _ = build_rows(rows)
+    write_wrdata(folder / "dark.txt", table)
+
+
+# the rows are shifted by 1.2 mV and 3 sigma is 1.0817 mV
+SCALE = 3 * np.hypot(0.3e-3, 0.2e-3) / DARK_SHIFT
+
+
+def test_dark_levels_and_gain_change(tmp_path, capsys, reserve):
+    dark_file(tmp_path)
+    values = run_bench(benchpost.dark, tmp_path, capsys)
+    high = 60.0 + SCALE * 50.0
+    low = 60.0 - SCALE * 50.0
+    assert values["reset_offset_mv"] == pytest.approx(60.0, rel=1e-5)
+    assert values["gain_4us"] == pytest.approx(50.0, rel=1e-5)
+    assert values["plus_gain_change_pct"] == pytest.approx(2.0, rel=1e-4)
+    assert values["minus_gain_change_pct"] == pytest.approx(-4.0, rel=1e-4)
+    assert values["gain_change_pct"] == pytest.approx(-4.0 * SCALE, rel=1e-4)
+    assert values["plus_fd_shift_mv"] == pytest.approx(1.2, rel=1e-5)
+    assert values["minus_fd_shift_mv"] == pytest.approx(-1.2, rel=1e-5)
+    assert values["plus_dark_vr_mv"] == pytest.approx(110.0, rel=1e-5)
+    assert values["minus_lit_vr_mv"] == pytest.approx(10.0, rel=1e-5)
+    assert values["plus_vr_3sigma_mv"] == pytest.approx(high, rel=1e-5)
+    assert values["minus_vs_3sigma_mv"] == pytest.approx(low - 15.0, rel=1e-5)
+    assert values["vr_high_mv"] == pytest.approx(high, rel=1e-5)
+    assert values["vr_low_mv"] == pytest.approx(low, rel=1e-5)
+    assert values["vs_high_mv"] == pytest.approx(high - 15.0, rel=1e-5)
+    assert values["vs_low_mv"] == pytest.approx(low - 15.0, rel=1e-5)
+    assert values["dark_high_mv"] == pytest.approx(high, rel=1e-5)
+    assert values["dark_low_mv"] == pytest.approx(low - 15.0, rel=1e-5)
+    assert values["fd_reset_noise_uv"] == pytest.approx(300.0, rel=1e-5)
+    assert values["fd_sigma_uv"] == pytest.approx(1e6 * np.hypot(0.3e-3, 0.2e-3), rel=1e-5)
+
+
+def test_dark_shift_short_of_three_sigma(tmp_path, capsys, reserve):
+    # 3 sigma is 1.08 mV, so a 1.0 mV shift does not cover it
+    dark_file(tmp_path, shift=1.0e-3)
+    with pytest.raises(MeasureError, match="short of 3 sigma"):
+        benchpost.dark(tmp_path)
+    assert benchpost.main(["dark", "--folder", str(tmp_path)]) != 0
+
+
+def test_dark_shift_with_swapped_sign(tmp_path, capsys, reserve):
+    dark_file(tmp_path, shift=-DARK_SHIFT)
+    with pytest.raises(MeasureError, match="short of 3 sigma"):
+        benchpost.dark(tmp_path)
+
+
+def test_dark_at_unknown_corner(tmp_path, capsys, reserve, monkeypatch):
+    dark_file(tmp_path)
+    monkeypatch.setenv("SIGNOFF_CORNER", "fs_cold")
+    with pytest.raises(MeasureError, match="corner"):
+        benchpost.dark(tmp_path)
+    monkeypatch.delenv("SIGNOFF_CORNER")
+    with pytest.raises(MeasureError, match="corner"):
+        benchpost.dark(tmp_path)
+
+
+def test_dark_reserve_follows_corner(tmp_path, capsys, reserve, monkeypatch):
+    # at tt 3 sigma is 1.62 mV, so the 1.2 mV rows no longer cover it
+    dark_file(tmp_path)
+    monkeypatch.setenv("SIGNOFF_CORNER", "tt")
+    with pytest.raises(MeasureError, match="short of 3 sigma"):
+        benchpost.dark(tmp_path)
+
+
+def test_dark_worst_in_other_order(tmp_path, capsys, reserve):
+    dark_file(tmp_path, vr=(60e-3, 5e-3, 120e-3), offset=20e-3, gains=(50.0, 53.0, 49.0))
+    values = run_bench(benchpost.dark, tmp_path, capsys)
+    high = 60.0 + SCALE * 60.0
+    low = 60.0 - SCALE * 55.0
+    assert values["gain_change_pct"] == pytest.approx(6.0 * SCALE, rel=1e-4)
+    assert values["plus_gain_change_pct"] == pytest.approx(6.0, rel=1e-4)
+    assert values["vr_high_mv"] == pytest.approx(high, rel=1e-5)
+    assert values["vr_low_mv"] == pytest.approx(low, rel=1e-5)
+    assert values["dark_high_mv"] == pytest.approx(high + 20.0, rel=1e-5)
+    assert values["dark_low_mv"] == pytest.approx(low, rel=1e-5)
+
+
+def test_dark_nominal_row_sets_the_worst(tmp_path, capsys, reserve):
+    # rows shifted the wrong way round on the dark level leave the nominal row highest
+    dark_file(tmp_path, vr=(60e-3, 40e-3, 50e-3), offset=-15e-3, gains=(50.0, 50.0, 50.0))
+    values = run_bench(benchpost.dark, tmp_path, capsys)
+    assert values["vr_high_mv"] == pytest.approx(60.0, rel=1e-5)
+    assert values["vr_low_mv"] == pytest.approx(60.0 - SCALE * 20.0, rel=1e-5)
+
+
+@pytest.mark.parametrize("values, worst", [((2.0, -4.0), -4.0), ((-6.0, 4.0), -6.0),
+                                           ((6.0, -2.0), 6.0), ((1.0, 3.0), 3.0)])
+def test_signed_worst(values, worst):
+    assert benchpost.signed_worst(values) == worst
+
+
+@pytest.mark.parametrize("values", [(), (1.0, float("nan"))])
+def test_signed_worst_without_values(values):
+    with pytest.raises(MeasureError):
+        benchpost.signed_worst(values)
+
+
+@pytest.mark.parametrize("count", [4, 7])
+def test_dark_wrong_number_of_rows(tmp_path, capsys, reserve, count):
+    rows = [WARM] + (dark_pair(0.05, 0.0, 50.0, 0.0) * 4)[:count]
+    table, _ = build_rows(rows)
+    write_wrdata(tmp_path / "dark.txt", table)
+    with pytest.raises(MeasureError, match="rows"):
+        benchpost.dark(tmp_path)
+    assert benchpost.main(["dark", "--folder", str(tmp_path)]) != 0
+
+
+def test_dark_without_short_first_row(tmp_path, capsys, reserve):
+    rows = [dark_pair(0.05, 0.0, 50.0, 0.0)[0]] + dark_pair(0.05, 0.0, 50.0, 0.0) * 3
+    table, _ = build_rows(rows)
+    write_wrdata(tmp_path / "dark.txt", table)
+    with pytest.raises(MeasureError, match="integrates for"):
+        benchpost.dark(tmp_path)
+
+
+def test_dark_missing_file(tmp_path, capsys):
+    with pytest.raises(MeasureError):
+        benchpost.dark(tmp_path)
+    assert benchpost.main(["dark", "--folder", str(tmp_path)]) != 0
+
+
+def test_darkmc_levels(tmp_path, capsys):
+    table, _ = build_rows([WARM, RowSpec(step=DARK_STEP, vr=45e-3, vs=30e-3, tch=160, hold=20)])
+    write_wrdata(tmp_path / "darkmc.txt", table)
+    values = run_bench(benchpost.darkmc, tmp_path, capsys)
+    assert values["vr_mv"] == pytest.approx(45.0, rel=1e-5)
+    assert values["vs_mv"] == pytest.approx(30.0, rel=1e-5)
+
+
+def test_darkmc_short_period(tmp_path, capsys):
+    table, _ = build_rows([WARM, RowSpec(step=DARK_STEP, vr=45e-3, vs=30e-3, tch=40, hold=20)])
+    write_wrdata(tmp_path / "darkmc.txt", table)
+    with pytest.raises(MeasureError, match="integrates for"):
+        benchpost.darkmc(tmp_path)
+    assert benchpost.main(["darkmc", "--folder", str(tmp_path)]) != 0
+
+
+def test_darkmc_without_short_first_row(tmp_path, capsys):
+    row = RowSpec(step=DARK_STEP, vr=45e-3, vs=30e-3, tch=160, hold=20)
+    table, _ = build_rows([row, row])
+    write_wrdata(tmp_path / "darkmc.txt", table)
+    with pytest.raises(MeasureError, match="integrates for"):
+        benchpost.darkmc(tmp_path)
+
+
+def test_darkmc_missing_file(tmp_path, capsys):
+    with pytest.raises(MeasureError):
+        benchpost.darkmc(tmp_path)
+    assert benchpost.main(["darkmc", "--folder", str(tmp_path)]) != 0
+
+
+# Skew bench
+
+SKEW_ROW = RowSpec(step=12e-3, vr=20e-3, vs=200e-3, hold=20)
+SKEW_DELAY = 0.3e-9
+LATE_NAMES = list(benchpost.LATE_SIGNALS.values())
+
+
+def skew_file(folder, late_vs, delay=SKEW_DELAY, rows=1, names=None):
+    table, _ = build_rows([SKEW_ROW] * rows)
+    late_row = RowSpec(step=SKEW_ROW.step, vr=SKEW_ROW.vr, vs=late_vs, hold=SKEW_ROW.hold)
+    late, _ = build_rows([late_row] * rows)
+    time = table["time"]
+    assert np.array_equal(time, late["time"])
+    for name, other in benchpost.LATE_SIGNALS.items():
+        table[other] = late[name]
+    table["v(shs_late)"] = np.interp(time - delay, time, table["v(shs)"])
+    names = benchpost.ROW_SIGNALS + LATE_NAMES if names is None else names
+    write_wrdata(folder / "skew.txt", table, names=names)
+
+
+@pytest.mark.parametrize("late_vs", [200.1e-3, 199.9e-3], ids=["late_higher", "late_lower"])
+def test_skew_change(tmp_path, capsys, late_vs):
+    skew_file(tmp_path, late_vs)
+    values = run_bench(benchpost.skew, tmp_path, capsys)
+    assert values["vs_mv"] == pytest.approx(200.0, rel=1e-6)
+    assert values["vs_late_mv"] == pytest.approx(late_vs * 1e3, rel=1e-6)
+    assert values["vs_shift_uv"] == pytest.approx((late_vs - 0.2) * 1e6, rel=1e-3)
+    assert values["vs_change_pct"] == pytest.approx(0.05, rel=1e-3)
+    assert values["shs_delay_ps"] == pytest.approx(300.0, rel=1e-3)
+
+
+def test_skew_late_edge_first(tmp_path, capsys):
+    skew_file(tmp_path, 200.1e-3, delay=-SKEW_DELAY)
+    with pytest.raises(MeasureError, match="before the normal"):
+        benchpost.skew(tmp_path)
+    assert benchpost.main(["skew", "--folder", str(tmp_path)]) != 0
+
+
+def test_skew_dark_row(tmp_path, capsys):
+    table, _ = build_rows([RowSpec(step=2e-3, vr=20e-3, vs=30e-3, hold=20)])
+    for name, other in benchpost.LATE_SIGNALS.items():
+        table[other] = table[name]
+    table["v(shs_late)"] = np.interp(table["time"] - SKEW_DELAY, table["time"], table["v(shs)"])
+    write_wrdata(tmp_path / "skew.txt", table, names=benchpost.ROW_SIGNALS + LATE_NAMES)
+    with pytest.raises(MeasureError, match="holds only"):
+        benchpost.skew(tmp_path)
+    assert benchpost.main(["skew", "--folder", str(tmp_path)]) != 0
+
+
+def test_skew_two_rows(tmp_path, capsys):
+    skew_file(tmp_path, 200.1e-3, rows=2)
+    with pytest.raises(MeasureError, match="rows"):
+        benchpost.skew(tmp_path)
+    assert benchpost.main(["skew", "--folder", str(tmp_path)]) != 0
+
+
+def test_skew_missing_late_column(tmp_path, capsys):
+    skew_file(tmp_path, 200.1e-3, names=benchpost.ROW_SIGNALS + LATE_NAMES[1:])
+    with pytest.raises(MeasureError):
+        benchpost.skew(tmp_path)
+    assert benchpost.main(["skew", "--folder", str(tmp_path)]) != 0
+
+
+def test_skew_missing_file(tmp_path, capsys):
+    with pytest.raises(MeasureError):
+        benchpost.skew(tmp_path)
+    assert benchpost.main(["skew", "--folder", str(tmp_path)]) != 0
+
+
+# Noise bench
+
+BENCHPOST_CASES = Path(__file__).parent / "cases" / "benchpost"
+SPECTRUM = Path(__file__).parent / "cases" / "measure" / "noise_good.txt"
+
+
+def admittance_file(path, capacitance, frequency=1e6, name="i(vfd)"):
+    current = -2j * np.pi * frequency * capacitance
+    path.write_text(f"frequency {name} {name}\n{frequency:.10e} {current.real:.10e} {current.imag:.10e}\n")
+
+
+def noise_folder(folder, capacitance=50e-15):
+    shutil.copy(SPECTRUM, folder / "noise.txt")
+    admittance_file(folder / "noise_fd.txt", capacitance)
+
+
+def test_noise_in_electrons(tmp_path, capsys):
+    noise_folder(tmp_path)
+    values = run_bench(benchpost.noise, tmp_path, capsys)
+    conversion = 1.602176634e-19 / 50e-15
+    assert values["cfd_ff"] == pytest.approx(50.0, rel=1e-5)
+    assert values["conversion_uv_per_e"] == pytest.approx(conversion * 1e6, rel=1e-5)
+    assert values["noise_e"] == pytest.approx(values["noise_uv"] * 1e-6 / conversion, rel=1e-5)
+
+
+def test_fd_capacitance_of_a_noise_run():
+    # 3.6156544196e-07 A of quadrature current at 1 MHz and 1 V
+    capacitance = benchpost.fd_capacitance(BENCHPOST_CASES / "noise_fd.txt", "i(vfd)")
+    assert capacitance == pytest.approx(57.545e-15, rel=1e-4)
+
+
+def test_fd_capacitance_at_other_frequency(tmp_path):
+    admittance_file(tmp_path / "fd.txt", 70e-15, frequency=10e6)
+    assert benchpost.fd_capacitance(tmp_path / "fd.txt", "i(vfd)") == pytest.approx(70e-15, rel=1e-9)
+
+
+def test_fd_capacitance_with_swapped_sign(tmp_path):
+    admittance_file(tmp_path / "fd.txt", -50e-15)
+    with pytest.raises(MeasureError, match="capacitive"):
+        benchpost.fd_capacitance(tmp_path / "fd.txt", "i(vfd)")
+
+
+def test_fd_capacitance_of_real_current(tmp_path):
+    (tmp_path / "fd.txt").write_text("frequency i(vfd)\n1e6 -3.6e-07\n")
+    with pytest.raises(MeasureError, match="not an ac current"):
+        benchpost.fd_capacitance(tmp_path / "fd.txt", "i(vfd)")
+
+
+def test_noise_without_admittance(tmp_path, capsys):
+    shutil.copy(SPECTRUM, tmp_path / "noise.txt")
+    with pytest.raises(MeasureError):
+        benchpost.noise(tmp_path)
+    assert benchpost.main(["noise", "--folder", str(tmp_path)]) != 0

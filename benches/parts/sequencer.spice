@@ -1,15 +1,12 @@
-* discas row sequencer in d_cosim, with kit-cell drivers on every output
+* discas row sequencer in d_cosim, with kit-cell drivers on the switch lines
 * clk, start, rst_n and the tch bits are analog levels from the bench. rst and
 * rst_b drive row lines, tg the bench transfer gate, and shr, shs and caprst
 * the column's sample-and-hold bank.
 .subckt sequencer clk start rst_n t7 t6 t5 t4 t3 t2 t1 t0 rst rst_b tg caprst shr shs busy vdd vss
-* input buffers
-xiclk clk vss vss vdd vdd clk_b sky130_fd_sc_hd__buf_2
-xistart start vss vss vdd vdd start_b sky130_fd_sc_hd__buf_2
-xirst rst_n vss vss vdd vdd rst_n_b sky130_fd_sc_hd__buf_2
-
-* one threshold at vdd/2, so that no level reads as unknown
-aadc [t7 t6 t5 t4 t3 t2 t1 t0 start_b rst_n_b clk_b]
+* The inputs go straight into the bridge. A kit buffer on the 40 MHz clock
+* costs tens of time points at every edge and about half the run time, and no
+* figure depends on the input edges.
+aadc [t7 t6 t5 t4 t3 t2 t1 t0 start rst_n clk]
 + [t7_d t6_d t5_d t4_d t3_d t2_d t1_d t0_d start_d rst_n_d clk_d] adc
 .model adc adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=1n fall_delay=1n)
 
@@ -18,17 +15,18 @@ aseq [t7_d t6_d t5_d t4_d t3_d t2_d t1_d t0_d start_d rst_n_d clk_d]
 .model rowseq d_cosim(simulation="ivlng" sim_args=["$ROOT/build/rtl/row_sequencer_cosim.vvp"] delay=1n)
 
 adac [busy_d shs_d shr_d caprst_d tg_d rst_d]
-+ [busy_a shs_a shr_a caprst_a tg_a rst_a] dac
++ [busy shs_a shr_a caprst_a tg_a rst_a] dac
 .model dac dac_bridge(out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=1n t_fall=1n)
 
 * row drivers for about 1 pF of row line each
-xdrst rst_a vss vss vdd vdd rst sky130_fd_sc_hd__buf_4
-xdrstb rst_a vss vss vdd vdd rst_b sky130_fd_sc_hd__inv_4
+* rst and rst_b use the smallest cells, so that their edges of some 10 ns are
+* set by the driver and every pixel on the row line gets the same injection
+xdrst rst_a vss vss vdd vdd rst sky130_fd_sc_hd__buf_1
+xdrstb rst_a vss vss vdd vdd rst_b sky130_fd_sc_hd__inv_1
 xdtg tg_a vss vss vdd vdd tg sky130_fd_sc_hd__buf_4
 
 * column drivers
 xdcap caprst_a vss vss vdd vdd caprst sky130_fd_sc_hd__buf_2
 xdshr shr_a vss vss vdd vdd shr sky130_fd_sc_hd__buf_2
 xdshs shs_a vss vss vdd vdd shs sky130_fd_sc_hd__buf_2
-xdbusy busy_a vss vss vdd vdd busy sky130_fd_sc_hd__buf_1
 .ends sequencer

@@ -157,3 +157,247 @@ row (a 1.4 mV fd step) the difference was 4.3 % at ff_hot, against 0.6 to
 and 104.8, so the difference came from the small reference, where the dark
 row's own step (-0.29 mV) is a fifth of the signal. The reference is now
 0.12 fC, near half the swing, and the difference is 2.9 % at ff_hot.
+
+## Coupling between Cr and Cs in the drawn core
+
+The first layout of colcore ran the cr and cs buses on met4 along the two
+long edges of the strip, 0.6 um from the top plates of the capacitor units,
+with bare 1.2 um gaps between neighbouring units. Magic's extraction of that
+layout (the pex check of the colcore configuration) gave 13.4 fF from cr to
+cs. Each bus passed four plates of the other net, and four of the gaps in
+R S S R R S S R separate an R plate from an S plate. A variant without the
+gap coupling left about 10 fF from the buses alone. While Cs charges, the
+held Cr follows it through that coupling, so the CDS gain loses about 0.7 %
+and the two samples are no longer independent.
+
+We now tie a met4 strip to the bottom-plate met3 with via3 in every gap
+between units and beside each bus, between the bus and the plates, and move
+the buses out over the supply rails. The extraction no longer shows any
+coupling from cr to cs. cr has 145.4 fF of wiring to vss and cs has 141.9 fF
+to vss plus 3.1 fF to vdd, so the two capacitors carry the same parasitic
+within 0.4 fF. The shields add about 25 fF to each capacitor, which costs
+1.2 % of gain against the 0.7 % that the coupling cost, but keeps the
+samples apart.
+
+## CI time of the sequenced benches
+
+The first cut drove the sequencer's adc bridge from the 40 MHz clock through
+a kit buffer and ran every sequenced bench with a 0.5 ns maximum step. The
+CPU times at tt below come from ``signoff sim`` on one core, schematic, with
+the pixel at 2.5 uA, and include signoff's own work.
+
+| Bench | Before | After |
+|---|---|---|
+| column | 54 s | 12 s |
+| ratio | 509 s, three runs | 35 s, one run |
+| linearity | 314 s | 55 s |
+| swing | 415 s | 81 s |
+| skew (new) | | 19 s |
+
+Each clock edge through the buffer cost about 30 time points, however quiet
+the column was. With the clock going from its 100 Ohm source straight into
+the bridge, the maximum step sets the cost instead, since 0.5 ns means 50
+points a clock period. On the same netlist run outside signoff, the column
+bench took 21 s at 0.5 ns, 12 s at 1 ns and 9 s at 5 ns. The gain moved by
+2e-4 at 1 ns and 5e-4 at 5 ns against the 0.5 ns run, where 0.5 ns itself
+moves by 1e-4 against 0.2 ns, so the sequenced benches step at most 1 ns. A
+clock made inside the sequencer by a digital oscillator (d_osc) took 5 s, but
+read the gain 5e-4 low at every step we tried, so the clock stays an analog
+source with 1 ns edges. The buffers on start, rst_n and busy went as well,
+since no figure depends on those edges.
+
+Rows and lengths that no figure needs were cut. Linearity has nine rows
+instead of twelve, and rows follow each other after about 0.35 us of Hold
+(3.5 us apart at 1 us, 9.5 us at 4 us). The ratio bench ran three times a corner
+while the dark-level row read it at rowpos 0.03 and 1. That row now reads
+the dark bench, so ratio runs once.
+
+## DC sweeps in the headroom bench
+
+Under signoff's ngspice settings (``ngbehavior=hsa``) every point of a DC
+sweep in ``headroom`` takes about 170 Newton iterations instead of 5. We
+traced it to colcore (the sink and the sample-and-hold bank); the figures
+agree either way. The bench takes 75 to 95 s a corner, nearly all of it in
+its sweeps, against 2 s under ngspice's defaults. The vcas sweep therefore
+takes 20 mV steps (about 8 s), which moves the window edges by less than
+0.2 mV against 2 mV steps. The sweep runs from -1 V to 1.2 V because the low
+edge lies below 0 V at three corners.
+
+## Packets after the current retarget
+
+With the pixel at 2.5 uA the first cut's packets fell short at tt
+(schematic). The linearity rows reached only 345 mV of the 0.4 V swing, the
+largest swing row ended 276 mV above vrst, and the 250 ns ratio row gave
+45.8 mV of CDS output against the 50 mV it needs. The ratio post now checks
+that output and that the 4 us row stays inside the swing.
+
+The gain also rises with the signal now. At 1 us the fd step for 0.4 V grew
+from about 15 mV to 21 mV, and the square law of Mcs lifts the gain from
+15.3 at 0.4 fC to 17.0 at the top row inside the swing at tt
+(``linearity``), so the packets were chosen from runs at each corner rather
+than scaled by the gain. Each bench keeps a row in its window with the dark
+level moved by at least 30 mV either way.
+
+| Bench | Packets (fC) |
+|---|---|
+| linearity | 0, 0.4, 0.8, 1.05, then 1.17 to 1.67 in steps of about 9 % |
+| swing | 0, 0.2 (half swing), 0.285, 0.315, 0.348, 0.385 |
+| ratio | 1.05 at 250 ns, 0.25 at 4 us, each after an empty row |
+
+The same square law reads the 250 ns gain high as its packet grows. At
+1.2 fC the ratio was 1.5 to 1.7 % lower than at 1.05 fC (ff_hot, ss_hot), so the
+250 ns packet is the smallest that keeps 50 mV with some room at ss_hot.
+
+## Repeated time point in a sequenced run
+
+One ratio run at tt (rowpos 0.03, before the changes above) stopped with
+"time not increasing": ngspice wrote three points at 16.5385 us that agree to
+ten digits, at the end of a clock rise. We did not find the cause. The
+reader rejects such a file, as it should. It has not come back in the runs
+since the clock goes straight into the bridge, but a sequenced run can still
+fail this way.
+
+## Dark level at 4 us with its reserves
+
+The held dark Vr and Vs at Tch = 4 us must stay between -50 and +150 mV of
+vrst at every corner and at both ends of the row line, with 3 sigma of the
+reset noise and the injection mismatch on fd added at that corner's gain.
+Two benches hold it. ``dark`` runs a short row at Tch = 100 ns, then a
+nominal dark and lit row at 4 us, then the same pair with fd moved up and
+down by a fixed 0.09 fC, put on fd by a 25 ns current pulse in the Gap after
+Reset. Its post checks that the shift covers 3 sigma and scales the shifted
+levels back to exactly 3 sigma. ``darkmc`` runs one dark row at 4 us under 30
+mismatch samples at tt. All figures below are schematic.
+
+| Term on fd | tt | ss_cold | ss_hot | ff_hot | Source |
+|---|---|---|---|---|---|
+| Reset noise (uV rms) | 316 | 281 | 349 | 351 | ``noise``, ``fd_reset_noise_uv`` |
+| Mismatch (uV rms) | 364 | 364 | 364 | 364 | ``darkmc`` at tt |
+| fd capacitance (fF) | 57.4 | 62.0 | 55.4 | 54.7 | ``noise``, ``cfd_ff`` |
+| Gain at 4 us | 59.3 | 60.5 | 47.0 | 57.3 | ``dark``, ``gain_4us`` |
+
+The 30 ``darkmc`` samples give a dark Vr of 75.9 mV mean and 21.6 mV sigma
+(Vs 71.5 and 21.5 mV), so 3 sigma about the mean lies between 11 and 141 mV.
+Across the samples Vr follows the fd step over the reset opening at -60
+times, with 0.36 mV sigma on fd, and is not correlated with the fd reset
+level. We started from the first cut's pair at 2.5 uA, which gave a dark
+Vr/Vs at the far end of 20/16 mV at tt, 45/38 at ss_cold, 47/49 at ss_hot and
+-7/-25 at ff_hot (``darkmc`` without mismatch).
+
+### Attempt 1: nfet_01v8 pair
+
+Mrst became a 0.6 by 0.5 um nfet_01v8. With the old 0.42 by 0.16 um dummy
+the dark Vr at tt jumped to +198 mV. A 0.30 um dummy gave -36 mV, and at
+0.50 um the output had not settled by the end of the row. At 0.25 um the
+dark row read as follows (``darkmc``, Vr/Vs in mV).
+
+| Corner | Far end | Near end |
+|---|---|---|
+| tt | 36/32 | 54/39 |
+| ss_cold | 52/44 | 87/72 |
+| ss_hot | 35/38 | 44/40 |
+| ff_hot | 14/-4 | 21/-8 |
+
+The mean alone spans -8 to +87 mV, and ss_cold moves by 35 mV between the
+two ends of the row line, because the kit buf_4 and inv_4 row drivers give
+an edge of about a nanosecond near the driver and several at the far end.
+With about 60 mV of reserve on each side the whole spread is near 220 mV.
+
+### Attempt 2: small row drivers
+
+The row drivers for rst and rst_b became buf_1 and inv_1, so that the edge
+is set by the driver and not by the row line. At ss_cold rst now falls in
+about 10 ns, and fd keeps moving for some 40 ns while rst_b rises. At ss_cold with the 0.25 um dummy the two ends then
+read -46/-60 and -50/-57 mV, 4 mV apart instead of 35. The slower edge moved
+every level down by about 50 to 100 mV, so the dummy was shortened. At
+0.19 um the far end read 96/91 (tt), 67/59 (ss_cold), 97/100 (ss_hot) and
+87/69 mV (ff_hot), a spread of 40 mV, and each 5 nm of dummy length moves
+the levels by about 9 mV. The dummy is now 0.205 um long. The ``dark`` bench
+then gave the following (mV, worst of Vr and Vs at 3 sigma, worse end named).
+
+| Corner | Nominal Vr, near/far | Highest | Lowest | Lit gain change |
+|---|---|---|---|---|
+| tt | 77/64 | 165.7 (near) | -23.7 (far) | -3.8 % |
+| ss_cold | 40/36 | 126.0 (near) | -55.9 (near) | -4.0 % |
+| ss_hot | 75/71 | 148.2 (near) | 1.8 (far) | -3.7 % |
+| ff_hot | 61/51 | 150.1 (near) | -30.1 (far) | -5.7 % |
+
+The whole spread runs from -55.9 to +165.7 mV, 222 mV against the 200 mV of
+the window. Centring it (a dummy near 0.209 um) would leave both tt and
+ss_cold about 11 mV outside. The lit gain drops by 5.7 % at ff_hot when fd is
+3 sigma high, most likely because the held levels then sit below vrst,
+where the sink compresses. Start-up, loop and headroom rows hold at every corner with this
+pixel (``startup`` 332 ns at worst, ``loop`` 83.9 deg at worst,
+``review_reset_overdrive`` 0.19 V at ff_hot), and the 1 us gain is 11.9 at
+ss_hot and 15.2 to 15.6 elsewhere (``column``).
+
+Six mismatch samples with the attempt 1 drivers and dummy gave a dark Vr
+sigma of 27.6 mV, against 21.6 mV for the 30 samples above, so the slow
+kit drivers do not cause the mismatch.
+
+### Attempt 3: capacitance on fd
+
+A 3 by 3 um cap_mim_m3_1 from fd to vss raised fd to 77 fF at tt (``noise``
+on a copy of the pixel). The reset noise fell only to 286 uV at tt and
+320 uV at ff_hot, and six mismatch samples of the dark row gave 17.8 mV of
+sigma against 16.0 mV for the same seeds without the capacitor. The
+conversion gain fell from 2.79 to 2.07 uV per electron and the 4 us noise
+rose from 11.7 to 15.7 electrons. Since the mismatch did not shrink with fd
+as channel charge would, the capacitor buys little of the window for a
+quarter of the conversion gain, and it is not used.
+
+### Attempt 4: a dummy without a threshold
+
+A run of ``darkmc`` at tt with a 5 mV offset in series with the gate of one
+device at a time (schematic, no mismatch) gave the sensitivity of the dark Vr
+to each threshold: 0.50 mV per mV for Mrst, -0.59 for the dummy, 0.09 for
+Mcs and 0.02 for Mrs. The kit scales the Pelgrom term of nfet_01v8 (3.356
+mV um) by a small-geometry factor, (0.064/l + 0.992)(0.245/w + 0.965)(0.056/wl
++ 0.999) with w and l in um, which is 1.8 for Mrst and 3.3 for the 0.42 by
+0.205 um dummy. That gives threshold sigmas of 11 and 38 mV, and 5.5 and
+22.4 mV on the dark Vr, which root-sum to the 21.5 mV that the 30 samples
+show. The dummy is the mismatch. Its charge error is Cox times its area
+times its threshold sigma, which goes as sqrt(wl) times that factor, and
+that product stays between 0.92 and 1.04 from 0.42 by 0.15 um to 1 by
+0.5 um, so no nfet dummy of any size does better.
+
+A pfet_01v8 dummy with both ends on fd and its gate on rst_b never forms a
+channel (its gate never falls below fd by a threshold), so it couples only
+through its overlap and carries no threshold. At 1.9 by 0.15 um it put the
+dark Vr at +56 mV at tt, and ten mismatch samples there gave about 10 mV of
+sigma, half the nfet dummy's. But it does not follow Mrst's channel charge
+over the corners: the dark Vr read +181 mV at ss_cold and +33 mV at ss_hot
+(``darkmc``, far end, schematic), a spread of 150 mV against 40 mV with the
+nfet dummy. It was not adopted. A mix of the two keeps the nfet dummy's
+charge error, since that error does not shrink with the dummy's size.
+
+### Where it stands
+
+The window is out of reach by about 22 mV with the pixel's own reset noise
+and the mismatch of the nfet dummy (attempt 2 is the design). The two
+remaining levers are outside this column: a smaller fd reset noise, which
+needs a reset edge slow enough for the loop to filter its own noise (a
+transient with noise, which ngspice cannot run), and a lower 4 us gain,
+which the 1 us gain's margin (11.1 at ss_hot, extracted) cannot give. The
+rows ``review_dark_high_4us``, ``review_dark_low_4us`` and
+``review_dark_gain_shift`` stay pending with these figures.
+
+## One analysis a run with the Icarus runtime
+
+The first ``dark`` deck ran a ``.noise`` of a reset replica before its
+transient, so that the shift could follow its own 3 sigma. The Icarus
+runtime behind d_cosim can run only once in a process, so the sequencer was
+dead in every analysis after the first. Run after the transient, the
+replica's ``.noise`` worked, but the co-simulator's warnings void the run.
+The deck now has only the transient, a fixed shift that covers 3 sigma at
+every corner, and a post that takes the reset noise from the ``noise``
+bench's figures at each corner.
+
+## First row after the operating point
+
+In the first ``dark`` runs the nominal rows came first, and at ff_hot their
+fd settled 0.24 mV above that of the later rows, because the first Reset
+starts from the operating point, where fd floats. The nominal row then read
+a 4 us gain of 66 instead of 57 and made the shifts look 30 % asymmetric. A
+100 ns row now leads the bench. ``darkmc`` still reads its one row first,
+which at tt puts it about 2 mV away from a later row.
