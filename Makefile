@@ -30,7 +30,7 @@ plot: build/gds/colcore.gds
 	$(PYTHON) layout/plot.py build/gds/colcore.gds doc/colcore_layout.png
 
 # one sequenced dark and lit row at Tch = 1 us, figures printed
-column: rtl
+column: rtl layout
 	signoff sim $(CONFIG) column --corner $(CORNER) --samples 0
 
 test: all pytest signoff

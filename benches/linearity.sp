@@ -7,12 +7,13 @@
 .include $ROOT/benches/parts/row_bench.spice
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
-* a row every 3.5 us
+* a row every 3.8 us, so that the held levels recover from the clamp of a large
+* row before they are read
 vstart start_s 0 pwl(0 0 100n 0 101n {vdd} 125n {vdd} 126n 0
-+ 3600n 0 3601n {vdd} 3625n {vdd} 3626n 0 7100n 0 7101n {vdd} 7125n {vdd} 7126n 0
-+ 10600n 0 10601n {vdd} 10625n {vdd} 10626n 0 14100n 0 14101n {vdd} 14125n {vdd} 14126n 0
-+ 17600n 0 17601n {vdd} 17625n {vdd} 17626n 0 21100n 0 21101n {vdd} 21125n {vdd} 21126n 0
-+ 24600n 0 24601n {vdd} 24625n {vdd} 24626n 0 28100n 0 28101n {vdd} 28125n {vdd} 28126n 0)
++ 3900n 0 3901n {vdd} 3925n {vdd} 3926n 0 7700n 0 7701n {vdd} 7725n {vdd} 7726n 0
++ 11500n 0 11501n {vdd} 11525n {vdd} 11526n 0 15300n 0 15301n {vdd} 15325n {vdd} 15326n 0
++ 19100n 0 19101n {vdd} 19125n {vdd} 19126n 0 22900n 0 22901n {vdd} 22925n {vdd} 22926n 0
++ 26700n 0 26701n {vdd} 26725n {vdd} 26726n 0 30500n 0 30501n {vdd} 30525n {vdd} 30526n 0)
 
 * tch = 40
 vt7 t7 0 0
@@ -26,13 +27,13 @@ vt0 t0 0 0
 
 * even steps to 1.05 fC, then steps of about 9 % so that every corner has a row
 * just under vrst + 0.4 V and four below it, with room for the dark level to move
-vpkt pkt 0 pwl(0 0 3500n 0 3501n 0.4
-+ 7000n 0.4 7001n 0.8 10500n 0.8 10501n 1.05
-+ 14000n 1.05 14001n 1.17 17500n 1.17 17501n 1.28
-+ 21000n 1.28 21001n 1.4 24500n 1.4 24501n 1.53
-+ 28000n 1.53 28001n 1.67)
+vpkt pkt 0 pwl(0 0 3800n 0 3801n 0.4
++ 7600n 0.4 7601n 0.8 11400n 0.8 11401n 1.05
++ 15200n 1.05 15201n 1.17 19000n 1.17 19001n 1.28
++ 22800n 1.28 22801n 1.4 26600n 1.4 26601n 1.53
++ 30400n 1.53 30401n 1.67)
 
-.tran 1n 31.6u
+.tran 1n 34.2u
 .control
 save v(rst) v(tg) v(caprst) v(shs) v(fd) v(xcol.xcore.cr) v(xcol.xcore.cs) v(xadcr.sample) v(xadcs.sample) i(vdd)
 run

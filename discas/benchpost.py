@@ -109,15 +109,18 @@ class Row:
         window[first:] = True
         window &= time <= read
         settled = []
+        self.unsettled = None
+        self.row_time = None
         for name, final in (("v(xadcr.sample)", self.levels.vr), ("v(xadcs.sample)", self.levels.vs)):
             drift = final - measure.value_at(time, data[name], read - 2 * HELD)
             if abs(drift) > TOLERANCE / 4:
-                raise measure.MeasureError(
-                    f"{name} still moves by {drift * 1e3:.3g} mV in the last "
-                    f"{2 * HELD * 1e9:.0f} ns of the row at {start * 1e9:.1f} ns")
+                self.unsettled = (f"{name} still moves by {drift * 1e3:.3g} mV in the last "
+                                  f"{2 * HELD * 1e9:.0f} ns of the row at {start * 1e9:.1f} ns")
+                break
             settled.append(measure.settling_time(time[window], data[name][window], start, final,
                                                  TOLERANCE, min_hold=HELD))
-        self.row_time = measure.worst(settled, "max")
+        else:
+            self.row_time = measure.worst(settled, "max")
 
         inside = (time > start) & (time < read)
         span = np.concatenate(([start], time[inside], [read]))
@@ -135,15 +138,24 @@ class Row:
     def gain(self, dark=None):
         return measure.row_gain(*self.levels, dark=dark.levels if dark else None)
 
+    def require_settled(self):
+        if self.unsettled:
+            raise measure.MeasureError(self.unsettled)
 
-def read_rows(path, count):
+
+def read_rows(path, count, settled_from=0):
+    """The rows of a sequenced run; those from settled_from on must hold settled levels."""
     data = measure.read_wrdata(path, ROW_SIGNALS)
     vdd = supply()
     starts = crossings(data["time"], data["v(rst)"], vdd / 2, True)
     if starts.size != count:
         raise measure.MeasureError(f"{starts.size} rows in {path.name}, expected {count}")
     ends = list(starts[1:]) + [data["time"][-1]]
-    return [Row(data, start, end, vdd) for start, end in zip(starts, ends)]
+    rows = [Row(data, start, end, vdd) for start, end in zip(starts, ends)]
+    if settled_from is not None:
+        for row in rows[settled_from:]:
+            row.require_settled()
+    return rows
 
 
 def check_period(rows, clocks):
@@ -218,9 +230,13 @@ LINEARITY_ROWS = 9
 
 
 def linearity(folder):
-    rows = read_rows(folder / "linearity.txt", LINEARITY_ROWS)
+    # a row past the swing moves col far enough at the next clamp to disturb
+    # the buffers' bias, so only the rows inside are held to settled levels
+    rows = read_rows(folder / "linearity.txt", LINEARITY_ROWS, settled_from=None)
     check_period(rows, 40)
     inside = [row for row in rows if row.cs - VRST <= SWING]
+    for row in inside:
+        row.require_settled()
     if len(inside) < 5:
         raise measure.MeasureError(f"only {len(inside)} rows inside the swing")
     top = max(row.cs for row in inside) - VRST
@@ -235,10 +251,12 @@ def linearity(folder):
 
 
 def swing(folder):
-    dark, half, *large = read_rows(folder / "swing.txt", 6)
+    dark, half, *large = read_rows(folder / "swing.txt", 6, settled_from=None)
     check_period([dark, half, *large], 160)
     report("reset_offset_mv", (dark.cr - VRST) * 1e3)
     inside = [row for row in large if row.cs - VRST <= SWING]
+    for row in [dark, half, *inside]:
+        row.require_settled()
     if not inside:
         raise measure.MeasureError("every large packet passes vrst + 0.4 V")
     top = max(inside, key=lambda row: row.cs)
@@ -256,7 +274,7 @@ def swing(folder):
 # Dark level at 4 us
 
 def darkmc(folder):
-    warm, row = read_rows(folder / "darkmc.txt", 2)
+    warm, row = read_rows(folder / "darkmc.txt", 2, settled_from=1)
     check_period([warm], 4)
     check_period([row], 160)
     report("vr_mv", (row.cr - VRST) * 1e3)
@@ -286,10 +304,10 @@ def fd_capacitance(path, name):
 
 # The dark deck cannot run a .noise of its own, because the Icarus runtime
 # serves one analysis a run. Its reserve takes the closed-loop reset noise on fd
-# from the noise bench (fd_reset_noise_uv, schematic) at each corner, and the
-# mismatch sigma on fd from darkmc at tt (21.5 mV of dark Vr over 30 samples at
-# the 4 us gain of 59.3).
-RESET_NOISE = {"tt": 316e-6, "ss_cold": 281e-6, "ss_hot": 349e-6, "ff_hot": 351e-6}
+# from the noise bench (fd_reset_noise_uv, core extracted) at each corner, and the
+# mismatch sigma on fd from darkmc at tt (20.2 mV of dark Vr over 30 samples at
+# the 4 us gain of 55.6, core extracted).
+RESET_NOISE = {"tt": 312e-6, "ss_cold": 278e-6, "ss_hot": 345e-6, "ff_hot": 347e-6}
 MISMATCH = 363e-6
 
 
@@ -301,7 +319,7 @@ def reserve_sigma():
 
 
 def dark(folder):
-    warm, *rows = read_rows(folder / "dark.txt", 7)
+    warm, *rows = read_rows(folder / "dark.txt", 7, settled_from=1)
     check_period([warm], 4)
     check_period(rows, 160)
     reset, mismatch = reserve_sigma()

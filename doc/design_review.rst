@@ -38,7 +38,7 @@ missed at some corner) or *minor*.
      - A dummy nfet on rst_b with both ends on fd takes back about half the
        channel charge. Its size was set with the row-line edge of the
        bench, and fd was made larger (S3).
-     - ``column`` and ``ratio`` print ``reset_offset_mv`` (held Vr less
+     - ``column`` and ``dark`` print ``reset_offset_mv`` (held Vr less
        vrst of a dark row) at 1 us and 4 us at every corner, and
        ``review_dark_level_4us`` holds it between -50 and +150 mV at 4 us.
    * - R3
@@ -133,20 +133,16 @@ missed at some corner) or *minor*.
      - The dark Vr at 4 us is a row of the project's configuration, and a
        4 us row whose held signal ends within 10 % of vrst + 0.4 V must keep
        the gain of a small packet within 4 %.
-     - ``review_dark_level_4us`` and ``review_full_swing_4us`` (bench
-       ``swing``) at every corner.
+     - ``review_dark_level_4us`` (bench ``dark``) and
+       ``review_full_swing_4us`` (bench ``swing``) at every corner.
    * - S2
      - kT/C noise sampled on fd when Mrst opens (0.41 mV rms on 25 fF) is
        multiplied by the 4 us gain. A +2 sigma row near the bottom of the
        Vr window drives the sink out of saturation and CDS no longer
        cancels the offset. Transient benches are silent and cannot show it.
      - serious
-     - Still open. fd is now near 70 fF, but the fd noise of the closed
-       reset loop is 0.31 mV rms at tt (``noise`` prints
-       ``fd_reset_noise_uv``), so 3 sigma at the 4 us gain of about 100 is
-       near 94 mV, and the dark Vr spread of -2 to +117 mV leaves no room
-       for it inside -50 to +150 mV.
-     - Listed in signoff/pending.
+     - Taken up as V1, which adds the mismatch of the reset pair.
+     - As V1.
    * - S3
      - The injection dummy would be tuned to a fast single-pixel edge,
        while a row line of 256 pixels is several times slower at its far
@@ -155,9 +151,11 @@ missed at some corner) or *minor*.
      - Every sequenced bench drives rst, rst_b and tg through an estimated
        row line (1 kOhm and 1 pF in eight sections) from kit row drivers.
        Mcs was doubled to 12 um2, which halves the injection and its
-       dependence on the edge.
-     - ``review_dark_level_4us`` runs ``ratio`` with the pixel near the
-       driver (``rowpos`` 0.03) and at the far end (1) at every corner.
+       dependence on the edge. The rst and rst_b drivers are the smallest
+       kit cells (buf_1, inv_1), so their edge of about 10 ns, not the row
+       line, sets the injection, and both ends of the line see the same.
+     - ``dark`` runs with the pixel near the driver (``rowpos`` 0.03) and
+       at the far end (1) at every corner for every dark-level row.
    * - V1
      - At Tch = 4 us the dark Vr spread over -2 to +117 mV across corners
        and row-line ends with nothing left for the closed-loop reset noise
@@ -168,12 +166,16 @@ missed at some corner) or *minor*.
        ff_hot falls below -50 mV, where the sink leaves saturation.
      - serious
      - The pixel current was halved to 2.5 uA, Mrst and its dummy became a
-       matched nfet_01v8 pair and the injection was centred. The whole
-       spread, mean plus 3 sigma of the root sum of reset noise and
-       mismatch at each corner's gain, is held for Vr and for the dark Vs.
-     - ``darkmc`` under 30 mismatch samples at tt; ``dark`` at every corner
-       and both row-line ends with the plus and minus 3 sigma offsets added
-       to fd after Mrst opens.
+       nfet_01v8 pair, the rst drivers were made slow and the injection was
+       centred. The whole spread, mean plus 3 sigma of the root sum of reset
+       noise and mismatch at each corner's gain, still covers 222 mV of the
+       200 mV window on the schematic. The dummy's threshold mismatch is as
+       large as the reset noise, and in this kit it does not shrink with
+       the dummy's size. The rows stay pending after four recorded attempts
+       (design notes, Dark level at 4 us with its reserves).
+     - ``darkmc`` under 30 mismatch samples at tt (3 sigma about the mean,
+       met); ``dark`` at every corner and both row-line ends with the plus
+       and minus 3 sigma offsets added to fd after Mrst opens (not met).
    * - V2
      - fd is about 66 fF, so 32 uV at fd is about 13 e- rms. Nothing
        reported the noise in electrons, which is how a low-light sensor is

@@ -337,11 +337,13 @@ def test_supply_not_set(tmp_path, monkeypatch, capsys):
 
 # Linearity bench
 
-def linearity_file(folder, slope, curvature, vr=20e-3, count=benchpost.LINEARITY_ROWS, unit=5e-3):
+def linearity_file(folder, slope, curvature, vr=20e-3, count=benchpost.LINEARITY_ROWS, unit=5e-3,
+                   slow=()):
     steps = unit * np.arange(1, count + 1)
     rows = [RowSpec(step=step, vr=vr, vs=vr + slope * step + curvature * step ** 2,
-                    tch=40, hold=20, lag=(5e-3, 5e-3), tau=(10e-9, 10e-9))
-            for step in steps]
+                    tch=40, hold=20, lag=(5e-3, 5e-3),
+                    tau=(10e-9, 300e-9) if number in slow else (10e-9, 10e-9))
+            for number, step in enumerate(steps)]
     table, _ = build_rows(rows)
     write_wrdata(folder / "linearity.txt", table)
     return steps, np.array([row.vs for row in rows])
@@ -370,6 +372,22 @@ def test_linearity_of_quadratic_transfer(tmp_path, capsys):
     assert values["swing_mv"] == pytest.approx(levels[6] * 1e3, rel=1e-5)
     assert values["gain"] == pytest.approx(line, rel=1e-5)
     assert values["nonlinearity_pct"] == pytest.approx(nonlinearity, rel=1e-4)
+
+
+def test_linearity_unsettled_row_past_swing_is_left_out(tmp_path, capsys):
+    steps, levels = linearity_file(tmp_path, slope=12.0, curvature=-60.0, slow=(8,))
+    assert levels[8] > benchpost.SWING
+    values = run_bench(benchpost.linearity, tmp_path, capsys)
+    inside = steps[levels <= benchpost.SWING]
+    assert values["rows_fitted"] == 7
+    assert values["nonlinearity_pct"] == pytest.approx(quadratic_fit(12.0, -60.0, inside)[1], rel=1e-4)
+
+
+def test_linearity_unsettled_row_inside_swing(tmp_path, capsys):
+    linearity_file(tmp_path, slope=12.0, curvature=-60.0, slow=(2,))
+    with pytest.raises(MeasureError, match="still moves"):
+        benchpost.linearity(tmp_path)
+    assert benchpost.main(["linearity", "--folder", str(tmp_path)]) != 0
 
 
 def test_linearity_of_straight_transfer(tmp_path, capsys):
@@ -564,8 +582,8 @@ WARM = RowSpec(step=DARK_STEP, vr=-40e-3, vs=-40e-3, tch=4, hold=20, shift=-3e-3
 
 
 def dark_file(folder, vr=(60e-3, 110e-3, 10e-3), offset=-15e-3, gains=(50.0, 51.0, 48.0),
-              shift=DARK_SHIFT):
-    rows = [WARM]
+              shift=DARK_SHIFT, warm=WARM):
+    rows = [warm]
     for level, gain, sign in zip(vr, gains, (0, 1, -1)):
         rows += dark_pair(level, offset, gain, sign * shift)
     table, _ = build_rows(rows)
@@ -600,6 +618,25 @@ def test_dark_levels_and_gain_change(tmp_path, capsys, reserve):
     assert values["dark_low_mv"] == pytest.approx(low - 15.0, rel=1e-5)
     assert values["fd_reset_noise_uv"] == pytest.approx(300.0, rel=1e-5)
     assert values["fd_sigma_uv"] == pytest.approx(1e6 * np.hypot(0.3e-3, 0.2e-3), rel=1e-5)
+
+
+def test_dark_unsettled_short_first_row(tmp_path, capsys, reserve):
+    dark_file(tmp_path, warm=RowSpec(step=DARK_STEP, vr=-40e-3, vs=-40e-3, tch=4, hold=20,
+                                     shift=-3e-3, tau=(20e-9, 300e-9)))
+    with pytest.raises(MeasureError, match="still moves"):
+        benchpost.read_rows(tmp_path / "dark.txt", 7)
+    values = run_bench(benchpost.dark, tmp_path, capsys)
+    assert values["reset_offset_mv"] == pytest.approx(60.0, rel=1e-5)
+
+
+def test_dark_unsettled_nominal_row(tmp_path, capsys, reserve):
+    rows = [WARM] + dark_pair(60e-3, -15e-3, 50.0, 0.0)
+    rows[1] = RowSpec(step=DARK_STEP, vr=60e-3, vs=45e-3, tch=160, hold=20, tau=(20e-9, 300e-9))
+    rows += dark_pair(110e-3, -15e-3, 51.0, DARK_SHIFT) + dark_pair(10e-3, -15e-3, 48.0, -DARK_SHIFT)
+    table, _ = build_rows(rows)
+    write_wrdata(tmp_path / "dark.txt", table)
+    with pytest.raises(MeasureError, match="still moves"):
+        benchpost.dark(tmp_path)
 
 
 def test_dark_shift_short_of_three_sigma(tmp_path, capsys, reserve):
