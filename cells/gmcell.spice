@@ -1,7 +1,7 @@
 * discas pixel transconductor
 .subckt gmcell col fd rs rst rst_b vdd vss
-* transconductor, 0.42 uA/um at 5 uA puts gm/ID near 14 at tt (pfet_01v8, L = 1 table).
-* 12 um2 of gate gives fd about 70 fF, which halves the reset injection and its
+* transconductor, 0.21 uA/um at 2.5 uA puts gm/ID near 16 at tt (pfet_01v8, L = 1 table).
+* 12 um2 of gate gives fd near 57 fF, which halves the reset injection and its
 * spread between the near and far ends of the row line
 xcs x fd vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
 * row-select cascode, 0.5 um long for off-row leakage and drain conductance,

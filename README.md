@@ -6,10 +6,10 @@ floating diffusion. During a row read the selected pixel's current, less the
 column sink current, is integrated on a 2 pF capacitor for a charging period
 Tch. The reset level is integrated on Cr and the signal level on Cs, so the
 correlated double sample Vs - Vr grows as gm·Tch/C and the pixel's gain is set
-by Tch alone, from about 6 at 250 ns to about 90 at 4 us. The technique follows Ge and
-Theuwissen, *A 0.5 e- Temporal Noise CMOS Image Sensor With Gm-Cell-Based Pixel
-and Period-Controlled Variable Conversion Gain* (IEEE Trans. Electron Devices,
-2017), Sections II and III.
+by Tch alone, from about 4 at 250 ns to about 56 at 4 us at the typical corner. The technique follows
+Ge and Theuwissen, *A 0.5 e- Temporal Noise CMOS Image Sensor With
+Gm-Cell-Based Pixel and Period-Controlled Variable Conversion Gain* (IEEE
+Trans. Electron Devices, 2017), Sections II and III.
 
 ```
  vdd ──┬───────────────────────────────────────────────┐
@@ -17,8 +17,9 @@ and Period-Controlled Variable Conversion Gain* (IEEE Trans. Electron Devices,
   fd ─┤ Mcs  pfet_01v8 12/1                            │
   rs ─┤ Mrs  pfet_01v8 4/0.5 cascode (vcas)            │
        │                                               │
- col ──┴──┬── Mrst nfet_01v8_lvt (rst) ── fd, dummy on rst_b
-          ├── sink: weak-inversion nfet cascode, 5 uA from ibias = 2 uA
+ col ──┴──┬── Mrst nfet_01v8 0.6/0.5 (rst) ── fd, dummy nfet_01v8 on rst_b
+          │ ─────────────────── colcore (drawn) ──────────────────────
+          ├── sink: weak-inversion nfet cascode, 2.5 uA from ibias = 1 uA
           ├── shbank: TG(shr) ── Cr 2 pF    TG(shs) ── Cs 2 pF
           │           TG(caprst) ── vrst
           cr ── buffer (pfet_01v8_lvt follower) ── vr_out ── 1 kOhm ── 2 pF
@@ -26,6 +27,16 @@ and Period-Controlled Variable Conversion Gain* (IEEE Trans. Electron Devices,
 
  clk 40 MHz, start, tch[7:0] ── row_sequencer (SystemVerilog) ── rst, tg, caprst, shr, shs
 ```
+
+![colcore layout](doc/colcore_layout.png)
+
+The column core (colcore) is drawn by layout/colcore.py as a strip of 19.8 by
+348.7 um that fits two pixel pitches. From the array end it holds the sink
+(seven 16 by 2.5 um units in one row, dummy O O R O R O O dummy), the
+switches (shr and shs drawn as mirror images), Cr and Cs as four 0.5 pF MIM
+units each in the order R S S R R S S R with a dummy unit at each end and a
+shield between units, and the two followers mirrored side by side, each in its
+own n-well tied to its output. The pixel (gmcell) stays a schematic.
 
 The row sequencer makes the reset, transfer, clamp and sample pulses of a row
 from an 8-bit count of the 40 MHz clock. In every transistor bench it runs in
@@ -39,40 +50,96 @@ the transfer gate's own feedthrough and the fd drift between the two windows.
 
 ## Results
 
-Worst value over the corners tt, ss_cold, ss_hot and ff_hot, from a whole
-`signoff run signoff/discas.toml` of this version. Every figure comes from the
-schematic, since the core is not drawn yet, and the bench that made it is
-named beside it. The last four rows are the project's own, from the design
-review (doc/design_review.rst).
+Worst value over the corners tt, ss_cold, ss_hot and ff_hot, from one whole
+`make test` of this version (`signoff run` of signoff/colcore.toml, then of
+signoff/discas.toml). In both configurations the core is simulated as
+extracted from its layout by Magic (capacitance only), and the pixel, the
+unselected rows and the column line are schematics with estimated wire loads.
+signoff's tables call such a row "met on the schematic" because the pixel is
+one. The rows from R1 on are the project's own, from the design review.
 
-| Row | Limit | Worst | Corner | Bench |
+| Row | Limit | Worst | Corner | Bench | Core |
+|---|---|---|---|---|---|
+| Gain at Tch = 1 us, tt (main function) | at least 10 | 14.28 | tt | column | extracted |
+| Gain at Tch = 1 us, every corner | at least 10 | 11.25 | ss_hot | column | extracted |
+| Gain ratio, Tch = 4 us against 250 ns | 13.6 to 18.4 | 14.50 | ss_cold | ratio | extracted |
+| Full CDS row at Tch = 4 us, outputs settled within 1 mV | at most 10 us | 9.11 us | ff_hot | ratio | extracted |
+| Input-referred noise at Tch = 4 us, estimate from .noise | at most 80 uV | 37.2 uV | ss_hot | noise | extracted |
+| Nonlinearity at Tch = 1 us over 0.4 V | at most 4 % | 2.36 % | ss_hot | linearity | extracted |
+| Gain sigma over mean at Tch = 1 us, 30 samples | at most 3 % | 1.19 % | tt | column | extracted |
+| Power over a sequenced row | at most 0.8 mW | 0.104 mW | tt | column | extracted |
+| Reset loop phase margin | at least 60 deg | 84.0 deg | ff_hot | loop | extracted |
+| Reset start-up from the worst fd and col states | at most 400 ns | 349 ns | ss_cold | startup | extracted |
+| Stretch: noise at Tch = 4 us | at most 40 uV | 37.2 uV | ss_hot | noise | extracted |
+| Stretch: full CDS row at Tch = 1 us | at most 3.5 us | 3.11 us | ff_hot | column | extracted |
+| R1: Mrst overdrive, loop closed | at least 0.1 V | 0.19 V | ff_hot | headroom | extracted |
+| R2: dark Vr at 4 us, near and far on the row line | -50 to +150 mV | +71.8 mV | tt, near | dark | extracted |
+| R3: Mcs margin while integrating | at least 0 V | 0.12 V | ss_cold | headroom | extracted |
+| R3: vcas window around 0.25 V | low edge at most 0.25 V, high edge at least 0.25 V | 0.06 to 0.40 V | ff_hot, ss_cold | headroom | extracted |
+| R4: sink output resistance at col = 0.25 V | at least 200 MOhm | 29.1 MOhm, missed | ff_hot | headroom | schematic |
+| R5: held Vs with two more buffers on shs | at most 0.1 % | 0.036 % | ss_cold | skew | extracted |
+| R6: conductance of the 255 unselected rows | at most 2 nS | 0.003 nS | ff_hot | headroom | not in the bench |
+| R8: follower gain change over the swing | at most 0.5 % | 0.41 % | ss_cold | headroom | schematic |
+| S1: gain change from half to full swing at 4 us | within 4 % | 2.52 % | ff_hot | swing | extracted |
+| V1: dark Vr at 4 us, 3 sigma about the mean, 30 samples | -50 to +150 mV | +6.1 to +127.1 mV | tt | darkmc | extracted |
+| V1: dark Vr and Vs at 4 us with fd moved by 3 sigma | -50 to +150 mV | -57.1 to +154.1 mV, missed | ss_cold, tt, near | dark | extracted |
+| V1: lit gain change with fd moved by 3 sigma | within 4 % | -5.42 %, missed | ff_hot, near | dark | extracted |
+
+The headroom bench reads the pixel's margins in columns with the extracted
+core, and sweeps the sink and a follower as schematics of their own (R4,
+R8). The drawn core itself passes DRC with zero errors
+in KLayout and Magic and matches its schematic in netgen (signoff/colcore.toml,
+SIGNOFF PASS in the same run).
+
+The three missed rows are the project's own and stand in signoff/pending. The
+sink resistance is out of reach with vrst at 0.3 V after three recorded
+attempts. The dark window with its 3 sigma reserve spans 211 mV against the
+200 mV that the rows allow, after four recorded attempts. The 3 sigma is the
+root sum of the fd reset noise of the noise bench and the mismatch of the
+darkmc samples. The reset dummy's threshold mismatch is as large as the reset
+noise, and in this kit an nfet dummy's charge error does not shrink with its
+size. Both analyses are in the design notes.
+
+Electron-referred figures come from the noise bench, which measures the fd
+capacitance from the admittance of fd in a short .ac, and from the same run.
+
+| Corner | fd capacitance | Conversion gain | Noise at Tch = 4 us | fd reset noise |
 |---|---|---|---|---|
-| Gain at Tch = 1 us, tt (main function) | at least 10 | 26.1 | tt | column |
-| Gain at Tch = 1 us, every corner | at least 10 | 20.6 | ss_hot | column |
-| Gain ratio, Tch = 4 us against 250 ns | 13.6 to 18.4 | 14.85 | ss_cold | ratio |
-| Full CDS row at Tch = 4 us, outputs settled within 1 mV | at most 10 us | 9.12 us | ss_hot | ratio |
-| Input-referred noise at Tch = 4 us, estimate from .noise | at most 80 uV | 32.1 uV | ss_hot | noise |
-| Nonlinearity at Tch = 1 us over 0.4 V | at most 4 % | 1.17 % | ss_hot | linearity |
-| Gain sigma over mean at Tch = 1 us, 30 samples | at most 3 % | 1.04 % | tt | column |
-| Power over a sequenced row | at most 0.8 mW | 0.114 mW | tt | column |
-| Reset loop phase margin | at least 60 deg | 82.3 deg | ss_hot | loop |
-| Reset start-up from the worst fd and col states | at most 400 ns | 223 ns | ss_hot | startup |
-| Stretch: noise at Tch = 4 us | at most 40 uV | 32.1 uV | ss_hot | noise |
-| Stretch: full CDS row at Tch = 1 us | at most 3.5 us | 3.12 us | tt | column |
-| Dark Vr less vrst at 4 us, pixel near and far on the row line | -50 to +150 mV | +117 mV | ss_cold, near | ratio |
-| Gain change from half to full swing at 4 us | within 4 % | 2.88 % | ff_hot | swing |
-| Follower gain change over the swing (plan budget) | at most 0.5 % | 0.39 % | ss_cold | headroom |
-| Sink output resistance at col = 0.25 V (plan budget) | at least 200 MOhm | 13.8 MOhm, missed | ss_hot | headroom |
+| tt | 57.4 fF | 2.79 uV/e- | 32.6 uV, 11.7 e- | 312 uV |
+| ss_cold | 62.0 fF | 2.58 uV/e- | 28.6 uV, 11.1 e- | 278 uV |
+| ss_hot | 55.4 fF | 2.89 uV/e- | 37.2 uV, 12.9 e- | 345 uV |
+| ff_hot | 54.7 fF | 2.93 uV/e- | 36.9 uV, 12.6 e- | 347 uV |
 
-The model, the sequencer's sign-off bench and flow, and the drawn core are
-not built yet. signoff/pending lists them with every figure still missed.
+The column bench's 0.4 fC packet implies 57 to 65 fF on fd over the corners
+(`cfd_implied_ff`), which agrees with the .ac figure to within 7 %. A smaller
+fd is the lever for electron noise, and it trades against the dark level,
+since injection and reset noise grow as fd shrinks.
+
+The model, the sequencer's sign-off bench and flow, two of the four planted
+faults and the datasheet are not built yet. signoff/pending lists them with
+every row still missed.
+
+## Conditions on the array
+
+The figures hold with these parts of the array as the benches model them.
+
+| Item | Bench model |
+|---|---|
+| rst and rst_b row drivers | sky130_fd_sc_hd__buf_1 and inv_1, an edge of about 10 ns, which sets the reset injection at both ends of the line |
+| Row lines | 1 kOhm and 1 pF in eight sections, pixel near the driver or at the far end |
+| tg row driver | sky130_fd_sc_hd__buf_4 |
+| Column line | 800 Ohm and 500 fF, selected pixel at the far end |
+| col to fd coupling | 0.01 fF |
+| vcas | 0.25 V, inside the window of every corner (0.06 to 0.40 V over the four) |
+| ibias | 1 uA from vdd |
+| vrst | 0.3 V behind 200 Ohm |
 
 ## Use
 
-Two commands on a fresh machine. The first runs the whole column at the
-typical corner, one dark and one lit row at Tch = 1 us, and prints its
-figures. The second installs what the tests need and runs them with the whole
-sign-off.
+Two commands on a fresh machine. The first builds the layout and runs the
+whole column at the typical corner, one dark and one lit row at Tch = 1 us,
+and prints its figures. The second installs what the tests need and runs
+them with the whole sign-off of both configurations.
 
 ```
 make column
@@ -80,23 +147,26 @@ bash .ci/run
 ```
 
 `make test` runs the same tests once the Python packages are installed
-(`python3 -m pip install -r requirements.txt`). `make tables` writes the gm/ID
-and driver delay tables that the cell sizes cite, under build/tables.
+(`python3 -m pip install -r requirements.txt`). `make layout` writes
+build/gds/colcore.gds, `make plot` redraws doc/colcore_layout.png from it, and
+`make tables` writes the gm/ID and driver delay tables that the cell sizes
+cite, under build/tables.
 
 The project needs `signoff`, the sign-off command of this design flow, with
-ngspice 45 (d_cosim and Icarus), Icarus Verilog 13 and the sky130A PDK under
-`$PDK_ROOT`. Only a run whose last line reads `SIGNOFF PASS` is signed off. A
-run that ends `SIGNOFF OPEN` has failed items, each listed with its reason in
-signoff/pending.
+ngspice 45 (d_cosim and Icarus), Icarus Verilog 13, Magic, netgen, KLayout
+and the sky130A PDK under `$PDK_ROOT`. Only a run whose last line reads
+`SIGNOFF PASS` is signed off. A run that ends `SIGNOFF OPEN` has failed
+items, each listed with its reason in signoff/pending.
 
 ## Layout of the repository
 
 | Folder | Contents |
 |---|---|
 | cells/ | gmcell, sink, shbank, buffer, and the levels colcore and column |
+| layout/ | the gdstk script of colcore and its plot |
 | rtl/ | row_sequencer and its d_cosim wrapper, Icarus testbench |
-| benches/ | ngspice decks: column, ratio, linearity, swing, noise, loop, startup, headroom |
+| benches/ | ngspice decks: column, ratio, linearity, swing, dark, darkmc, skew, noise, loop, startup, headroom |
 | discas/ | measurement code (measure, benchpost) and the sizing tables (tables) |
-| signoff/ | sign-off configuration, locked limits, pending list |
-| doc/ | design review and design notes |
-| tests/ | pytest tests, their cases and fixtures |
+| signoff/ | sign-off configurations, locked limits, pending list |
+| doc/ | design review, design notes, layout plot |
+| tests/ | pytest tests, their cases and planted faults |

@@ -212,6 +212,27 @@ instead of twelve, and rows follow each other after about 0.35 us of Hold
 while the dark-level row read it at rowpos 0.03 and 1. That row now reads
 the dark bench, so ratio runs once.
 
+The whole ``make test`` of this version (pytest, then ``signoff run`` of
+both configurations with the core extracted and both planted faults) took
+24.6 minutes on 8 cores and 148 CPU-minutes: 35 s for the core's own
+configuration and 23 minutes for the whole column, of which the planted
+buffer fault's four headroom runs take about 5 minutes.
+
+## Held outputs after a large row
+
+In the first whole run with the core extracted, ``linearity`` failed at tt
+and ff_hot because vr_out still moved by 0.26 mV in the last 200 ns of a row
+whose held Vs ended 390 to 480 mV above vrst. When Hold clamps col back from
+that level to vrst, the step couples through the gate of the wide sink
+cascode into vcn, and through the cascode-bias mirror into vbp, which biases
+both followers. vbp sits on a 1 uA diode with the followers' large current
+sources on it, so it takes some 300 ns to recover, and the held Vr moves by
+about 0.3 mV meanwhile. The rows of ``linearity`` are now 3.8 us apart (about
+0.65 us of Hold), and rows past the swing, which no figure reads, are no
+longer held to settled levels. The short warm-up row of ``dark`` and
+``darkmc`` is not held to them either. A decoupling capacitor on vbp in the
+core would shorten the recovery, and is left for a later layout.
+
 ## DC sweeps in the headroom bench
 
 Under signoff's ngspice settings (``ngbehavior=hsa``) every point of a DC
@@ -373,8 +394,13 @@ charge error, since that error does not shrink with the dummy's size.
 
 ### Where it stands
 
-The window is out of reach by about 22 mV with the pixel's own reset noise
-and the mismatch of the nfet dummy (attempt 2 is the design). The two
+The window is out of reach by about 22 mV on the schematic with the pixel's
+own reset noise and the mismatch of the nfet dummy (attempt 2 is the design).
+With the core extracted, in the whole sign-off run that the README quotes,
+the spread runs from -57.1 mV (ss_cold, near end) to +154.1 mV (tt, near
+end), 211 mV, and the lit gain changes by -5.4 % at ff_hot (``dark``). The
+30 ``darkmc`` samples there hold 3 sigma about the mean inside the window
+(+6.1 to +127.1 mV for Vr). The two
 remaining levers are outside this column: a smaller fd reset noise, which
 needs a reset edge slow enough for the loop to filter its own noise (a
 transient with noise, which ngspice cannot run), and a lower 4 us gain,
