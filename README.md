@@ -85,6 +85,11 @@ one. The rows from R1 on are the project's own, from the design review.
 | V1: dark Vr and Vs at 4 us with fd moved by 3 sigma | -50 to +150 mV | -57.1 to +154.1 mV, missed | ss_cold, tt, near | dark | extracted |
 | V1: lit gain change with fd moved by 3 sigma | within 4 % | -5.42 %, missed | ff_hot, near | dark | extracted |
 
+The first cut carried no estimated wire load inside the core, so nothing was
+taken out when it was drawn. The extraction adds 813 fF of wiring
+(colcore.wiring_fF of the same run), about 145 fF of it on each of cr and cs,
+and the column line's estimate (800 Ohm and 500 fF) stays.
+
 The headroom bench reads the pixel's margins in columns with the extracted
 core, and sweeps the sink and a follower as schematics of their own (R4,
 R8). The drawn core itself passes DRC with zero errors
