@@ -391,6 +391,8 @@ def skew(folder):
     late = Row({**data, **{name: data[other] for name, other in LATE_SIGNALS.items()}},
                starts[0], end, vdd)
     check_period([normal, late], 40)
+    normal.require_settled()
+    late.require_settled()
 
     delay = late.hold - normal.hold
     if delay <= 0:

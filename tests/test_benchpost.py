@@ -765,14 +765,14 @@ SKEW_DELAY = 0.3e-9
 LATE_NAMES = list(benchpost.LATE_SIGNALS.values())
 
 
-def skew_file(folder, late_vs, delay=SKEW_DELAY, rows=1, names=None):
+def skew_file(folder, late_vs, delay=SKEW_DELAY, rows=1, names=None, late_tau=SKEW_ROW.tau):
     table, _ = build_rows([SKEW_ROW] * rows)
-    late_row = RowSpec(step=SKEW_ROW.step, vr=SKEW_ROW.vr, vs=late_vs, hold=SKEW_ROW.hold)
+    late_row = RowSpec(step=SKEW_ROW.step, vr=SKEW_ROW.vr, vs=late_vs, hold=SKEW_ROW.hold,
+                       tau=late_tau)
     late, _ = build_rows([late_row] * rows)
     time = table["time"]
-    assert np.array_equal(time, late["time"])
     for name, other in benchpost.LATE_SIGNALS.items():
-        table[other] = late[name]
+        table[other] = np.interp(time, late["time"], late[name])
     table["v(shs_late)"] = np.interp(time - delay, time, table["v(shs)"])
     names = benchpost.ROW_SIGNALS + LATE_NAMES if names is None else names
     write_wrdata(folder / "skew.txt", table, names=names)
@@ -787,6 +787,13 @@ def test_skew_change(tmp_path, capsys, late_vs):
     assert values["vs_shift_uv"] == pytest.approx((late_vs - 0.2) * 1e6, rel=1e-3)
     assert values["vs_change_pct"] == pytest.approx(0.05, rel=1e-3)
     assert values["shs_delay_ps"] == pytest.approx(300.0, rel=1e-3)
+
+
+def test_skew_late_column_unsettled(tmp_path, capsys):
+    skew_file(tmp_path, 200.1e-3, late_tau=(20e-9, 300e-9))
+    with pytest.raises(MeasureError, match="still moves"):
+        benchpost.skew(tmp_path)
+    assert benchpost.main(["skew", "--folder", str(tmp_path)]) != 0
 
 
 def test_skew_late_edge_first(tmp_path, capsys):
