@@ -1,10 +1,12 @@
 `timescale 1ns / 1ps
 
-// Self-checking testbench for row_sequencer
+// Self-checking testbench for row_sequencer against a clock-by-clock reference model
 module row_sequencer_tb;
 
     localparam real PERIOD = 25.0;
-    localparam int  WATCHDOG_CLOCKS = 20000;
+    localparam int  WATCHDOG_CLOCKS = 40000;
+    localparam int  SEED = 17;
+    localparam int  RANDOM_ROWS = 12;
 
     // Output patterns as {rst, shr, shs, caprst, tg}
     localparam logic [4:0] RESET_P       = 5'b10000;
@@ -24,8 +26,8 @@ module row_sequencer_tb;
     logic [4:0] pattern;
 
     int failures = 0;
-    int seed = 17;
-    bit reset_seen = 1'b0;
+    int seed = SEED;
+    bit checking = 1'b0;
 
     row_sequencer dut (
         .clk    (clk),
@@ -44,13 +46,143 @@ module row_sequencer_tb;
 
     always #(PERIOD / 2) clk = ~clk;
 
-    // Unknown outputs
-    always @(pattern or busy or posedge reset_seen or negedge clk)
-        if (reset_seen && ^{pattern, busy} === 1'bx) begin
-            $display("FAIL: unknown output at %0t (rst tg caprst shr shs busy = %b %b %b %b %b %b)",
-                     $time, rst, tg, caprst, shr, shs, busy);
+    // Row table, phase by phase
+    function automatic string phase_name(input int index);
+        case (index)
+            0:       return "reset";
+            2:       return "clamp_r";
+            3:       return "integrate_r";
+            5:       return "clamp_s";
+            6:       return "transfer";
+            7:       return "settle";
+            8:       return "integrate_s";
+            10:      return "hold";
+            default: return "gap";
+        endcase
+    endfunction
+
+    function automatic logic [4:0] phase_pattern(input int index);
+        case (index)
+            0:       return RESET_P;
+            2:       return CLAMP_R_P;
+            3:       return INTEGRATE_R_P;
+            5, 7:    return CLAMP_S_P;
+            6:       return TRANSFER_P;
+            8:       return INTEGRATE_S_P;
+            10:      return HOLD_P;
+            default: return GAP_P;
+        endcase
+    endfunction
+
+    function automatic int phase_length(input int index, input int tch_row);
+        case (index)
+            0:       return 16;
+            1:       return 2;
+            2:       return 6;
+            3, 8:    return tch_row;
+            5, 7:    return 4;
+            6:       return 12;
+            default: return 1;
+        endcase
+    endfunction
+
+    // Reference model
+    // It counts the clocks since the row was accepted and finds the phase from the
+    // row table, so it shares no state encoding with the design. A start counts only
+    // in Hold after one whole Hold clock, and the clock in which rst_n rises is not one.
+    bit model_busy;
+    bit model_ready;
+    int model_clock;
+    int model_tch;
+
+    always @(posedge clk or negedge rst_n)
+        if (!rst_n) begin
+            model_busy  = 1'b0;
+            model_ready = 1'b0;
+            model_clock = 0;
+        end else if (model_busy) begin
+            model_clock++;
+            if (model_clock == 46 + 2 * model_tch) begin
+                model_busy  = 1'b0;
+                model_ready = 1'b1;
+            end
+        end else if (model_ready && start === 1'b1) begin
+            model_busy  = 1'b1;
+            model_clock = 0;
+            model_tch   = (tch < 4) ? 4 : int'(tch);
+        end else begin
+            model_ready = 1'b1;
+        end
+
+    function automatic int model_phase();
+        int boundary = 0;
+        if (!model_busy)
+            return 10;
+        for (int i = 0; i < 10; i++) begin
+            boundary += phase_length(i, model_tch);
+            if (model_clock < boundary)
+                return i;
+        end
+        return -1;
+    endfunction
+
+    // Compare the design with the model
+    task automatic compare(input string where);
+        int phase;
+        logic [4:0] expected;
+
+        phase = model_phase();
+        expected = phase_pattern(phase);
+        if (pattern !== expected || busy !== model_busy) begin
+            $display("FAIL: %s at %0t in %s (row clock %0d, tch %0d): rst tg caprst shr shs busy = %b %b %b %b %b %b, expected %b %b %b %b %b %b",
+                     where, $time, phase_name(phase), model_clock, model_tch,
+                     rst, tg, caprst, shr, shs, busy,
+                     expected[4], expected[0], expected[1], expected[3], expected[2], model_busy);
             failures++;
         end
+    endtask
+
+    always @(negedge clk)
+        if (checking)
+            compare("clock");
+
+    always @(negedge rst_n)
+        if (checking)
+            #1 compare("reset");
+
+    // Break before make
+    // Reset, the r sample and the s sample each begin only after an all-open
+    // clock, except Reset straight after Hold.
+    int last_group = 4;
+
+    function automatic int switch_group(input logic [4:0] outputs);
+        case (outputs)
+            GAP_P:                                return 0;
+            RESET_P:                              return 1;
+            CLAMP_R_P, INTEGRATE_R_P:             return 2;
+            CLAMP_S_P, TRANSFER_P, INTEGRATE_S_P: return 3;
+            HOLD_P:                               return 4;
+            default:                              return -1;
+        endcase
+    endfunction
+
+    always @(negedge clk)
+        if (checking && rst_n) begin
+            int group;
+            group = switch_group(pattern);
+            if (group < 0) begin
+                $display("FAIL: switch pattern %b (rst shr shs caprst tg) is not in the row table at %0t", pattern, $time);
+                failures++;
+            end else if (group != 0 && last_group != 0 && group != last_group &&
+                         !(last_group == 4 && group == 1)) begin
+                $display("FAIL: no all-open clock between switch groups %0d and %0d at %0t", last_group, group, $time);
+                failures++;
+            end
+            last_group = group;
+        end
+
+    always @(negedge rst_n)
+        last_group = 4;
 
     // Run lengths of the output patterns, sampled mid-clock
     logic [4:0] run_pattern = HOLD_P;
@@ -66,12 +198,7 @@ module row_sequencer_tb;
     end
 
     always @(negedge clk)
-        if (reset_seen && rst_n) begin
-            if (busy !== (pattern != HOLD_P)) begin
-                $display("FAIL: busy = %b with outputs %b at %0t", busy, pattern, $time);
-                failures++;
-            end
-
+        if (checking && rst_n) begin
             if (pattern === run_pattern) begin
                 run_length++;
             end else begin
@@ -93,23 +220,12 @@ module row_sequencer_tb;
         $finish;
     end
 
-    task automatic expect_hold(input string where);
-        if (pattern !== HOLD_P || busy !== 1'b0) begin
-            $display("FAIL: %s, outputs %b busy %b instead of Hold at %0t", where, pattern, busy, $time);
-            failures++;
-        end
-    endtask
-
     // Start a row after idle clocks of Hold, from a negedge in Hold
     task automatic start_row(input logic [7:0] count, input int idle);
         repeat (idle) @(negedge clk);
         start = 1'b1;
         tch = count;
         @(negedge clk);
-        if (pattern !== RESET_P || busy !== 1'b1) begin
-            $display("FAIL: start at tch = %0d not accepted, outputs %b busy %b", count, pattern, busy);
-            failures++;
-        end
         start = 1'b0;
         tch = 8'($urandom);
     endtask
@@ -124,33 +240,7 @@ module row_sequencer_tb;
             end
         end while (busy);
         start = 1'b0;
-        #1;
     endtask
-
-    // Row table, phase by phase
-    function automatic logic [4:0] phase_pattern(input int index);
-        case (index)
-            0:       return RESET_P;
-            2:       return CLAMP_R_P;
-            3:       return INTEGRATE_R_P;
-            5, 7:    return CLAMP_S_P;
-            6:       return TRANSFER_P;
-            8:       return INTEGRATE_S_P;
-            default: return GAP_P;
-        endcase
-    endfunction
-
-    function automatic int phase_length(input int index, input int tch_row);
-        case (index)
-            0:       return 16;
-            1:       return 2;
-            2:       return 6;
-            3, 8:    return tch_row;
-            5, 7:    return 4;
-            6:       return 12;
-            default: return 1;
-        endcase
-    endfunction
 
     // Compare the recorded runs of one row with the table
     task automatic check_row(input logic [7:0] count, input int hold_expected);
@@ -215,49 +305,96 @@ module row_sequencer_tb;
         start = 1'b1;
         tch = count;
         @(negedge clk);
-        expect_hold("start in the first clock after reset");
         @(negedge clk);
-        if (pattern !== RESET_P || busy !== 1'b1) begin
-            $display("FAIL: start after one Hold clock not accepted, outputs %b busy %b", pattern, busy);
-            failures++;
-        end
         start = 1'b0;
         tch = 8'($urandom);
     endtask
+
+    // Assert rst_n a given number of clocks into a row, then read the next row
+    task automatic reset_in_row(input logic [7:0] count, input int clocks, input int delay);
+        start_row(count, 0);
+        repeat (clocks) @(negedge clk);
+        #(delay) rst_n = 1'b0;
+        repeat (2) @(posedge clk);
+        release_and_start(8'd9);
+        finish_row(1'b1);
+        check_row(8'd9, 0);
+    endtask
+
+    logic [7:0] next_count;
 
     initial begin
         $timeformat(-9, 1, " ns", 0);
         void'($urandom(seed));
 
         // Reset with the clock running
+        checking = 1'b1;
         #3 rst_n = 1'b0;
-        #1 reset_seen = 1'b1;
-        expect_hold("in reset");
         repeat (3) @(posedge clk);
-        #1 expect_hold("in reset after clocks");
-
         release_and_start(8'd4);
         finish_row(1'b0);
         check_row(8'd4, 0);
 
-        // Rows with start pulses and tch changes while busy
+        // Phase lengths, with start pulses and tch changes while busy
         read_row(8'd40, 2, 1'b1);
         read_row(8'd2, 0, 1'b1);
         read_row(8'd0, 0, 1'b1);
+        read_row(8'd1, 1, 1'b0);
         read_row(8'd3, 4, 1'b1);
+        read_row(8'd4, 0, 1'b1);
         read_row(8'd5, 0, 1'b0);
         read_row(8'd255, 1, 1'b1);
 
-        // Reset in the middle of a row
-        start_row(8'd40, 0);
-        repeat (30) @(negedge clk);
-        #3 rst_n = 1'b0;
-        #1 expect_hold("after reset in a row");
-        release_and_start(8'd6);
-        finish_row(1'b1);
-        check_row(8'd6, 0);
+        // Back-to-back rows with start held high on every clock
+        start = 1'b1;
+        tch = 8'd5;
+        @(negedge clk);
+        next_count = 8'd5;
+        for (int row = 0; row < 4; row++) begin
+            do begin
+                @(negedge clk);
+                if (busy)
+                    tch = 8'($urandom);
+            end while (busy);
+            check_row(next_count, (row == 0) ? 0 : 1);
+            next_count = (row == 1) ? 8'd2 : 8'(4 + row * 7);
+            tch = next_count;
+        end
+        @(negedge clk);
+        start = 1'b0;
+        finish_row(1'b0);
+        check_row(next_count, 1);
 
-        $display("failures = %0d", failures);
+        // Random rows
+        for (int row = 0; row < RANDOM_ROWS; row++)
+            read_row(8'($urandom), $urandom_range(0, 3), 1'b1);
+
+        // rst_n asserted in every phase of a row at tch = 10, then near clock edges
+        reset_in_row(8'd10, 0, 3);
+        reset_in_row(8'd10, 3, 3);
+        reset_in_row(8'd10, 16, 3);
+        reset_in_row(8'd10, 17, 3);
+        reset_in_row(8'd10, 20, 3);
+        reset_in_row(8'd10, 28, 3);
+        reset_in_row(8'd10, 34, 3);
+        reset_in_row(8'd10, 37, 3);
+        reset_in_row(8'd10, 42, 3);
+        reset_in_row(8'd10, 52, 3);
+        reset_in_row(8'd10, 60, 3);
+        reset_in_row(8'd10, 65, 3);
+        reset_in_row(8'd200, 100, 13);
+        reset_in_row(8'd200, 300, 11);
+
+        // rst_n asserted in Hold
+        @(negedge clk);
+        #3 rst_n = 1'b0;
+        @(negedge clk);
+        release_and_start(8'd7);
+        finish_row(1'b1);
+        check_row(8'd7, 0);
+
+        // Let the checks of this negedge finish before the count
+        #1 $display("failures = %0d", failures);
         $finish;
     end
 
