@@ -176,12 +176,14 @@ box("met1", 1.09, source_gate - 0.16, 18.91, source_gate + 0.16)
 via1(VBP, source_gate)
 
 # buffers: followers, each in its own well tied to its output
-ring(0.3, 53.6, 9.1, 74.42, "n")
-ring(10.9, 53.6, 19.7, 74.42, "n")
-box("lvtn", 1.72, 54.32, 7.08, 73.7)
-box("lvtn", 12.92, 54.32, 18.28, 73.7)
+FINGERS = 32
+follower_top = snap(54.5 + FINGERS * (0.7 + SD) + SD)
+ring(0.3, 53.6, 9.1, follower_top + 0.9, "n")
+ring(10.9, 53.6, 19.7, follower_top + 0.9, "n")
+box("lvtn", 1.72, 54.32, 7.08, follower_top + 0.18)
+box("lvtn", 12.92, 54.32, 18.28, follower_top + 0.18)
 for at in (frame(1.9, 54.5), frame(1.9, 54.5, flip=True)):
-    regions, gates = mos(at, 5, 0.7, 16)
+    regions, gates = mos(at, 5, 0.7, FINGERS)
 # each drain strap crosses both wells to the vss rail
 for k, r in enumerate(regions):
     y = 54.5 + r
@@ -201,7 +203,8 @@ via1(1.35, follower_gate)
 via1(WIDTH - 1.35, follower_gate)
 
 # capacitors: dummy, R S S R R S S R, dummy
-CAP0, PITCH, SIDE = 77.0, 16.8, 15.6
+PITCH, SIDE = 16.8, 15.6
+CAP0 = follower_top + 3.48
 cap_top = CAP0 + 9 * PITCH + SIDE
 box("met3", 1.3, CAP0 - 1.0, 18.7, cap_top + 1.0)
 straps = {"R": [], "S": []}
@@ -250,7 +253,7 @@ for kind, flip in (("R", False), ("S", True)):
     box("met2", 1.15, follower_gate, 1.55, CAP0 - 1.9, at)
 
 # switches: clamp, reset and signal gates with their inverters
-ROW = 246.5
+ROW = snap(cap_top + 2.7)
 LINES = {"vrst": 2.5, "shr": 3.3, "shs": 4.1, "caprst": 4.9}
 
 
@@ -320,39 +323,45 @@ for name, y in LINES.items():
 box("met3", 2.19, ROW + 8.4, 17.81, ROW + 8.8)
 
 # sink: bias diodes in a vdd well
-ring(0.3, 256.2, 18.9, 264.44, "n")
-box("lvtn", 1.72, 256.92, 18.08, 263.72)
-regions, gates = mos(frame(1.9, 257.1), 16, 2, 1)
-to_vdd(17.9, 257.1 + regions[0], 18.7)
-via1(VCN, 257.1 + regions[1])
-cascode_diode = 257.1 + regions[1]
-regions, gates = mos(frame(1.9, 260.62), 8, 2, 1)
-to_vdd(9.9, 260.62 + regions[0], 18.7)
-box("met1", 9.9, 260.62 + regions[1] - 0.145, VBP + 0.16, 260.62 + regions[1] + 0.145)
-via1(VBP, 260.62 + regions[1])
-gate_stub(1.9, 260.62 + gates[0], VBP)
-box("poly", 1.15, 257.1 + SD, 1.55, 260.62 + SD + 2)
+SINK = ROW + 9.7
+ring(0.3, SINK, 18.9, SINK + 8.24, "n")
+box("lvtn", 1.72, SINK + 0.72, 18.08, SINK + 7.52)
+y = SINK + 0.9
+regions, gates = mos(frame(1.9, y), 16, 2, 1)
+to_vdd(17.9, y + regions[0], 18.7)
+via1(VCN, y + regions[1])
+cascode_diode = y + regions[1]
+y = SINK + 4.42
+regions, gates = mos(frame(1.9, y), 8, 2, 1)
+to_vdd(9.9, y + regions[0], 18.7)
+box("met1", 9.9, y + regions[1] - 0.145, VBP + 0.16, y + regions[1] + 0.145)
+via1(VBP, y + regions[1])
+gate_stub(1.9, y + gates[0], VBP)
+box("poly", 1.15, SINK + 0.9 + SD, 1.55, y + SD + 2)
 
 # sink: nmos inside a vss ring
-ring(0.3, 265.0, 18.9, 348.22, "p")
-regions, gates = mos(frame(1.9, 265.9), 4, 4, 1)
-to_vss(1.9, 265.9 + regions[0])
-box("met1", 5.9, 265.9 + regions[1] - 0.145, VCN + 0.16, 265.9 + regions[1] + 0.145)
-via1(VCN, 265.9 + regions[1])
-gate_stub(1.9, 265.9 + gates[0], VCN)
+ring(0.3, SINK + 8.8, 18.9, SINK + 92.02, "p")
+y = SINK + 9.7
+regions, gates = mos(frame(1.9, y), 4, 4, 1)
+to_vss(1.9, y + regions[0])
+box("met1", 5.9, y + regions[1] - 0.145, VCN + 0.16, y + regions[1] + 0.145)
+via1(VCN, y + regions[1])
+gate_stub(1.9, y + gates[0], VCN)
 
-regions, gates = mos(frame(1.9, 271.42), 16, 2.5, 2)
-to_vss(1.9, 271.42 + regions[0])
-to_vss(1.9, 271.42 + regions[2])
-via1(VBP, 271.42 + regions[1])
-bias_top = 271.42 + regions[1]
-gate_stub(1.9, 271.42 + gates[0], IBIAS)
-bias_gate = 271.42 + gates[0]
+y = SINK + 15.22
+regions, gates = mos(frame(1.9, y), 16, 2.5, 2)
+to_vss(1.9, y + regions[0])
+to_vss(1.9, y + regions[2])
+via1(VBP, y + regions[1])
+bias_top = y + regions[1]
+gate_stub(1.9, y + gates[0], IBIAS)
+bias_gate = y + gates[0]
 
 # unit row in common centroid, dummies at the ends
+UNITS = SINK + 22.2
 drains = {}
 for k, kind in enumerate("DOOROROOD"):
-    y0 = 278.4 + k * 4.02
+    y0 = UNITS + k * 4.02
     regions, gates = mos(frame(1.9, y0), 16, 2.5, 1)
     to_vss(1.9, y0 + regions[0])
     if kind == "D":
@@ -366,23 +375,25 @@ for k, kind in enumerate("DOOROROOD"):
         box("met1", 1.51, y0 + gates[0] - 0.16, IBIAS + 0.16, y0 + gates[0] + 0.16)
         poly_contact(1.35, y0 + gates[0])
         via1(IBIAS, y0 + gates[0])
-box("poly", 1.15, 278.4 + 4.02 + SD, 1.55, 278.4 + 7 * 4.02 + SD + 2.5)
+box("poly", 1.15, UNITS + 4.02 + SD, 1.55, UNITS + 7 * 4.02 + SD + 2.5)
 
-regions, gates = mos(frame(1.9, 314.58), 16, 4, 2)
+y = SINK + 58.38
+regions, gates = mos(frame(1.9, y), 16, 4, 2)
 for k, r in enumerate(regions):
-    via1(IBIAS if k == 1 else NR1, 314.58 + r)
-gate_stub(1.9, 314.58 + gates[0], VCN)
-cascode_gate = 314.58 + gates[0]
-reference_top = 314.58 + regions[2]
+    via1(IBIAS if k == 1 else NR1, y + r)
+gate_stub(1.9, y + gates[0], VCN)
+cascode_gate = y + gates[0]
+reference_top = y + regions[2]
 
-regions, gates = mos(frame(1.9, 324.56), 16, 4, 5)
+y = SINK + 68.36
+regions, gates = mos(frame(1.9, y), 16, 4, 5)
 for k, r in enumerate(regions):
-    via1(COL if k % 2 else NO, 324.56 + r)
-box("poly", 1.15, 314.58 + SD, 1.55, 324.56 + SD + 4)
-output_top = 324.56 + regions[4]
+    via1(COL if k % 2 else NO, y + r)
+box("poly", 1.15, SINK + 58.38 + SD, 1.55, y + SD + 4)
+output_top = y + regions[4]
 
 # tracks and rails
-TOP = 348.72
+TOP = SINK + 92.52
 track(COL, ROW + 6.2, TOP - 0.2)
 track(IBIAS, bias_gate, TOP - 0.2)
 track(NO, drains["O"][0], output_top)

@@ -22,8 +22,8 @@ LAYERS = [
     ((89, 44), "capm", "#f0c040"),
     ((71, 20), "met4", "#707070"),
 ]
-REGIONS = [("sink", 256, 349), ("switches", 246, 256), ("Cr and Cs, R S S R R S S R\nwith a dummy at each end", 75, 246),
-           ("buffers", 0, 75)]
+REGIONS = [("sink", 275, 367.3), ("switches", 265, 275), ("Cr and Cs, R S S R R S S R\nwith a dummy at each end", 93.5, 265),
+           ("buffers", 0, 93.5)]
 
 cell = gdstk.read_gds(source).top_level()[0]
 length = cell.bounding_box()[1][1]
