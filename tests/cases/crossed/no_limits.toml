@@ -1,0 +1,5 @@
+include = "absent.limits.toml"
+
+[[bench]]
+name = "column"
+deck = "benches/column.sp"
