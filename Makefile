@@ -4,7 +4,7 @@ PYTHON ?= python3
 CONFIG := signoff/discas.toml
 CORNER ?= tt
 
-.PHONY: all rtl tables layout plot column test pytest signoff pending clean
+.PHONY: all rtl tables layout plot timing curves crossed column test pytest signoff pending clean
 
 all: rtl tables layout
 
@@ -28,6 +28,21 @@ build/gds/colcore.gds: layout/colcore.py
 # layout picture for the README and the datasheet
 plot: build/gds/colcore.gds
 	$(PYTHON) layout/plot.py build/gds/colcore.gds doc/colcore_layout.png
+
+# row timing picture for the datasheet, from one simulated row
+timing:
+	$(PYTHON) -m discas.timing_plot doc/row_timing.png --tch 8
+
+# model curves and their figures for the datasheet: the model bench at every
+# corner, then the sweeps; not run in CI
+curves: rtl layout
+	signoff sim $(CONFIG) model -j 4 --samples 0 --out build/curves
+	$(PYTHON) -m discas.curves build/curves
+
+# the four shortest benches at corners crossed from the specification's
+# ranges, judged by signoff; not run in CI
+crossed: rtl layout
+	$(PYTHON) -m discas.crossed
 
 # one sequenced dark and lit row at Tch = 1 us, figures printed
 column: rtl layout

@@ -427,3 +427,65 @@ starts from the operating point, where fd floats. The nominal row then read
 a 4 us gain of 66 instead of 57 and made the shifts look 30 % asymmetric. A
 100 ns row now leads the bench. ``darkmc`` still reads its one row first,
 which at tt puts it about 2 mV away from a later row.
+
+## Model against the transistors
+
+The model (discas/model.py) takes its parameters from block simulations that
+the ``model`` bench makes at the same corner, with the core extracted, and
+compares its gain with three sequenced dark and lit rows at 250 ns, 1 us and
+4 us. Three versions were run at every corner before the model held the
+transistors within a few percent.
+
+The first took Ctot from the admittance of col at 1 MHz with col at vrst,
+and gm from the slope of the pixel current at the reset level. It read
+every gain 3.3 to 4.6 % low at tt. The admittance counts the junctions on
+col at 0.3 V, where they are largest, and the sample switch's level-dependent
+charge shows in a real ramp but not in an ``.ac``. A ramp of a known current
+(0.4 uA for 8 and 16 clocks, with the sequencer's edges on the kit's drivers)
+gave 2.80 pF against 2.86 pF, and took the error to -1.4 % at 250 ns and 1 us
+and -2.7 % at 4 us.
+
+The rest was two things that a block simulation with fd held by a source
+does not see. After Reset opens, fd sits 0.3 to 1.3 mV below its reset
+level (injection, and the clamp pulling col down to vrst through Cc), where
+the pixel's gm is about 1 % higher. And the capacitance on col falls from
+2.86 pF at 0.3 V to 2.74 pF at 0.6 V, so the 4 us rows, which end near 0.6 V,
+integrate on less than the ramp measured. The window deck now opens a real
+Reset on the kit's row drivers and reads fd where the first window starts,
+and the model integrates the charge balance on col with the pixel current,
+the column current and Ctot as curves, the latter's shape from ``.ac`` at
+eleven levels and its value from the ramp. The worst error is then 1.1 % at
+tt, 0.7 % at ss_cold, 1.5 % at ss_hot and -3.1 % at ff_hot, all at 250 ns for
+ff_hot (``model``, core extracted; the follower change below moves these
+figures by less than 0.1 %).
+
+The remaining -3.1 % at ff_hot and 250 ns is the window offset d. The ramp
+reads -5.2 ns there, but the transistor row behaves as if its window were
+about 7 ns longer than the model's. The lit row's fd may still be settling
+after the transfer when the window opens, which no known-current ramp sees.
+It is within the 5 % of the specification and is left as it is.
+
+One slip cost a run: the first pixel curve was cut at the first sweep point
+below the reset level, 1 mV down, and the model then took the current there
+as its zero. At ff_hot that read the secant gm of a 4 mV step 25 % low and
+the 4 us error as -24 %. The curve now starts exactly at the reset level.
+
+## Planted fault for the model
+
+The fault that moves a figure of the model had three candidates. A coupling
+of 1 fF from col to fd (in place of the estimated 0.01 fF) does not reach
+the gain ratio first: the clamp pulls col down by about 0.45 V after Reset,
+which drags fd down by 8 mV through Cc, and the dark level of the 4 us row
+ran past the swing, so the ratio bench could not measure it. A row-select
+cascode at the minimum length raised the column conductance from 5.7 to
+15.4 nS and cut the 4 us gain by 3.7 %, not enough to leave the ratio's
+limits, and the unselected rows' conductance stayed at 1.0 nS against 2 nS.
+The fault kept is a unit slip in the column line's wire load at the core end
+(1p in place of 100f). The model's Ctot grows from 3.1 to 4.0 pF at ss_hot,
+and the 1 us gain falls to 8.6 there (10.7 at tt), which gain_1us catches. A
+first try put 2.5p in the middle of the line, behind 400 Ohm. It also failed
+gain_1us, but the model bench could not read it, because a Reset of 16
+clocks from the operating point no longer settled: the window deck now
+resets for 1.4 us before its windows. For the array, the first try with Cc
+shows that a col to fd coupling from a missing shield appears first as a dark
+level out of the window, then in the gain ratio.
