@@ -234,14 +234,15 @@ class Column:
 
     def full_scale_step(self, tch, swing=SWING):
         """fd step that brings the held output to the swing."""
-        high = swing / self.linear_gain(tch)
-        for _ in range(10):
+        # grow the step from well below the small-signal estimate, since the
+        # pixel current rises faster than linearly with a large fd drop
+        low, high = 0.0, 0.25 * swing / self.linear_gain(tch)
+        for _ in range(20):
             if self.output(tch, high) >= swing:
                 break
-            high *= 1.1
+            low, high = high, 1.2 * high
         else:
             raise ModelError(f"no fd step reaches the swing at {tch * 1e9:.0f} ns")
-        low = 0.0
         for _ in range(50):
             middle = 0.5 * (low + high)
             if self.output(tch, middle) < swing:

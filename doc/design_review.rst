@@ -5,8 +5,9 @@ The plan of the column was read against the specification by reviewers who
 had no part in it. Each fault below was shown with a failing case and fixed
 in the plan before the cells were written. A second reading of the plan added
 the cases S1 to S3. After the first cut had run at every corner, its figures
-and the plan of the drawn core were read again, which added V1 to V7. No
-limit of the specification was eased.
+and the plan of the drawn core were read again, which added V1 to V7. The
+crossed corners, run once outside CI, added X1 and X2. No limit of the
+specification was eased.
 
 Severity is *fatal* (the column cannot do its job), *serious* (a limit is
 missed at some corner) or *minor*.
@@ -67,7 +68,8 @@ missed at some corner) or *minor*.
      - serious
      - One all-open clock follows each integration, a start is taken only
        after one Hold clock, and every switch output comes from a flop.
-     - The sequencer testbench checks the all-open clocks and the ignored
+     - ``logic`` (``logic_bench``) checks every output against a reference
+       model on every clock, with the all-open clocks and the ignored
        starts. ``skew`` runs a lit 1 us row with two more kit buffers in the
        shs path beside the normal one and prints ``vs_change_pct``
        (``review_shs_skew``, at most 0.1 %).
@@ -82,18 +84,22 @@ missed at some corner) or *minor*.
      - The model had no effective window offset, which reads the 250 ns gain
        6 to 8 % high.
      - serious
-     - The model will take the window offset and the col-to-fd coupling
-       from block simulations at the same corner.
-     - Model bench at ss_hot and ff_hot (not built yet, listed in
-       signoff/pending).
+     - The model takes the window offset d, the col-to-fd coupling, the
+       column current against col, Ctot against col and the fd level at
+       the start of the windows from block simulations at the same corner.
+       d comes from two windows of a known current with the sequencer's
+       edges on the kit's drivers, and reads -5.2 to +0.5 ns.
+     - ``model`` at every corner prints ``offset_ns`` and the error at
+       250 ns, 1 us and 4 us (``model_agreement``); known-answer tests of
+       the model with a synthetic d and of the offset extraction.
    * - R8
      - A pfet_01v8_lvt follower has a VSG of 0.77 to 0.87 V at ss_cold, so
        its current source leaves saturation at the top of the swing.
      - serious
-     - The follower is 80 by 0.7 um in weak inversion, with a VSG of 0.66 V
-       at ss_cold, and its current source is 160 by 2 um. The length is
-       above 0.35 um because the shorter device's gain moved by 1.8 % over
-       the swing.
+     - The follower is 160 by 0.7 um in weak inversion, with a VSG of
+       0.62 V at ss_cold, and its current source is 160 by 2 um. The length
+       is above 0.35 um because the shorter device's gain moved by 1.8 %
+       over the swing. It was 80 um wide until the crossed corners (X1).
      - ``headroom`` sweeps the buffer into the ADC load and prints
        ``buffer_gain_change_pct`` and ``buffer_source_vsd_top``;
        ``linearity`` at ss_cold.
@@ -230,3 +236,22 @@ missed at some corner) or *minor*.
        to 1 ns, the ratio bench runs once a corner, and rows that no figure
        needs were cut.
      - The CI log prints each configuration's wall time.
+   * - X1
+     - At slow pfet with fast nfet (sf), -20 C and 1.62 V the 80 um
+       follower's VSG is 0.71 V, its current source is left 0.225 V, and
+       the follower's gain changes by 1.02 % over the swing.
+     - serious
+     - The follower is 160 um wide: 0.28 % there and 0.42 % at worst over
+       the twelve corners of both runs.
+     - ``make crossed`` (doc/crossed_corners.csv); ``headroom`` at every
+       corner.
+   * - X2
+     - At fast pfet with slow nfet (fs), 85 C and 1.98 V the pixel's VSG is
+       0.91 V and Mrst's threshold at the fd level 0.83 V, so Mrst's
+       overdrive is 0.084 V against R1's 0.1 V. The loop still settles
+       (78.6 deg, 284 ns).
+     - serious
+     - Open. An nfet_01v8_lvt reset pair gives about 0.23 V but reopens
+       the dark-level budget of V1. Listed in signoff/pending.
+     - ``make crossed``; ``headroom`` (``review_reset_overdrive``) at the
+       locked corners.

@@ -70,6 +70,12 @@ With the follower 20 by 0.35 um, its gain moved by 1.75 % between inputs of
   0.30 % at ff_hot and 0.09 % at ss_hot, with a VSG of 0.66 V at ss_cold. Its
   length is above the 0.35 um of the plan, which was set only to keep the
   VSG under 0.72 V.
+- Attempt 4, after the crossed corners: the 80 um follower read 1.02 % at
+  slow pfet with fast nfet, -20 C and 1.62 V (see Crossed corners). At
+  160 by 0.7 um it reads 0.28 % there, and 0.016 % at ss_cold, 0.33 % at
+  tt, 0.24 % at ss_hot and 0.40 % at ff_hot (``headroom``, schematic
+  follower). The core grew by 18.6 um to 367.3 um, and the extraction
+  adds 167 fF on cr and cs each where it added 145 fF.
 
 ## Gain ratio at ss_cold
 
@@ -489,3 +495,159 @@ clocks from the operating point no longer settled: the window deck now
 resets for 1.4 us before its windows. For the array, the first try with Cc
 shows that a col to fd coupling from a missing shield appears first as a dark
 level out of the window, then in the gain ratio.
+
+## Crossed corners
+
+The locked corners pair the slow process with low supply and the fast process
+with high supply. The specification allows any supply from 1.62 to 1.98 V at
+any temperature from -20 to 85 C, so before the corners are closed we ran the
+four shortest benches that cover every block once at eight crossings of those
+ranges. ``startup`` and ``loop`` cover the pixel, ``headroom`` the sink, the
+unselected rows and the followers, and ``column`` the sample-and-hold bank and
+the whole sequenced column. The run is not part of CI.
+``python3 -m discas.crossed`` writes a configuration with the same cells,
+settings and bench stanzas, the crossings as its corners and the rows of the
+two sign-off files that judge these four benches, and has signoff run it on
+three cores. Rows held at tt alone (the main function at tt, power) and the
+mismatch row of the 1 us gain are left out, because a crossing is neither the
+typical corner nor a mismatch run. The generator then writes every figure with
+its row, its limit and whether it was met to doc/crossed_corners.csv, and
+checks that this agrees with signoff's verdict on each row. The whole run took
+about 9 minutes.
+
+As in the whole sign-off, colcore is extracted from its layout by Magic
+(capacitance only), and the pixel, the unselected rows and the column line are
+schematics with estimated wire loads. The sink and follower sweeps inside
+``headroom`` are schematics of their own.
+
+| Crossing | Process | Supply | Temperature | Res and cap | Why |
+|---|---|---|---|---|---|
+| ss_cold_low | ss | 1.62 V | -20 C | low | Slow and cold with the MIM capacitors low, where ss_cold has them high |
+| ss_cold_hv | ss | 1.98 V | -20 C | high | Slow and cold at high supply, where fd sits highest and the body effect on Mrst is largest |
+| ff_hot_lv | ff | 1.62 V | 85 C | high | Fast and hot at low supply, the most leakage with the least headroom, and high capacitors with fast transistors |
+| ff_cold | ff | 1.98 V | -20 C | high | Fast and cold, the fastest reset loop, with high capacitors |
+| fs_hot_hv | fs | 1.98 V | 85 C | typical | Fast pfet with slow nfet, the least Mrst overdrive under the pixel's VSG |
+| fs_cold_hv | fs | 1.98 V | -20 C | typical | The same pair cold, where the nfet threshold is highest |
+| sf_cold_lv | sf | 1.62 V | -20 C | typical | Slow pfet with fast nfet, the least room for Mcs, Mrs and the followers |
+| sf_hot_lv | sf | 1.62 V | 85 C | high | Slow pfet hot with high capacitors, the least pixel gm and 1 us gain |
+
+The kit's names for the mixed corners need care. In sky130A's model library
+the sf section slows the pfet and speeds the nfet, and fs does the reverse. One
+operating point of each device (W = L = 1 um, VGS = 0.9 V) gave 14.3 uA for
+the nfet and 24 nA for the pfet at sf, 9.2 uA and 140 nA at fs, and 11.6 uA
+and 59 nA at tt. The pixel's Mcs and Mrs and both followers are pfets, while
+the sink, the reset switch and the clamp (which passes 0.3 V mostly through
+its nfet) are nfets. sf is therefore the pfet headroom corner and fs the
+corner of the reset switch. The column has no kit resistor, so the res and cap
+setting moves only the MIM capacitors of Cr and Cs.
+
+### Results
+
+With the 80 um follower signoff's verdict was FAIL. Eleven of the fourteen
+judged rows hold at every crossing, and so does the stretch row of the 1 us
+row time. Three rows are missed.
+
+| Row | Limit | Worst | Crossing | Locked corners' worst |
+|---|---|---|---|---|
+| R1: Mrst overdrive, loop closed | at least 0.1 V | 0.084 V | fs_hot_hv | 0.19 V (ff_hot) |
+| R8: follower gain change over the swing | at most 0.5 % | 1.02 % | sf_cold_lv | 0.41 % (ss_cold) |
+| R4: sink output resistance at col = 0.25 V | at least 200 MOhm | 26.7 MOhm | fs_hot_hv | 29.1 MOhm (ff_hot) |
+
+R1 misses at one crossing by 16 mV. R8 misses at one crossing by twice its
+limit. R4 misses at all eight, from 26.7 to 79.7 MOhm, as it does at the locked
+corners. The rows that hold with the least room are these.
+
+| Row | Limit | Worst | Crossing | Locked corners' worst |
+|---|---|---|---|---|
+| Gain at Tch = 1 us | at least 10 | 11.20 | sf_hot_lv | 11.25 (ss_hot) |
+| Reset start-up | at most 400 ns | 351 ns | sf_cold_lv | 349 ns (ss_cold) |
+| Reset loop phase margin | at least 60 deg | 78.6 deg | fs_hot_hv | 84.0 deg (ff_hot) |
+| R3: Mcs margin while integrating | at least 0 V | 0.092 V | sf_cold_lv | 0.12 V (ss_cold) |
+| R3: Mrs margin in Reset | at least 0 V | 0.098 V | fs_hot_hv | |
+| R3: vcas window | low edge at most 0.25 V, high edge at least 0.25 V | 0.131 to 0.369 V | fs_hot_hv, sf_cold_lv | 0.06 to 0.40 V |
+| R8: voltage across the follower's source at 0.75 V in | at least 0.05 V | 0.178 V | sf_cold_lv | |
+| Stretch: full CDS row at Tch = 1 us | at most 3.5 us | 3.12 us | fs_cold_hv | 3.11 us (ff_hot) |
+
+The operating points below come from the same netlists with the headroom
+bench's circuit, run again in ngspice with the devices' parameters printed.
+
+With the 160 um follower the same run reads 12 of the 14 rows met. R8 is
+0.28 % at sf_cold_lv and 0.42 % at worst (fs_hot_hv), the 1 us gain 11.12 at
+worst (sf_hot_lv), start-up 351 ns (sf_cold_lv) and the phase margin 78.6 deg
+(fs_hot_hv). R1 at fs_hot_hv and R4 stay missed, and doc/crossed_corners.csv
+holds this second run.
+
+### Mrst overdrive at fs_hot_hv
+
+The gate of Mrst sits at vdd and its source at fd, which the reset loop puts
+one pixel VSG below vdd. The overdrive is therefore the VSG of Mcs less the
+threshold of Mrst at a source-bulk voltage of fd, and the supply enters only
+through that body effect. At fs_hot_hv Mcs carries 2.50 uA at a VSG of
+0.912 V, 13 mV above its own threshold, so fd sits at 1.068 V. Mrst's
+threshold there is 0.828 V, of which 0.20 V is body effect (0.627 V with the
+bulk on the source), and the overdrive is 0.084 V. Heat and the mixed
+process share the loss about equally. From fs_cold_hv to fs_hot_hv the VSG of
+Mcs falls by 0.175 V but Mrst's threshold only by 0.057 V, which costs
+0.118 V, and the fast pfet with the slow nfet reads 0.106 V less than ff_hot
+at the same supply and temperature.
+
+No device leaves saturation here, and Mrst still conducts 17.6 uS across the
+closed loop. The loop and start-up rows hold at this crossing (78.6 deg,
+284 ns), although the phase margin is the lowest of all crossings, which fits
+the weaker switch. The same high fd leaves Mrs 98 mV of margin in Reset
+(VSD 0.219 V against a Vdsat of 0.124 V) and lifts the low edge of the vcas
+window to 0.131 V.
+
+Three mends are open. An nfet_01v8_lvt Mrst with an lvt dummy has a threshold
+of 0.681 V at the same bias, 0.147 V lower, which gives about 0.23 V of
+overdrive. It needs the dummy retuned and the dark-level mismatch run again,
+and raises the off-row leakage, where R6 has a large reserve (0.0034 nS
+against 2 nS). Mrst in an isolated p-well with its bulk on fd would remove
+the 0.2 V of body effect but put a well junction on fd in every pixel, which
+costs conversion gain and leakage. A larger VSG of Mcs would cost gm/ID,
+and the 1 us gain has only 12 % of room at sf_hot_lv. We would try the lvt
+pair first, with the next change of the reset pair, and until then the
+crossing is listed in signoff/pending.
+
+### Follower gain at sf_cold_lv
+
+In the sf section the threshold of pfet_01v8_lvt moves by 0.149 V, against
+0.09 V in ss, so at -20 C and 1.62 V the follower's VSG is 0.709 V with
+0.3 V in (0.658 V at ss_cold_low). With 0.7 V in, the output sits at
+1.395 V and leaves the 160 by 2 um current source 0.225 V, 2.4 times its Vdsat
+of 0.095 V. The source is saturated by the Vdsat test, but its output
+conductance has risen from 2.7 uS (0.3 V in) to 7.3 uS, and its current has
+dropped from 23.5 to 22.1 uA, which takes the follower's gm from 372 to
+350 uS. The gain gm/(gm + gds) over both devices falls from 0.966 to 0.957,
+which is the 1.02 % that the bench reads. R8's own headroom row is met with
+0.178 V at 0.75 V in, so the flatness row is the one that catches it.
+
+The follower's VSG is what uses up the room. In sweeps of the follower alone
+with the bench's load (schematic, at the kit's corner sections) the drawn
+follower reproduces the bench's 1.018 % and 0.406 %, and a wider follower
+fixes the row.
+
+| Follower | sf_cold_lv | ss_cold | tt | ff_hot | fs_hot_hv | Worst of all twelve corners |
+|---|---|---|---|---|---|---|
+| 80 by 0.7 um (drawn) | 1.02 % | 0.41 % | 0.21 % | 0.30 % | 0.33 % | 1.02 % (sf_cold_lv) |
+| 120 by 0.7 um | 0.52 % | 0.15 % | 0.28 % | 0.35 % | 0.38 % | 0.52 % (sf_cold_lv) |
+| 160 by 0.7 um | 0.28 % | 0.02 % | 0.33 % | 0.40 % | 0.42 % | 0.42 % (fs_hot_hv) |
+
+A longer source (320 by 4 um) with the drawn follower read 1.11 %, because it
+keeps the same Vdsat. The follower is now 160 um wide, drawn as 32 fingers
+of 5 um in each of the mirrored buffers. It doubles the follower's gate
+capacitance on Cr and Cs, most of which the follower's gain bootstraps. It
+runs deeper in weak inversion when fast and hot, where its change grows to
+0.42 % (fs_hot_hv, the ``headroom`` run of the mended core), still inside
+R8. The core's configuration passes with the wider follower (DRC, LVS and
+the extracted 1 us gain, 11.16 at ss_hot at worst).
+
+### Sink output resistance
+
+The crossings confirm the analysis in the section on the sink's output
+resistance. The hot crossings read 26.7 to 32.2 MOhm and the cold ones 78.9
+to 79.7 MOhm. The worst, 26.7 MOhm at fs_hot_hv, is below the 29.1 MOhm that
+the open item quotes. There the units' drain sits at 0.153 V with col at
+0.25 V, so the cascode has 0.097 V (about 3 Ut at 85 C) and a gds of 3.0 uS
+against 61 uS of gm and gmbs. With 0.81 uS from the five units that gives
+about 26 MOhm.

@@ -1,0 +1,286 @@
+# discas datasheet
+
+discas is the readout column of a SKY130 low-light image sensor that samples
+in the charge domain. Each pixel holds a PMOS transconductor (a Gm cell)
+whose gate is the floating diffusion (fd). During a row read the selected
+pixel's current, less the column sink's, is integrated on a 2 pF capacitor
+for a charging period Tch, first for the reset level on Cr and then, after
+the charge transfer, for the signal level on Cs. The correlated double sample
+Vs - Vr therefore grows as gm·Tch/C, and the pixel's gain is set by Tch
+alone: about 3.8 at 250 ns, 14 at 1 us and 56 at 4 us at the typical corner.
+There is no trim, so every gain below is raw. Two PMOS followers drive the
+held levels into the ADC.
+
+The technique follows Ge and Theuwissen, *A 0.5 e- Temporal Noise CMOS Image
+Sensor With Gm-Cell-Based Pixel and Period-Controlled Variable Conversion
+Gain* (IEEE Trans. Electron Devices, 2017), Sections II and III.
+
+## Block diagram
+
+```
+ vdd ──┬───────────────────────────────────────────────┐
+       │ gmcell (selected row; 255 more rows on col)   │
+  fd ─┤ Mcs  pfet_01v8 12/1                            │
+  rs ─┤ Mrs  pfet_01v8 4/0.5 cascode (vcas)            │
+       │                                               │
+ col ──┴──┬── Mrst nfet_01v8 0.6/0.5 (rst) ── fd, dummy nfet_01v8 on rst_b
+          │ ─────────────────── colcore (drawn) ──────────────────────
+          ├── sink: weak-inversion nfet cascode, 2.5 uA from ibias = 1 uA
+          ├── shbank: TG(shr) ── Cr 2 pF    TG(shs) ── Cs 2 pF
+          │           TG(caprst) ── vrst
+          cr ── buffer (pfet_01v8_lvt follower) ── vr_out ── ADC
+          cs ── buffer (pfet_01v8_lvt follower) ── vs_out ── ADC
+
+ clk 40 MHz, start, tch[7:0] ── row_sequencer ── rst, tg, caprst, shr, shs, busy
+```
+
+The IP has three parts. The pixel (gmcell) is one per row and stays a
+schematic here. The column core (colcore) holds the sink, the
+sample-and-hold bank and both followers and is drawn as a strip of 19.8 by
+367.3 um, two pixel pitches wide. The row sequencer is synthesisable
+SystemVerilog and goes through the kit's stock OpenROAD flow.
+
+![colcore layout](colcore_layout.png)
+
+From the array end the strip holds the sink (seven 16 by 2.5 um units in one
+row between dummies), the switches (shr and shs drawn as mirror images), Cr
+and Cs as four 0.5 pF MIM units each in the order R S S R R S S R with a
+dummy unit at each end and a shield between units, and the two followers,
+mirrored, each in its own n-well. The core passes DRC in KLayout and Magic
+with zero errors and matches its schematic in netgen.
+
+## Pins
+
+Column (cells/column.spice holds the selected pixel, the 255 unselected rows,
+the column line and the core):
+
+| Pin | Direction | Level | Function |
+|---|---|---|---|
+| vdd, vss | supply | 1.62 to 1.98 V | one supply for pixel and core |
+| ibias | current in | 1 uA from vdd | sets the sink (2.5 uA) and the followers (20 uA each) |
+| vrst | in | 0.3 V, source of 200 Ohm or less | clamp and integration start level of col |
+| vcas | in | 0.25 V | row-select cascode gate of the selected row (vdd for unselected rows) |
+| rst, rst_b | in, row line | 0 / vdd | reset of the selected row and its complement for the injection dummy |
+| tg | in, row line | 0 / vdd | transfer gate of the selected row |
+| caprst, shr, shs | in | 0 / vdd | clamp of col to vrst, sample switches of Cr and Cs |
+| fd | analog | about 0.48 to 1.04 V after reset | floating diffusion of the selected pixel |
+| col | analog | vrst to vrst + 0.4 V while integrating | column line |
+| vr_out, vs_out | out | vrst + 0.26 to 0.62 V at a dark row | buffered reset and signal levels |
+
+Row sequencer (rtl/row_sequencer.sv):
+
+| Pin | Direction | Function |
+|---|---|---|
+| clk | in | 40 MHz row clock |
+| rst_n | in | asynchronous reset, active low; all outputs known from the first clock |
+| start | in | starts a row when taken in Hold, ignored elsewhere |
+| tch[7:0] | in | charging period in clocks, 4 to 255; a count below 4 is taken as 4 |
+| rst, tg, caprst, shr, shs | out | switch controls, each straight from a flop |
+| busy | out | high from Reset to the last gap of a row |
+
+## Operating conditions
+
+| Parameter | Min | Typ | Max |
+|---|---|---|---|
+| Supply vdd | 1.62 V | 1.8 V | 1.98 V |
+| Temperature | -20 C | 27 C | 85 C |
+| ibias | | 1 uA | |
+| vrst | | 0.3 V | |
+| vcas | 0.061 V | 0.25 V | 0.404 V |
+| Clock | | 40 MHz | |
+| Tch | 100 ns | | 6.375 us |
+| ADC load on each output | | 1 kOhm and 2 pF | |
+
+The vcas range is the window that keeps Mcs saturated while integrating and
+Mrs saturated in Reset at every corner (headroom bench). The corners are tt
+(1.8 V, 27 C), ss_cold (1.62 V, -20 C, resistors and capacitors high), ss_hot
+(1.62 V, 85 C, high) and ff_hot (1.98 V, 85 C, low).
+
+## Row timing
+
+One clock is 25 ns and a row is 46 + 2·tch clocks from Reset to the last
+gap: 3.15 us at Tch = 1 us and 9.15 us at 4 us. Integration starts when
+caprst falls and ends when the sample switch opens, so both windows are tch
+clocks long, and they start tch + 21 clocks apart.
+
+![row timing](row_timing.png)
+
+| Phase | Clocks | rst | tg | caprst | shr | shs | What happens |
+|---|---|---|---|---|---|---|---|
+| Reset | 16 | 1 | 0 | 0 | 0 | 0 | Mrst closes the loop and fd settles where the pixel current equals the sink's |
+| Gap | 2 | 0 | 0 | 0 | 0 | 0 | Mrst turns fully off |
+| Clamp r | 6 | 0 | 0 | 1 | 1 | 0 | col and Cr go to vrst |
+| Integrate r | tch | 0 | 0 | 0 | 1 | 0 | reset level integrates on Cr |
+| Gap | 1 | 0 | 0 | 0 | 0 | 0 | Cr holds |
+| Clamp s | 4 | 0 | 0 | 1 | 0 | 1 | col and Cs at vrst |
+| Transfer | 12 | 0 | 1 | 1 | 0 | 1 | the packet moves to fd while col is held |
+| Settle | 4 | 0 | 0 | 1 | 0 | 1 | fd settles after tg falls |
+| Integrate s | tch | 0 | 0 | 0 | 0 | 1 | signal level integrates on Cs |
+| Gap | 1 | 0 | 0 | 0 | 0 | 0 | Cs holds |
+| Hold | 1 or more | 0 | 0 | 1 | 0 | 0 | both levels held for the ADC |
+
+A start is taken only in Hold after at least one Hold clock. Both held
+levels are within 1 mV of their final value before the row's last gap ends,
+3.11 us after Reset starts at Tch = 1 us and 9.11 us at 4 us.
+
+## Electrical characteristics
+
+Over the four corners, with the conditions above. The gain is Vs - Vr at
+the ADC loads divided by the fd step, both taken relative to a dark row at
+the same Tch. "Extracted" means the core extracted from its layout by Magic
+(capacitance only), with the pixel, the unselected rows and the column line
+as schematics with estimated wire loads. "Model" means discas/model.py with
+its parameters from the model bench's block simulations at that corner. All
+extracted figures come from one whole sign-off run (`make signoff`) of the
+design at commit 4afe3a6, and the model curves from `make curves` of the same
+design (doc/model_curves.csv holds their figures). Later commits do not change
+the circuits, the layout or the benches.
+
+| Parameter | Min | Typ (tt) | Max | Unit | Source, bench |
+|---|---|---|---|---|---|
+| Gain at Tch = 250 ns | 2.95 | 3.80 | 3.96 | V/V | extracted, ratio |
+| Gain at Tch = 1 us | 11.16 | 14.18 | 14.69 | V/V | extracted, column |
+| Gain at Tch = 4 us | 44.7 | 56.0 | 57.5 | V/V | extracted, ratio |
+| Gain ratio, 4 us against 250 ns | 14.52 | 14.75 | 15.18 | V/V | extracted, ratio |
+| Gain sigma over mean at 1 us, 30 mismatch samples | | 0.98 | | % | extracted, column |
+| Nonlinearity at 1 us over 0.4 V, best-fit line | 1.57 | 1.97 | 2.40 | % of full scale | extracted, linearity |
+| Gain change from half to full swing at 4 us | -2.10 | -1.92 | +2.78 | % | extracted, swing |
+| Output swing above vrst | 0.4 | | | V | extracted, swing |
+| Full CDS row at Tch = 1 us, settled within 1 mV | 3.104 | 3.112 | 3.113 | us | extracted, column |
+| Full CDS row at Tch = 4 us, settled within 1 mV | 9.097 | 9.107 | 9.108 | us | extracted, ratio |
+| Input-referred noise at Tch = 4 us | 28.6 | 32.6 | 37.2 | uV rms at fd | extracted, noise (estimate from .noise) |
+| Input-referred noise at Tch = 4 us | 11.1 | 11.7 | 12.9 | e- rms | extracted, noise (estimate from .noise) |
+| fd capacitance | 54.7 | 57.4 | 62.0 | fF | extracted, noise (.ac admittance) |
+| Conversion gain on fd | 2.58 | 2.79 | 2.93 | uV/e- | extracted, noise |
+| fd reset noise of the closed loop | 278 | 312 | 347 | uV rms | extracted, noise |
+| Dark Vr less vrst at 4 us, pixel near or far on the row line | 30.1 | 57.5 | 71.5 | mV | extracted, dark |
+| Dark Vr less vrst at 4 us, 3 sigma about the mean of 30 samples | 6.2 | 66.4 | 126.6 | mV | extracted, darkmc |
+| Dark Vr less vrst at 1 us | 6.5 | 12.5 | 14.1 | mV | extracted, column |
+| Supply power over a sequenced 1 us row | 0.088 | 0.105 | 0.121 | mW | extracted, column |
+| Reset loop phase margin | 84.0 | 85.4 | 85.9 | deg | extracted, loop |
+| Reset loop unity-gain frequency | 7.98 | 9.25 | 10.24 | MHz | extracted, loop |
+| Reset start-up from the worst fd and col states | 310 | 332 | 349 | ns | extracted, startup |
+| Model against transistors, worst of 250 ns, 1 us, 4 us | 0.77 | 1.15 | 3.05 | % | model and extracted, model |
+| Core area (19.8 by 367.3 um) | | 7272 | | um2 | layout |
+| Sequencer worst setup slack, slow and fast corners, 5 % derate | | 6.55 | | ns | flow |
+| Sequencer worst hold slack, slow and fast corners, 5 % derate | | 0.252 | | ns | flow |
+
+The specification's limits on these figures, and where each is checked, are
+in the README's results table. The noise is an estimate from .noise, since
+ngspice has no periodic noise analysis: the input-referred spectrum at fd at
+the integration bias is weighted by the sinc and CDS transfer below. Most of
+it comes from the core, mostly its sink (30.6 uV of the 32.6 uV at tt,
+model bench), and the pixel gives 11.2 uV.
+
+The sequencer has 145 cells (26 flops) on a die of 73.6 by 73.6 um after the
+stock flow on sky130hd, with no routing or antenna violation. It is timed
+with the kit's ss 100 C 1.60 V and ff -40 C 1.95 V libraries.
+
+## Curves
+
+### Gain against Tch
+
+![gain against Tch](gain_vs_tch.png)
+
+The lines are the model at each corner, the dots the extracted column's
+sequenced rows at 250 ns, 1 us and 4 us from the same model bench run. The
+gain follows gm·(Tch + d)·Asf/Ctot at short Tch and bends below it as the
+column conductance and the col to fd coupling take their share at long Tch.
+
+| Corner | gm | Ctot | Asf | d | Column conductance | Cc | Cfd |
+|---|---|---|---|---|---|---|---|
+| tt | 39.0 uS | 2.80 pF | 0.966 | -1.4 ns | 5.7 nS | 0.015 fF | 57.4 fF |
+| ss_cold | 44.3 uS | 3.05 pF | 0.967 | +0.5 ns | 7.5 nS | 0.021 fF | 62.0 fF |
+| ss_hot | 34.0 uS | 3.09 pF | 0.966 | -2.9 ns | 6.0 nS | 0.014 fF | 55.5 fF |
+| ff_hot | 34.6 uS | 2.58 pF | 0.964 | -5.2 ns | 5.5 nS | 0.013 fF | 54.7 fF |
+
+Parameters of the model at each corner (model bench). Ctot is the charge
+integrated per volt of col, from a ramp of a known current, and falls by
+about 4 % from col at vrst to vrst + 0.3 V.
+
+### Sinc and CDS transfer
+
+![sinc and CDS transfer](sinc_cds.png)
+
+A row responds to a tone at fd as |sinc(π f Tch)·2 sin(π f T0)|, with T0 =
+Tch + 21 clocks. Each window averages over Tch, which puts notches at
+multiples of 1/Tch, and the difference of the two windows removes the fd
+level and its low-frequency noise.
+
+### Noise against Tch
+
+![noise against Tch](noise_vs_tch.png)
+
+The noise falls as Tch grows, since each window averages the pixel's and
+the sink's current noise over a longer time. It falls a little slower than
+1/sqrt(Tch) at long Tch, where flicker noise, which the CDS difference only
+partly removes, has a larger share. In
+electrons it is the noise at fd divided by the conversion gain on fd.
+
+| Corner | Tch = 250 ns | Tch = 1 us | Tch = 4 us |
+|---|---|---|---|
+| tt | 113.2 uV, 40.6 e- | 59.6 uV, 21.3 e- | 32.6 uV, 11.7 e- |
+| ss_cold | 98.5 uV, 38.1 e- | 51.7 uV, 20.0 e- | 28.6 uV, 11.1 e- |
+| ss_hot | 130.4 uV, 45.1 e- | 68.8 uV, 23.8 e- | 37.2 uV, 12.9 e- |
+| ff_hot | 128.3 uV, 43.8 e- | 68.1 uV, 23.2 e- | 36.9 uV, 12.6 e- |
+
+Input-referred rms noise at fd (model, estimate from .noise spectra; the
+4 us column equals the noise bench's figures within 0.1 %).
+
+### Photon transfer
+
+![photon transfer](photon_transfer.png)
+
+Signal, shot noise and read noise at the output against the electrons
+collected on fd, at tt. The row saturates where the held signal reaches the
+0.4 V swing, so a longer Tch trades full well for a lower read noise in
+electrons.
+
+| Tch | Small-signal gain | At the output | Read noise | Full well | Dynamic range |
+|---|---|---|---|---|---|
+| 250 ns | 3.37 | 9.4 uV/e- | 40.6 e- | 26,300 e- | 56.2 dB |
+| 1 us | 13.6 | 38.0 uV/e- | 21.3 e- | 8,800 e- | 52.3 dB |
+| 4 us | 55.1 | 153.7 uV/e- | 11.7 e- | 2,480 e- | 46.5 dB |
+
+Photon-transfer figures at tt (model). The full well counts the electrons
+that bring the held signal to the swing, with the pixel's gm against fd.
+
+### Linearity
+
+![linearity](linearity.png)
+
+The model's transfer at 1 us over the swing bends by 2.6 to 3.3 % of full
+scale from its best-fit line, from the pixel's gm against fd, which grows as
+fd falls. The extracted column reads 1.57 to 2.40 % (linearity bench, seven
+to nine rows inside the swing), so the model overstates the bend by about a
+third. Its curves of the pixel current and of the column current are taken
+at col = vrst and at the fd reset level, and the two effects partly cancel
+in the transistors as col rises.
+
+## Requirements on the pixel array
+
+The figures above hold with the parts of the array that the benches model.
+
+| Item | Requirement |
+|---|---|
+| col to fd coupling Cc | at most 0.17 fF; the gain ratio reaches its lower limit of 13.6 at 0.176 fF at ss_cold (model, 0.20 fF at tt, 0.27 and 0.32 fF at the hot corners); the benches carry 0.01 fF plus the pixel's own 0.003 to 0.011 fF. A larger Cc also moves the dark level, since the clamp pulls col about 0.45 V down after Reset and drags fd with it |
+| Column line | 800 Ohm and 500 fF for 256 rows at 10 um; the 1 us gain falls as 1/Ctot, so every 0.1 pF above this costs about 3.5 % of it, and ss_hot has 11.6 % to spare |
+| rst and rst_b row lines | driven by cells like sky130_fd_sc_hd__buf_1 and inv_1, an edge of about 10 ns, through at most 1 kOhm and 1 pF; the reset injection and the dark level were set with these edges at both ends of the line |
+| tg row line | driven like sky130_fd_sc_hd__buf_4 through 1 kOhm and 1 pF |
+| vcas | within 0.061 to 0.404 V at every corner, 0.25 V nominal |
+| fd capacitance | 55 to 62 fF, as gmcell's Mcs of 12 by 1 um gives; a smaller fd raises the conversion gain but also the reset injection and reset noise that the dark level must absorb |
+| Unselected rows | rs at vdd, rst low and fd at a reset level; together they add 0.0034 nS or less to col |
+
+## Known limits
+
+The dark level at 4 us with its 3 sigma reserve spans -56.9 to +153.5 mV
+against a window of -50 to +150 mV, and the lit gain moves by -5.4 % with fd
+3 sigma high at ff_hot against 4 %. Each sample of 30 under mismatch holds
+inside the window (3 sigma about their mean), but the reserve for reset noise
+and mismatch added at every corner does not. The sink's output resistance at
+col = 0.25 V is 29 to 80 MOhm against the design review's 200 MOhm; the model
+carries it as the column conductance. At one crossing of the specification's
+ranges (fast pfet with slow nfet, 1.98 V, 85 C) Mrst's overdrive in Reset is
+0.084 V against the design review's 0.1 V, although the loop settles. These
+items are listed with their figures in signoff/pending, and the design notes
+give the attempts and the analysis behind each.
