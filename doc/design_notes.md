@@ -218,11 +218,20 @@ instead of twelve, and rows follow each other after about 0.35 us of Hold
 while the dark-level row read it at rowpos 0.03 and 1. That row now reads
 the dark bench, so ratio runs once.
 
-The whole ``make test`` of this version (pytest, then ``signoff run`` of
-both configurations with the core extracted and both planted faults) took
-24.6 minutes on 8 cores and 148 CPU-minutes: 35 s for the core's own
-configuration and 23 minutes for the whole column, of which the planted
-buffer fault's four headroom runs take about 5 minutes.
+The whole ``make test`` of the version with the drawn core (pytest, then
+``signoff run`` of both configurations with the core extracted and two
+planted faults) took 24.6 minutes on 8 cores and 148 CPU-minutes: 35 s for
+the core's own configuration and 23 minutes for the whole column, of which
+the planted buffer fault's four headroom runs take about 5 minutes.
+
+The model, logic and flow benches added little. The model bench takes about
+50 s a corner (block decks of a few seconds each and 30 us of sequenced
+rows), the logic bench a few seconds and the flow 72 to 156 s on two
+threads. The specification check of the whole column then took 720 s on
+8 cores in one ``make signoff`` (18 s for the core's configuration), with
+the headroom runs at the slow corners now the longest single runs. The
+planted faults rerun only their rows: four column runs for the wire-load
+fault, one logic run and four headroom runs for the follower's body.
 
 ## Held outputs after a large row
 
