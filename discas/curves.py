@@ -212,7 +212,7 @@ def plots(corners, folder):
 
 def save(figure, path):
     figure.tight_layout()
-    figure.savefig(path, dpi=90)
+    figure.savefig(path, dpi=90, metadata={"Description": HEADER})
     import matplotlib.pyplot
     matplotlib.pyplot.close(figure)
 
