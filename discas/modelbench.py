@@ -101,7 +101,7 @@ def slope(x, y, low, high):
 
 
 def admittance(path, name):
-    """Capacitance of an ac current drawn from the source named, and the coupling seen by another."""
+    """The ac current of a source over j omega: minus its node's capacitance, or a coupling into it."""
     data = measure.read_wrdata(path, [name])
     frequency = data["frequency"][0]
     current = np.asarray(data[name])[0]
@@ -133,18 +133,18 @@ def window_offset(first, second, rate):
     return 0.5 * (low + high)
 
 
-def ramp(first, second, conductance):
-    """Ctot and d from the outputs of the two windows of a known current."""
+def ramp(first, second, leak):
+    """Ctot and d from the outputs of the two windows of a known current, col leaking by leak."""
     short, long = WINDOWS
     if first <= 0 or second <= first:
         raise BenchError(f"window outputs {first * 1e3:.4g} and {second * 1e3:.4g} mV do not grow")
     ctot = WINDOW_CURRENT * (long - short) / (second - first)
     for _ in range(20):
-        offset = window_offset(first, second, conductance / ctot)
-        if conductance * (long + offset) < 1e-9 * ctot:
+        offset = window_offset(first, second, leak / ctot)
+        if leak * (long + offset) < 1e-9 * ctot:
             ctot = WINDOW_CURRENT * (long + offset) / second
         else:
-            ctot = -conductance * (long + offset) / np.log1p(-second * conductance / WINDOW_CURRENT)
+            ctot = -leak * (long + offset) / np.log1p(-second * leak / WINDOW_CURRENT)
     return ctot, offset
 
 
