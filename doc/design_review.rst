@@ -251,7 +251,8 @@ missed at some corner) or *minor*.
        overdrive is 0.084 V against R1's 0.1 V. The loop still settles
        (78.6 deg, 284 ns).
      - serious
-     - Open. An nfet_01v8_lvt reset pair gives about 0.23 V but reopens
-       the dark-level budget of V1. Listed in signoff/pending.
+     - Open. A 1 um long Mrst gives 0.114 V but widens the dark spread of
+       V1 from 210 to 246 mV, and an nfet_01v8_lvt pair (about 0.23 V)
+       raises its mismatch. Listed in signoff/pending.
      - ``make crossed``; ``headroom`` (``review_reset_overdrive``) at the
        locked corners.

@@ -618,6 +618,24 @@ and the 1 us gain has only 12 % of room at sf_hot_lv. We would try the lvt
 pair first, with the next change of the reset pair, and until then the
 crossing is listed in signoff/pending.
 
+Attempt 1 took the other lever, Mrst's length. In this kit the nfet_01v8
+threshold falls as the channel grows longer: at fs_hot_hv with the source at
+the fd level it is 0.958 V at L = 0.15 um, 0.828 V at 0.5 um (drawn), 0.798 V
+at 1 um and 0.751 V at 2 um, and it does not move with the width (0.828 to
+0.841 V from 0.6 to 2 um). With Mrst 0.6 by 1 um, ``headroom`` at fs_hot_hv
+reads 0.114 V of overdrive, ``loop`` there 74.1 deg and ``startup`` at
+ss_cold 348 ns (core extracted, run outside CI). The doubled channel charge
+lifts the dark Vr at 4 us to +192 to +254 mV with the dummy unchanged in
+width and doubled in length (0.42 by 0.41 um). The dummy's length is a steep
+lever: 0.54 um brings the nominal dark Vr to -12.5 to +72.6 mV over the four
+corners and both ends of the row line, and 0.65 um to -54 to -92 mV. At
+0.54 um the spread with the 3 sigma reserve of the present tables runs from
+-91.6 mV (ss_cold) to +154.6 mV (tt, near), 246 mV against the present
+210 mV, and the lit gain moves by -6.1 % at ss_cold. The longer Mrst widens
+the spread of its injection over the corners (85 mV of nominal dark Vr
+between ss_cold and tt, against 41 mV now) before its larger mismatch charge
+is even counted, so the attempt was not kept.
+
 ### Follower gain at sf_cold_lv
 
 In the sf section the threshold of pfet_01v8_lvt moves by 0.149 V, against
@@ -655,8 +673,8 @@ the extracted 1 us gain, 11.16 at ss_hot at worst).
 
 The crossings confirm the analysis in the section on the sink's output
 resistance. The hot crossings read 26.7 to 32.2 MOhm and the cold ones 78.9
-to 79.7 MOhm. The worst, 26.7 MOhm at fs_hot_hv, is below the 29.1 MOhm that
-the open item quotes. There the units' drain sits at 0.153 V with col at
+to 79.7 MOhm. The worst, 26.7 MOhm at fs_hot_hv, is below the locked
+corners' 29.1 MOhm, and the open item quotes both. There the units' drain sits at 0.153 V with col at
 0.25 V, so the cascode has 0.097 V (about 3 Ut at 85 C) and a gds of 3.0 uS
 against 61 uS of gm and gmbs. With 0.81 uS from the five units that gives
 about 26 MOhm.
