@@ -8,10 +8,7 @@ from pathlib import Path
 import numpy as np
 
 from discas import measure
-
-CLOCK = 25e-9
-VRST = 0.3
-ELECTRON = 1.602176634e-19
+from discas.model import CDS_CLOCKS, CLOCK, ELECTRON, SWING, VRST
 
 
 def run_folder():
@@ -225,7 +222,6 @@ def ratio(folder):
 
 
 # Rows whose held signal level passes vrst + 0.4 V are left out of the fit
-SWING = 0.4
 LINEARITY_ROWS = 9
 
 
@@ -437,7 +433,7 @@ def loop(folder):
 def noise(folder):
     data = measure.read_wrdata(folder / "noise.txt", ["inoise_spectrum"])
     tch = 160 * CLOCK
-    t0 = tch + 21 * CLOCK
+    t0 = tch + CDS_CLOCKS * CLOCK
     total = measure.input_referred_noise(
         data["frequency"], data["inoise_spectrum"], tch, t0, amplitude=True)
     report("noise_uv", total * 1e6)

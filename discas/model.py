@@ -32,14 +32,12 @@ from discas import measure
 
 CLOCK = 25e-9
 ELECTRON = 1.602176634e-19
+VRST = 0.3
 SWING = 0.4
 
 # clocks from the start of Integrate r to the start of Integrate s beyond Tch:
 # one of gap, four of Clamp s, twelve of Transfer and four of Settle
 CDS_CLOCKS = 21
-
-
-VRST = 0.3
 
 REQUIRED = ("gm", "conductance", "ctot", "asf", "offset", "cc", "cfd")
 TABLES = (("fd_drop", "current"), ("col_level", "col_current"), ("cap_level", "capacitance"))

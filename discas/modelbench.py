@@ -11,6 +11,7 @@ from pathlib import Path
 import numpy as np
 
 from discas import benchpost, measure
+from discas.benchpost import report
 from discas.model import CLOCK, VRST, Column, ModelError, Noise
 
 DECKS = Path("benches") / "model"
@@ -264,10 +265,6 @@ def transistor_rows(folder, root):
         benchpost.check_period([dark, lit], clocks)
         result.append((clocks, name, lit.step - dark.step, lit.gain(dark)))
     return result
-
-
-def report(name, value):
-    benchpost.report(name, value)
 
 
 def run(folder, root):
