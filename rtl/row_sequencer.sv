@@ -1,9 +1,10 @@
 `timescale 1ns / 1ps
 
 // Row sequencer for one pixel-row read of the charge-domain column.
-// A phase register and a down counter step from Reset through both integrations
-// to Hold, where the clamp stays closed, and every switch output is a flop loaded
-// from the decode of the next phase. tch is sampled when a start is accepted and
+// A phase register and a down counter step from Reset through the column's Zero
+// and both integrations to Hold, where the clamp stays closed, and every switch
+// output is a flop loaded from the decode of the next phase. azhold keeps the
+// sink's output gates off their reference from the Gap after Reset until Hold. tch is sampled when a start is accepted and
 // raised to 4 if smaller. The rising edge that samples start high in Hold sets
 // rst, so rst is high for the 16 clocks that follow that edge.
 module row_sequencer (
@@ -16,12 +17,16 @@ module row_sequencer (
     output logic       caprst,
     output logic       shr,
     output logic       shs,
+    output logic       az,
+    output logic       azhold,
     output logic       busy
 );
 
     typedef enum logic [3:0] {
         RESET,
         GAP_RESET,
+        ZERO,
+        GAP_ZERO,
         CLAMP_R,
         INTEGRATE_R,
         GAP_R,
@@ -34,6 +39,7 @@ module row_sequencer (
     } phase_t;
 
     localparam logic [7:0] TCH_MIN = 8'd4;
+    localparam logic [7:0] ZERO_CLOCKS = 8'd10;
 
     phase_t     phase, phase_next;
     logic [7:0] count, count_next;
@@ -52,7 +58,8 @@ module row_sequencer (
         case (phase_next)
             RESET:       length_next = 8'd16;
             GAP_RESET:   length_next = 8'd2;
-            CLAMP_R:     length_next = 8'd6;
+            ZERO:        length_next = ZERO_CLOCKS;
+            CLAMP_R:     length_next = 8'd4;
             INTEGRATE_R: length_next = tch_row_next;
             CLAMP_S:     length_next = 8'd4;
             TRANSFER:    length_next = 8'd12;
@@ -75,7 +82,9 @@ module row_sequencer (
         end else if (count == 8'd0) begin
             case (phase)
                 RESET:       phase_next = GAP_RESET;
-                GAP_RESET:   phase_next = CLAMP_R;
+                GAP_RESET:   phase_next = ZERO;
+                ZERO:        phase_next = GAP_ZERO;
+                GAP_ZERO:    phase_next = CLAMP_R;
                 CLAMP_R:     phase_next = INTEGRATE_R;
                 INTEGRATE_R: phase_next = GAP_R;
                 GAP_R:       phase_next = CLAMP_S;
@@ -109,6 +118,8 @@ module row_sequencer (
             caprst  <= 1'b1;
             shr     <= 1'b0;
             shs     <= 1'b0;
+            az      <= 1'b0;
+            azhold  <= 1'b0;
             busy    <= 1'b0;
         end else begin
             phase   <= phase_next;
@@ -122,6 +133,8 @@ module row_sequencer (
             shr     <= (phase_next == CLAMP_R) || (phase_next == INTEGRATE_R);
             shs     <= (phase_next == CLAMP_S) || (phase_next == TRANSFER) ||
                        (phase_next == SETTLE) || (phase_next == INTEGRATE_S);
+            az      <= (phase_next == ZERO);
+            azhold  <= (phase_next != RESET) && (phase_next != HOLD);
             busy    <= (phase_next != HOLD);
         end
     end

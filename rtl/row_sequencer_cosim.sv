@@ -2,10 +2,10 @@
 
 // Single-vector wrapper for XSPICE d_cosim. The d_cosim instance lists din and
 // dout bits from the most significant down, so the first net in each bracket
-// is din[10] (tch[7]) and dout[5] (busy).
+// is din[10] (tch[7]) and dout[7] (azhold).
 module row_sequencer_cosim (
     input  wire [10:0] din,   // {tch[7:0], start, rst_n, clk}
-    output wire [5:0]  dout   // {busy, shs, shr, caprst, tg, rst}
+    output wire [7:0]  dout   // {azhold, az, busy, shs, shr, caprst, tg, rst}
 );
 
     row_sequencer sequencer (
@@ -18,7 +18,9 @@ module row_sequencer_cosim (
         .caprst (dout[2]),
         .shr    (dout[3]),
         .shs    (dout[4]),
-        .busy   (dout[5])
+        .busy   (dout[5]),
+        .az     (dout[6]),
+        .azhold (dout[7])
     );
 
 endmodule
