@@ -1,10 +1,10 @@
 * discas pixel column
-.subckt column col fd fd_off vcas rst rst_b shr shs caprst ibias vrst vr_out vs_out vdd vss
+.subckt column col fd fd_off vcas rst rst_b shr shs caprst az azhold ibias vrst vr_out vs_out vdd vss
 xpix colp fd vcas rst rst_b vdd vss gmcell
 * col to selected fd coupling, estimated for a shielded fd
 ccoup colp fd 0.01f
 xrows colp col fd_off vdd vss colwire
-xcore col ibias vrst shr shs caprst vr_out vs_out vdd vss colcore
+xcore col ibias vrst shr shs caprst az azhold vr_out vs_out vdd vss colcore
 .ends column
 
 * unselected rows and the column line between the selected pixel and the core

@@ -15,7 +15,7 @@ vrstn rstn_s 0 pwl(0 0 30n 0 31n {vdd})
 rrstn rstn_s rst_n 100
 rstart start_s start 100
 
-xseq clk start rst_n t7 t6 t5 t4 t3 t2 t1 t0 rst_d rstb_d tg_d caprst shr shs busy vdd 0 sequencer
+xseq clk start rst_n t7 t6 t5 t4 t3 t2 t1 t0 rst_d rstb_d tg_d caprst shr shs az azhold busy vdd 0 sequencer
 
 * row lines, selected pixel at rowpos (far end by default)
 .param rowpos=1
@@ -24,6 +24,6 @@ xlrstb rstb_d rst_b 0 rowline pos={rowpos}
 xltg tg_d tg 0 rowline pos={rowpos}
 
 xpd fd tg pkt 0 ppd
-xcol col fd fd_off vcas rst rst_b shr shs caprst ibias vrst vr_out vs_out vdd 0 column
+xcol col fd fd_off vcas rst rst_b shr shs caprst az azhold ibias vrst vr_out vs_out vdd 0 column
 xadcr vr_out 0 adcload
 xadcs vs_out 0 adcload
