@@ -3,7 +3,9 @@
 * reference: two 0.5 uA units, low-voltage cascode, gate taken from the cascode drain
 xr1 nr1 ibias vss vss sky130_fd_pr__nfet_01v8 w=16 l=2.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
 xr2 nr1 ibias vss vss sky130_fd_pr__nfet_01v8 w=16 l=2.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xrc ibias vcn nr1 vss sky130_fd_pr__nfet_01v8 w=32 l=4 ad=9.28 as=9.28 pd=64.58 ps=64.58
+* its cascode at the output cascode's current density and length, so that both
+* sets of units see the same drain voltage
+xrc ibias vcn nr1 vss sky130_fd_pr__nfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
 
 * output: five 0.5 uA units, 31 nA/um for gm/ID near 24 at tt (nfet_01v8, L = 2.5),
 * 40 um2 each for 1.9 % current matching
@@ -12,8 +14,10 @@ xo2 no ng vss vss sky130_fd_pr__nfet_01v8 w=16 l=2.5 ad=4.64 as=4.64 pd=32.58 ps
 xo3 no ng vss vss sky130_fd_pr__nfet_01v8 w=16 l=2.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
 xo4 no ng vss vss sky130_fd_pr__nfet_01v8 w=16 l=2.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
 xo5 no ng vss vss sky130_fd_pr__nfet_01v8 w=16 l=2.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
-* long wide cascode in weak inversion, leaves the units about 0.12 V
-xoc col vcn no vss sky130_fd_pr__nfet_01v8 w=80 l=4 ad=23.2 as=23.2 pd=160.58 ps=160.58
+* Cascode in weak inversion, leaves the units about 0.13 V. Its source is the
+* Zero loop's second pole, so it is 40 by 1 um: the 80 by 4 um cascode put 1.2 pF
+* there and left 32 degrees of margin, and at 1 um the output resistance holds.
+xoc col vcn no vss sky130_fd_pr__nfet_01v8 w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
 
 * pmos bias branch, ibias into the vbp diode, long for the buffers' output resistance
 xp1 vbp ibias vss vss sky130_fd_pr__nfet_01v8 w=32 l=2.5 ad=9.28 as=9.28 pd=64.58 ps=64.58

@@ -428,6 +428,16 @@ def loop(folder):
     report("phase_margin_deg", measure.phase_margin(frequency, gain))
 
 
+# Zero loop
+
+def zloop(folder):
+    data = measure.read_wrdata(folder / "zloop.txt", ["v(xret.ng)", "v(xcol.xcore.xsink.ng)"])
+    gain = -data["v(xret.ng)"] / data["v(xcol.xcore.xsink.ng)"]
+    frequency = data["frequency"]
+    report("unity_mhz", measure.unity_gain_frequency(frequency, gain) / 1e6)
+    report("phase_margin_deg", measure.phase_margin(frequency, gain))
+
+
 # Noise
 
 def noise(folder):
@@ -447,6 +457,7 @@ def noise(folder):
 BENCHES = {
     "startup": startup,
     "loop": loop,
+    "zloop": zloop,
     "noise": noise,
     "column": column,
     "ratio": ratio,
