@@ -17,13 +17,13 @@ xdlo 0 0 0 vdd vdd off sky130_fd_sc_hd__buf_2
 
 * column in reset
 iba vdd iba 1u
-xa cola fda fd_off vcas on off off off off iba vrst vra vsa vdd 0 column
+xa cola fda fd_off vcas on off off off off off off iba vrst vra vsa vdd 0 column
 rla vra 0 1meg
 rsa vsa 0 1meg
 
 * column integrating from vrst, fd at the reset level
 ibb vdd ibb 1u
-xb colb fdb fd_off vcas off on off on off ibb vrst vrb vsb vdd 0 column
+xb colb fdb fd_off vcas off on off on off off off ibb vrst vrb vsb vdd 0 column
 vfdb fdb 0 0.6
 vcolb colb 0 0.3
 rlb vrb 0 1meg
@@ -31,7 +31,7 @@ rsb vsb 0 1meg
 
 * sink alone, col swept
 ibc vdd ibc 1u
-xc colc ibc vbpc vdd 0 sink
+xc colc ibc vbpc off off vdd 0 sink
 vcolc colc 0 0.3
 
 * 255 unselected rows alone, col swept
@@ -40,7 +40,7 @@ vcold cold_core 0 0.3
 
 * buffer into the ADC load, input swept
 ibe vdd ibe 1u
-xe cole ibe vbpe vdd 0 sink
+xe cole ibe vbpe off off vdd 0 sink
 vcole cole 0 0.3
 xbuf ine oute vbpe vdd 0 buffer
 vine ine 0 0.3

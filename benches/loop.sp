@@ -21,7 +21,7 @@ xamp colp fdin vcas lo hi vdd 0 gmcell
 xret colp fdret vdd rst rst_b vdd 0 gmcell
 ccoup colp fdret 0.01f
 xrows colp col fd_off vdd 0 colwire
-xcore col ibias vrst lo lo lo vr_out vs_out vdd 0 colcore
+xcore col ibias vrst lo lo lo lo lo vr_out vs_out vdd 0 colcore
 rlr vr_out 0 1meg
 rls vs_out 0 1meg
 

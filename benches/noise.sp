@@ -15,7 +15,7 @@ xdlo 0 0 0 vdd vdd off sky130_fd_sc_hd__buf_2
 
 * integrating column: reset open, Cs on col, fd from the reset level of the replica
 ibias vdd ibias 1u
-xcol col fd fd_off vcas off on off on off ibias vrst vr_out vs_out vdd 0 column
+xcol col fd fd_off vcas off on off on off off off ibias vrst vr_out vs_out vdd 0 column
 vfd fd 0 dc 0.6 ac 1
 * col held at vrst for the operating point only
 lhold col vhold 1g
@@ -25,7 +25,7 @@ rls vs_out 0 1meg
 
 * replica in reset gives the fd level
 ibref vdd ibref 1u
-xref cref fdref fd_off vcas on off off off off ibref vrst vrref vsref vdd 0 column
+xref cref fdref fd_off vcas on off off off off off off ibref vrst vrref vsref vdd 0 column
 rlrr vrref 0 1meg
 rlsr vsref 0 1meg
 * input of the second .noise, which reads only the total at fdref

@@ -7,23 +7,23 @@
 .include $ROOT/benches/parts/row_bench.spice
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
-vstart start_s 0 pwl(0 0 100n 0 101n {vdd} 125n {vdd} 126n 0 2100n 0 2101n {vdd} 2125n {vdd} 2126n 0
-+ 4100n 0 4101n {vdd} 4125n {vdd} 4126n 0 13600n 0 13601n {vdd} 13625n {vdd} 13626n 0)
+vstart start_s 0 pwl(0 0 100n 0 101n {vdd} 125n {vdd} 126n 0 2400n 0 2401n {vdd} 2425n {vdd} 2426n 0
++ 4700n 0 4701n {vdd} 4725n {vdd} 4726n 0 14500n 0 14501n {vdd} 14525n {vdd} 14526n 0)
 
 * tch = 10 for the first two rows, then 160
-vt7 t7 0 pwl(0 0 3900n 0 3901n {vdd})
+vt7 t7 0 pwl(0 0 4500n 0 4501n {vdd})
 vt6 t6 0 0
-vt5 t5 0 pwl(0 0 3900n 0 3901n {vdd})
+vt5 t5 0 pwl(0 0 4500n 0 4501n {vdd})
 vt4 t4 0 0
-vt3 t3 0 pwl(0 {vdd} 3900n {vdd} 3901n 0)
+vt3 t3 0 pwl(0 {vdd} 4500n {vdd} 4501n 0)
 vt2 t2 0 0
-vt1 t1 0 pwl(0 {vdd} 3900n {vdd} 3901n 0)
+vt1 t1 0 pwl(0 {vdd} 4500n {vdd} 4501n 0)
 vt0 t0 0 0
 
 * dark and 1.05 fC at 250 ns (at least 50 mV out), dark and 0.25 fC at 4 us (inside the swing)
-vpkt pkt 0 pwl(0 0 2000n 0 2001n 1.05 4000n 1.05 4001n 0 13500n 0 13501n 0.25)
+vpkt pkt 0 pwl(0 0 2300n 0 2301n 1.05 4600n 1.05 4601n 0 14400n 0 14401n 0.25)
 
-.tran 1n 23.1u
+.tran 1n 24.3u
 .control
 save v(rst) v(tg) v(caprst) v(shs) v(fd) v(xcol.xcore.cr) v(xcol.xcore.cs) v(xadcr.sample) v(xadcs.sample) i(vdd)
 run

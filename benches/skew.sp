@@ -28,11 +28,11 @@ xlate2 shs_mid 0 0 vdd vdd shs_late sky130_fd_sc_hd__buf_2
 ibiaslate vdd ibias_late 1u
 rvrstlate vrst_s vrst_late 200
 xpdlate fd_late tg pkt 0 ppd
-xlate col_late fd_late fd_off vcas rst rst_b shr shs_late caprst ibias_late vrst_late vr_late vs_late vdd 0 column
+xlate col_late fd_late fd_off vcas rst rst_b shr shs_late caprst az azhold ibias_late vrst_late vr_late vs_late vdd 0 column
 xadcrlate vr_late 0 adcload
 xadcslate vs_late 0 adcload
 
-.tran 0.5n 3.7u
+.tran 0.5n 4u
 .control
 save v(rst) v(tg) v(caprst) v(shs) v(fd) v(xcol.xcore.cr) v(xcol.xcore.cs) v(xadcr.sample) v(xadcs.sample) i(vdd)
 + v(shs_late) v(fd_late) v(xlate.xcore.cr) v(xlate.xcore.cs) v(xadcrlate.sample) v(xadcslate.sample)

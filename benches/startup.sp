@@ -22,12 +22,12 @@ ib3 vdd ib3 1u
 ib4 vdd ib4 1u
 ib5 vdd ib5 1u
 ib6 vdd ib6 1u
-x1 c1 fd1 fd_off vcas rst rst_b lo lo lo ib1 vrst vr1 vs1 vdd 0 column
-x2 c2 fd2 fd_off vcas rst rst_b lo lo lo ib2 vrst vr2 vs2 vdd 0 column
-x3 c3 fd3 fd_off vcas rst rst_b lo lo lo ib3 vrst vr3 vs3 vdd 0 column
-x4 c4 fd4 fd_off vcas rst rst_b lo lo lo ib4 vrst vr4 vs4 vdd 0 column
-x5 c5 fd5 fd_off vcas rst rst_b lo lo lo ib5 vrst vr5 vs5 vdd 0 column
-x6 c6 fd6 fd_off vcas rst rst_b lo lo lo ib6 vrst vr6 vs6 vdd 0 column
+x1 c1 fd1 fd_off vcas rst rst_b lo lo lo lo lo ib1 vrst vr1 vs1 vdd 0 column
+x2 c2 fd2 fd_off vcas rst rst_b lo lo lo lo lo ib2 vrst vr2 vs2 vdd 0 column
+x3 c3 fd3 fd_off vcas rst rst_b lo lo lo lo lo ib3 vrst vr3 vs3 vdd 0 column
+x4 c4 fd4 fd_off vcas rst rst_b lo lo lo lo lo ib4 vrst vr4 vs4 vdd 0 column
+x5 c5 fd5 fd_off vcas rst rst_b lo lo lo lo lo ib5 vrst vr5 vs5 vdd 0 column
+x6 c6 fd6 fd_off vcas rst rst_b lo lo lo lo lo ib6 vrst vr6 vs6 vdd 0 column
 .ic v(fd1)=0 v(c1)=0.3 v(fd2)=0 v(c2)=0 v(fd3)=0 v(c3)={vdd}
 .ic v(fd4)={vdd} v(c4)=0.3 v(fd5)={vdd} v(c5)=0 v(fd6)={vdd} v(c6)={vdd}
 rl1 vr1 0 1meg

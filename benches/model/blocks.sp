@@ -15,19 +15,19 @@ xdlo 0 0 0 vdd vdd off sky130_fd_sc_hd__buf_2
 
 * replica in Reset gives the fd level
 ibref vdd ibref 1u
-xref cref fdref fd_off vcas on off off off off ibref vrst vrref vsref vdd 0 column
+xref cref fdref fd_off vcas on off off off off off off ibref vrst vrref vsref vdd 0 column
 
 * integrating on Cr, col and fd driven: pixel and sink currents, admittances,
 * follower transfer through the closed sample switch
 ibg vdd ibg 1u
-xg colg fdg fd_off vcas off on on off off ibg vrst vrg vsg vdd 0 column
+xg colg fdg fd_off vcas off on on off off off off ibg vrst vrg vsg vdd 0 column
 vcol colg 0 dc 0.3 ac 0
 vfd fdg 0 dc 0.6 ac 0
 
 * integrating on Cr with col free, for the noise spectra; the inductor holds
 * col at vrst for the operating point only
 ibn vdd ibn 1u
-xn coln fdn fd_off vcas off on on off off ibn vrst vrn vsn vdd 0 column
+xn coln fdn fd_off vcas off on on off off off off ibn vrst vrn vsn vdd 0 column
 vfdn fdn 0 dc 0.6 ac 1
 lhold coln vhold 1g
 vhold vhold 0 0.3

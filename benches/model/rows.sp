@@ -10,25 +10,25 @@
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
 vstart start_s 0 pwl(0 0 100n 0 101n {vdd} 125n {vdd} 126n 0
-+ 2100n 0 2101n {vdd} 2125n {vdd} 2126n 0 4100n 0 4101n {vdd} 4125n {vdd} 4126n 0
-+ 7600n 0 7601n {vdd} 7625n {vdd} 7626n 0 11100n 0 11101n {vdd} 11125n {vdd} 11126n 0
-+ 20600n 0 20601n {vdd} 20625n {vdd} 20626n 0)
++ 2400n 0 2401n {vdd} 2425n {vdd} 2426n 0 4700n 0 4701n {vdd} 4725n {vdd} 4726n 0
++ 8500n 0 8501n {vdd} 8525n {vdd} 8526n 0 12300n 0 12301n {vdd} 12325n {vdd} 12326n 0
++ 22100n 0 22101n {vdd} 22125n {vdd} 22126n 0)
 
 * tch = 10, 40, then 160
-vt7 t7 0 pwl(0 0 10900n 0 10901n {vdd})
+vt7 t7 0 pwl(0 0 12100n 0 12101n {vdd})
 vt6 t6 0 0
-vt5 t5 0 pwl(0 0 3950n 0 3951n {vdd})
+vt5 t5 0 pwl(0 0 4550n 0 4551n {vdd})
 vt4 t4 0 0
-vt3 t3 0 pwl(0 {vdd} 10900n {vdd} 10901n 0)
+vt3 t3 0 pwl(0 {vdd} 12100n {vdd} 12101n 0)
 vt2 t2 0 0
-vt1 t1 0 pwl(0 {vdd} 3950n {vdd} 3951n 0)
+vt1 t1 0 pwl(0 {vdd} 4550n {vdd} 4551n 0)
 vt0 t0 0 0
 
 * each Tch a dark row, then a lit row well inside the swing
-vpkt pkt 0 pwl(0 0 2000n 0 2001n 1.05 4000n 1.05 4001n 0 7500n 0 7501n 0.4
-+ 11000n 0.4 11001n 0 20500n 0 20501n 0.25)
+vpkt pkt 0 pwl(0 0 2300n 0 2301n 1.05 4600n 1.05 4601n 0 8400n 0 8401n 0.4
++ 12200n 0.4 12201n 0 22000n 0 22001n 0.25)
 
-.tran 1n 30.1u
+.tran 1n 31.9u
 .control
 save v(rst) v(tg) v(caprst) v(shs) v(fd) v(xcol.xcore.cr) v(xcol.xcore.cs) v(xadcr.sample) v(xadcs.sample) i(vdd)
 run

@@ -31,7 +31,7 @@ xlrst rst_d rst 0 rowline pos=1
 xlrstb rstb_d rst_b 0 rowline pos=1
 xdcap cap_a 0 0 vdd vdd caprst sky130_fd_sc_hd__buf_2
 xdshr shr_a 0 0 vdd vdd shr sky130_fd_sc_hd__buf_2
-xcol col fd fd_off vcas rst rst_b shr off caprst ibias vrst vr_out vs_out vdd 0 column
+xcol col fd fd_off vcas rst rst_b shr off caprst off off ibias vrst vr_out vs_out vdd 0 column
 xadcr vr_out 0 adcload
 xadcs vs_out 0 adcload
 .ends windowcolumn
