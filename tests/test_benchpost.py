@@ -887,3 +887,29 @@ def test_noise_without_admittance(tmp_path, capsys):
     with pytest.raises(MeasureError):
         benchpost.noise(tmp_path)
     assert benchpost.main(["noise", "--folder", str(tmp_path)]) != 0
+
+
+# Zero loop bench
+
+def zloop_file(path, unity_guess, second):
+    """A loop of an integrator and one more pole, written as the deck writes it."""
+    frequency = np.logspace(3, 10, 281)
+    loop = unity_guess / (1j * frequency) / (1 + 1j * frequency / second)
+    rows = [f"{f:.10e} {-t.real:.10e} {-t.imag:.10e} 1.0 0.0" for f, t in zip(frequency, loop)]
+    header = "frequency v(xret.ng) v(xret.ng) v(xcol.xcore.xsink.ng) v(xcol.xcore.xsink.ng)"
+    path.write_text("\n".join([header] + rows) + "\n")
+
+
+@pytest.mark.parametrize("second", [4e6, 20e6])
+def test_zloop_margin_of_integrator_and_pole(tmp_path, capsys, second):
+    zloop_file(tmp_path / "zloop.txt", 5e6, second)
+    values = run_bench(benchpost.zloop, tmp_path, capsys)
+    squared = second ** 2 / 2 * (np.sqrt(1 + 4 * 5e6 ** 2 / second ** 2) - 1)
+    unity = np.sqrt(squared)
+    assert values["unity_mhz"] == pytest.approx(unity / 1e6, rel=1e-2)
+    assert values["phase_margin_deg"] == pytest.approx(90 - np.degrees(np.arctan(unity / second)), abs=0.5)
+
+
+def test_zloop_without_return_node(tmp_path, capsys):
+    (tmp_path / "zloop.txt").write_text("frequency v(xcol.xcore.xsink.ng) v(xcol.xcore.xsink.ng)\n1e3 1 0\n")
+    assert benchpost.main(["zloop", "--folder", str(tmp_path)]) != 0
