@@ -1,4 +1,4 @@
-* discas input-referred noise at the integration bias, estimate from .noise
+* discas input-referred noise at the integration bias with the sink's gates held, estimate from .noise
 .include $ROOT/cells/gmcell.spice
 .include $ROOT/cells/colcore.spice
 .include $ROOT/cells/column.spice
@@ -13,32 +13,47 @@ vhigh hi 0 {vdd}
 xdhi hi 0 0 vdd vdd on sky130_fd_sc_hd__buf_2
 xdlo 0 0 0 vdd vdd off sky130_fd_sc_hd__buf_2
 
-* integrating column: reset open, Cs on col, fd from the reset level of the replica
+* integrating column: reset open, Cs on col, az open, gates held off the reference
 ibias vdd ibias 1u
-xcol col fd fd_off vcas off on off on off off off ibias vrst vr_out vs_out vdd 0 column
+xcol col fd fd_off vcas off on off on off off on ibias vrst vr_out vs_out vdd 0 column
 vfd fd 0 dc 0.6 ac 1
-* col held at vrst for the operating point only
+* col at vrst and the gates at the Zero level, for the operating point only
 lhold col vhold 1g
 vhold vhold 0 0.3
+lgates xcol.xcore.xsink.ng vgates 1g
+vgates vgates 0 0.4
 rlr vr_out 0 1meg
 rls vs_out 0 1meg
 
-* replica in reset gives the fd level
+* replica in Reset gives the fd level
 ibref vdd ibref 1u
 xref cref fdref fd_off vcas on off off off off off off ibref vrst vrref vsref vdd 0 column
 rlrr vrref 0 1meg
 rlsr vsref 0 1meg
-* input of the second .noise, which reads only the total at fdref
+* input of the .noise that reads only the total at fdref
 vnin nin 0 dc 0 ac 1
 rnin nin 0 1k
+
+* replica in Zero gives the gates' level
+ibzero vdd ibzero 1u
+xzero czero fdzero fd_off vcas off on off off off on on ibzero vrst vrzero vszero vdd 0 column
+vfdzero fdzero 0 0.6
+rlrz vrzero 0 1meg
+rlsz vszero 0 1meg
 
 .control
 op
 let level = v(fdref)
 echo fd_level = $&level
 alter vfd dc = $&level
+alter vfdzero dc = $&level
+op
+let gates = v(xzero.xcore.xsink.ng)
+echo gate_level = $&gates
+alter vgates dc = $&gates
 op
 echo col_bias = $&v(col)
+echo gate_bias = $&v(xcol.xcore.xsink.ng)
 
 * fd admittance, capacitive at 1 MHz
 ac lin 1 1meg 1meg
@@ -46,9 +61,10 @@ set wr_singlescale
 set wr_vecnames
 wrdata noise_fd.txt i(vfd)
 
-noise v(col) vfd dec 20 1 10g
+* input-referred noise at fd with each device's share
+noise v(col) vfd dec 20 1 10g 1
 setplot previous
-wrdata noise.txt inoise_spectrum
+wrdata noise.txt all
 
 * fd noise of the closed reset loop, which the row keeps when Mrst opens
 noise v(fdref) vnin dec 20 1 10g

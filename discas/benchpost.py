@@ -440,13 +440,106 @@ def zloop(folder):
 
 # Noise
 
+def subcircuits(paths):
+    """Subcircuits of the netlists a run used, as name: (ports, instance lines)."""
+    found = {}
+    for path in paths:
+        try:
+            text = Path(path).read_text()
+        except OSError as error:
+            raise measure.MeasureError(f"{path}: cannot read ({error.strerror})") from None
+        lines = []
+        for line in text.splitlines():
+            if line.startswith("+") and lines:
+                lines[-1] += " " + line[1:]
+            else:
+                lines.append(line)
+        current = None
+        for line in lines:
+            words = line.split()
+            if not words:
+                continue
+            keyword = words[0].lower()
+            if keyword == ".subckt":
+                current = words[1].lower()
+                found[current] = ([word.lower() for word in words[2:] if "=" not in word], [])
+            elif keyword == ".ends":
+                current = None
+            elif current and keyword.startswith("x"):
+                found[current][1].append([word.lower() for word in words if "=" not in word])
+    return found
+
+
+def devices_of(cell, library, nets=None, path=""):
+    """Transistors of a cell as (instance path, [drain, gate, source, body]) in the cell's own nets.
+
+    A net inside an instance is named by the instance and the net joined with
+    an underscore, as the extracted core names them.
+    """
+    if cell not in library:
+        raise measure.MeasureError(f"no subcircuit {cell} in the run's netlists")
+    ports, instances = library[cell]
+    nets = nets or {port: port for port in ports}
+    result = []
+    for words in instances:
+        name, *connections, child = words
+        local = [nets.get(net, net if not path else f"{path.replace('.', '_')}_{net}")
+                 for net in connections]
+        if child.startswith("sky130_fd_pr__"):
+            result.append((f"{path}.{name}".lstrip("."), local))
+            continue
+        child_ports = library.get(child, ([], []))[0]
+        if len(child_ports) != len(local):
+            raise measure.MeasureError(f"instance {name} of {child} has {len(local)} nets "
+                                       f"for {len(child_ports)} ports")
+        result += devices_of(child, library, dict(zip(child_ports, local)), f"{path}.{name}".lstrip("."))
+    return result
+
+
+# the core's noise parts by the nets a transistor touches, in this order
+CORE_PARTS = (
+    ("followers", lambda d, g, s: {d, s} & {"vr_out", "vs_out"}),
+    ("sink_output", lambda d, g, s: g == "xsink_ng" or {d, s} & {"xsink_no"}),
+    ("sink_reference", lambda d, g, s: "ibias" in (d, g, s)),
+)
+NOISE_PARTS = ("pixel", "sink_output", "sink_reference", "followers")
+
+
+def noise_part(name, core):
+    """The part of the column that the transistor at instance path name belongs to."""
+    if name.startswith("xcol.xpix."):
+        return "pixel"
+    if name.startswith("xcol.xcore."):
+        nets = core.get(name[len("xcol.xcore."):])
+        if nets is None:
+            raise measure.MeasureError(f"{name} is not a transistor of the core's netlist")
+        drain, gate, source = nets[:3]
+        return next((part for part, rule in CORE_PARTS if rule(drain, gate, source)), "rest")
+    return "rest"
+
+
 def noise(folder):
-    data = measure.read_wrdata(folder / "noise.txt", ["inoise_spectrum"])
+    spectra = measure.device_noise(folder / "noise.txt")
+    library = subcircuits([folder / "run.sp", folder / "cells.spice"])
+    core = dict(devices_of("colcore", library))
     tch = 160 * CLOCK
     t0 = tch + CDS_CLOCKS * CLOCK
     total = measure.input_referred_noise(
-        data["frequency"], data["inoise_spectrum"], tch, t0, amplitude=True)
+        spectra.frequency, spectra.inoise, tch, t0, amplitude=True)
     report("noise_uv", total * 1e6)
+
+    # Shares at fd
+    referral = (spectra.inoise / spectra.onoise) ** 2
+    parts = {part: np.zeros_like(spectra.frequency) for part in NOISE_PARTS}
+    for name, spectrum in spectra.devices.items():
+        part = noise_part(name, core)
+        if part in parts:
+            parts[part] = parts[part] + spectrum
+    parts["rest"] = np.maximum(spectra.onoise ** 2 - sum(parts.values()), 0.0)
+    for part, spectrum in parts.items():
+        share = measure.input_referred_noise(spectra.frequency, spectrum * referral, tch, t0)
+        report(f"noise_{part}_uv", share * 1e6)
+        report(f"noise_{part}_pct", 100 * (share / total) ** 2)
     capacitance = fd_capacitance(folder / "noise_fd.txt", "i(vfd)")
     conversion = ELECTRON / capacitance
     report("cfd_ff", capacitance * 1e15)

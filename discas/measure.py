@@ -1,5 +1,6 @@
 """Figures from ngspice results: gain, settling, linearity, noise and loop margin."""
 
+import re
 from pathlib import Path
 from typing import NamedTuple
 
@@ -305,6 +306,57 @@ def input_referred_noise(f, psd, tch, t0=None, amplitude=False,
         spectrum = np.interp(grid, f, density)
     variance = _trapezoid(spectrum * sinc_cds_weight(grid, tch, t0), grid)
     return float(np.sqrt(variance))
+
+
+# ngspice lists each transistor's output noise in V/sqrt(Hz) as
+# onoise.m.<path>.<model>, with its generators below that name
+DEVICE_NOISE = re.compile(r"^onoise\.m\.(.*)\.msky130_fd_pr__[a-z0-9_]+$")
+
+
+class DeviceNoise(NamedTuple):
+    frequency: np.ndarray
+    inoise: np.ndarray
+    onoise: np.ndarray
+    devices: dict
+
+
+def device_noise(path):
+    """Spectra of a .noise run written by wrdata all: input and output noise and each transistor's.
+
+    Each transistor's output noise power (V^2/Hz) comes back under its
+    instance path; inoise over onoise refers any of them to the input.
+    """
+    path = Path(path)
+    try:
+        header = path.open().readline().split()
+        data = np.loadtxt(path, skiprows=1, ndmin=2)
+    except (OSError, ValueError) as error:
+        raise MeasureError(f"{path.name}: cannot read ({error})") from error
+    if not header or data.shape[1] != len(header):
+        raise MeasureError(f"{path.name}: {data.shape[1]} columns for {len(header)} names")
+    columns = {}
+    for index, name in enumerate(header):
+        columns.setdefault(name.lower(), index)
+    for name in ("inoise_spectrum", "onoise_spectrum"):
+        if name not in columns:
+            raise MeasureError(f"{path.name}: no {name}")
+    if not np.all(np.isfinite(data)):
+        raise MeasureError(f"{path.name}: NaN or infinite value")
+    frequency = _as_scale(data[:, 0], "frequency")
+    inoise = data[:, columns["inoise_spectrum"]]
+    onoise = data[:, columns["onoise_spectrum"]]
+    if np.any(onoise <= 0) or np.any(inoise <= 0):
+        raise MeasureError(f"{path.name}: noise spectrum not positive")
+    devices = {}
+    for name, index in columns.items():
+        match = DEVICE_NOISE.match(name)
+        if match:
+            devices[match.group(1)] = data[:, index] ** 2
+    if not devices:
+        raise MeasureError(f"{path.name}: no device noise")
+    if np.any(sum(devices.values()) > 1.02 * onoise ** 2):
+        raise MeasureError(f"{path.name}: the transistors' noise exceeds the total")
+    return DeviceNoise(frequency, inoise, onoise, devices)
 
 
 # Loop stability

@@ -217,42 +217,19 @@ def capacitance_curve(text):
 def noise_parts(path):
     """Input-referred spectra at fd of the pixel, the unselected rows, the core and the rest."""
     try:
-        header = path.open().readline().split()
-        data = np.loadtxt(path, skiprows=1, ndmin=2)
-    except (OSError, ValueError) as error:
-        raise BenchError(f"{path.name}: cannot read ({error})") from error
-    if data.shape[1] != len(header):
-        raise BenchError(f"{path.name}: {data.shape[1]} columns for {len(header)} names")
-    columns = {}
-    for index, name in enumerate(header):
-        columns.setdefault(name.lower(), index)
-    for name in ("inoise_spectrum", "onoise_spectrum"):
-        if name not in columns:
-            raise BenchError(f"{path.name}: no {name}")
-    frequency = data[:, 0]
-    inoise = data[:, columns["inoise_spectrum"]]
-    onoise = data[:, columns["onoise_spectrum"]]
-    if np.any(onoise <= 0) or np.any(inoise <= 0):
-        raise BenchError(f"{path.name}: noise spectrum not positive")
-    referral = (inoise / onoise) ** 2
-
-    # ngspice lists each transistor's output noise in V/sqrt(Hz) as
-    # onoise.m.<path>.<model>, its generators below that name, and no resistor,
-    # so the resistors' share is what the transistors leave of the total
-    models = re.compile(r"^onoise\.m\..*\.msky130_fd_pr__[a-z0-9_]+$")
-    devices = [name for name in columns if models.match(name)]
-    if not devices:
-        raise BenchError(f"{path.name}: no device noise")
-    parts = {name: np.zeros_like(frequency) for name in (*NOISE_PARTS, "other")}
-    for name in devices:
-        spectrum = data[:, columns[name]] ** 2
-        part = next((part for part, key in NOISE_PARTS.items() if key in name), "other")
+        spectra = measure.device_noise(path)
+    except measure.MeasureError as error:
+        raise BenchError(str(error)) from None
+    parts = {name: np.zeros_like(spectra.frequency) for name in (*NOISE_PARTS, "other")}
+    for name, spectrum in spectra.devices.items():
+        part = next((part for part, key in NOISE_PARTS.items() if key in f".{name}."), "other")
         parts[part] = parts[part] + spectrum
-    rest = onoise ** 2 - sum(parts.values())
-    if np.any(rest < -0.02 * onoise ** 2):
-        raise BenchError(f"{path.name}: the transistors' noise exceeds the total")
-    parts["resistors"] = np.maximum(rest, 0.0)
-    return Noise(tuple(frequency), {name: tuple(value * referral) for name, value in parts.items()})
+
+    # no resistor is listed by instance, so the resistors' share is what the
+    # transistors leave of the total
+    parts["resistors"] = np.maximum(spectra.onoise ** 2 - sum(parts.values()), 0.0)
+    referral = (spectra.inoise / spectra.onoise) ** 2
+    return Noise(tuple(spectra.frequency), {name: tuple(value * referral) for name, value in parts.items()})
 
 
 # Sequenced rows

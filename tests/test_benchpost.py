@@ -845,9 +845,130 @@ def admittance_file(path, capacitance, frequency=1e6, name="i(vfd)"):
     path.write_text(f"frequency {name} {name}\n{frequency:.10e} {current.real:.10e} {current.imag:.10e}\n")
 
 
-def noise_folder(folder, capacitance=50e-15):
-    shutil.copy(SPECTRUM, folder / "noise.txt")
+# A core as its schematic gives it, and the same core as an extraction names it
+SCHEMATIC_CORE = """\
+.subckt sink col ibias az vss
+xo1 no ng vss vss sky130_fd_pr__nfet_01v8 w=16 l=2.5
+xoc col vcn no vss sky130_fd_pr__nfet_01v8 w=40
++ l=1
+xr1 nr ibias vss vss sky130_fd_pr__nfet_01v8 w=16 l=2.5
+xcd vcn vcn vss vss sky130_fd_pr__nfet_01v8 w=4 l=4
+.ends sink
+.subckt buffer in out vdd vss
+xf vss in out out sky130_fd_pr__pfet_01v8_lvt w=160 l=0.7
+.ends buffer
+.subckt colcore col ibias az vr_out vdd vss
+xsink col ibias az vss sink
+xbufr cr vr_out vdd vss buffer
+.ends colcore
+"""
+EXTRACTED_CORE = """\
+.subckt colcore col ibias az vr_out vdd vss
+X0 xsink_no xsink_ng vss vss sky130_fd_pr__nfet_01v8 ad=1 w=16 l=2.5
+X1 col xsink_vcn xsink_no vss sky130_fd_pr__nfet_01v8 w=40 l=1
+X2 xsink_nr ibias vss vss sky130_fd_pr__nfet_01v8 w=16 l=2.5
+X3 xsink_vcn xsink_vcn vss vss sky130_fd_pr__nfet_01v8 w=4 l=4
+X4 vss cr vr_out vr_out sky130_fd_pr__pfet_01v8_lvt w=160 l=0.7
+.ends colcore
+"""
+DECK = """\
+* noise deck
+.include cells.spice
+.subckt gmcell col fd vdd vss
+xcs x fd vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=1
+.ends gmcell
+"""
+# white output noise power of each transistor, by instance path in each netlist
+NOISE_POWER = {"pixel": 1.0, "sink_output": 2.0, "sink_reference": 0.5, "followers": 0.25, "rest": 0.125}
+SCHEMATIC_DEVICES = {"xcol.xpix.xcs": "pixel", "xcol.xcore.xsink.xo1": "sink_output",
+                     "xcol.xcore.xsink.xoc": "sink_output", "xcol.xcore.xsink.xr1": "sink_reference",
+                     "xcol.xcore.xbufr.xf": "followers", "xcol.xcore.xsink.xcd": "rest"}
+EXTRACTED_DEVICES = {"xcol.xpix.xcs": "pixel", "xcol.xcore.x0": "sink_output",
+                     "xcol.xcore.x1": "sink_output", "xcol.xcore.x2": "sink_reference",
+                     "xcol.xcore.x4": "followers", "xcol.xcore.x3": "rest"}
+
+
+def noise_spectra_file(path, devices, resistors=0.125, referral=1e-4):
+    """A wrdata of all vectors of a .noise run, white spectra, the pixel's listed twice as ngspice does."""
+    frequency = np.logspace(0, 10, 201)
+    power = {}
+    for name, part in devices.items():
+        count = sum(1 for other in devices.values() if other == part)
+        power[name] = NOISE_POWER[part] / count
+    total = sum(power.values()) + resistors
+    columns = {"frequency": frequency,
+               "inoise_spectrum": np.full(frequency.size, np.sqrt(total * referral)),
+               "onoise_spectrum": np.full(frequency.size, np.sqrt(total))}
+    for name, value in power.items():
+        model = "pfet_01v8_lvt" if "buf" in name or name.endswith("x4") else "nfet_01v8"
+        key = f"onoise.m.{name}.msky130_fd_pr__{model}"
+        columns[key] = np.full(frequency.size, np.sqrt(value))
+        columns[key + ".id"] = columns[key]
+    columns["onoise_rvrst_thermal"] = np.full(frequency.size, np.sqrt(resistors))
+    header = ["frequency"] + list(columns)
+    data = np.column_stack([frequency] + list(columns.values()))
+    with open(path, "w") as file:
+        file.write(" ".join(header) + "\n")
+        np.savetxt(file, data, fmt="%.10e")
+    return total * referral
+
+
+def noise_folder(folder, capacitance=50e-15, extracted=False):
+    devices = EXTRACTED_DEVICES if extracted else SCHEMATIC_DEVICES
+    total = noise_spectra_file(folder / "noise.txt", devices)
+    (folder / "cells.spice").write_text(EXTRACTED_CORE if extracted else SCHEMATIC_CORE)
+    (folder / "run.sp").write_text(DECK)
     admittance_file(folder / "noise_fd.txt", capacitance)
+    return total
+
+
+@pytest.mark.parametrize("extracted", [False, True], ids=["schematic", "extracted"])
+def test_noise_shares(tmp_path, capsys, extracted):
+    density = noise_folder(tmp_path, extracted=extracted)
+    values = run_bench(benchpost.noise, tmp_path, capsys)
+    # white noise through the sinc and CDS weight: density over Tch for T0 well above Tch
+    tch = 160 * CLOCK
+    assert values["noise_uv"] == pytest.approx(np.sqrt(density / tch) * 1e6, rel=0.02)
+    total = sum(NOISE_POWER.values()) + 0.125
+    for part, power in NOISE_POWER.items():
+        expected = power + (0.125 if part == "rest" else 0.0)
+        assert values[f"noise_{part}_pct"] == pytest.approx(100 * expected / total, rel=1e-4)
+    assert values["noise_sink_output_uv"] == pytest.approx(values["noise_uv"] * np.sqrt(2 / total), rel=1e-4)
+
+
+def test_noise_shares_swapped_between_parts(tmp_path, capsys):
+    devices = dict(SCHEMATIC_DEVICES)
+    devices["xcol.xcore.xsink.xo1"], devices["xcol.xcore.xsink.xr1"] = "sink_reference", "sink_output"
+    devices["xcol.xcore.xsink.xoc"] = "sink_reference"
+    noise_folder(tmp_path)
+    noise_spectra_file(tmp_path / "noise.txt", devices)
+    values = run_bench(benchpost.noise, tmp_path, capsys)
+    total = sum(NOISE_POWER.values()) + 0.125
+    assert values["noise_sink_output_pct"] == pytest.approx(100 * 0.5 / total, rel=1e-4)
+    assert values["noise_sink_reference_pct"] == pytest.approx(100 * 2.0 / total, rel=1e-4)
+
+
+def test_noise_device_missing_from_the_netlist(tmp_path, capsys):
+    noise_folder(tmp_path)
+    devices = dict(SCHEMATIC_DEVICES, **{"xcol.xcore.xsink.xo9": "sink_output"})
+    noise_spectra_file(tmp_path / "noise.txt", devices)
+    with pytest.raises(MeasureError, match="xo9"):
+        benchpost.noise(tmp_path)
+
+
+def test_noise_without_the_core_netlist(tmp_path, capsys):
+    noise_folder(tmp_path)
+    (tmp_path / "cells.spice").unlink()
+    with pytest.raises(MeasureError, match="cells.spice"):
+        benchpost.noise(tmp_path)
+    assert benchpost.main(["noise", "--folder", str(tmp_path)]) != 0
+
+
+def test_noise_spectrum_without_devices(tmp_path, capsys):
+    noise_folder(tmp_path)
+    shutil.copy(SPECTRUM, tmp_path / "noise.txt")
+    with pytest.raises(MeasureError, match="no device noise"):
+        benchpost.noise(tmp_path)
 
 
 def test_noise_in_electrons(tmp_path, capsys):
@@ -883,8 +1004,9 @@ def test_fd_capacitance_of_real_current(tmp_path):
 
 
 def test_noise_without_admittance(tmp_path, capsys):
-    shutil.copy(SPECTRUM, tmp_path / "noise.txt")
-    with pytest.raises(MeasureError):
+    noise_folder(tmp_path)
+    (tmp_path / "noise_fd.txt").unlink()
+    with pytest.raises(MeasureError, match="noise_fd"):
         benchpost.noise(tmp_path)
     assert benchpost.main(["noise", "--folder", str(tmp_path)]) != 0
 
