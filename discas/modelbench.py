@@ -1,22 +1,18 @@
 """Model bench: block characterisation at one corner, the model, and its error against sequenced rows."""
 
 import argparse
-import os
 import re
-import shutil
-import subprocess
 import sys
 from pathlib import Path
 
 import numpy as np
 
-from discas import benchpost, measure
+from discas import benchpost, decks, measure
 from discas.benchpost import report
+from discas.decks import BenchError, echoed, environment, prepare
 from discas.model import CLOCK, VRST, Column, ModelError, Noise
 
 DECKS = Path("benches") / "model"
-IMAGE = Path("build") / "rtl" / "row_sequencer_cosim.vvp"
-SEQUENCER = Path("benches") / "parts" / "sequencer.spice"
 # col range over which the conductance and the follower gain are fitted,
 # about the middle of the ramps that the rows make
 FIT_LOW = 0.3
@@ -36,60 +32,8 @@ ROWS = ((10, "250ns"), (40, "1us"), (160, "4us"))
 NOISE_PARTS = {"pixel": ".xn.xpix.", "unselected_rows": ".xn.xrows.", "core": ".xn.xcore."}
 
 
-class BenchError(RuntimeError):
-    pass
-
-
-def environment(name):
-    value = os.environ.get(name)
-    if not value:
-        raise BenchError(f"{name} is not set")
-    return value
-
-
-# Simulations
-
-def prepare(folder, root):
-    (folder / ".spiceinit").write_text("set num_threads=1\n")
-    image = root / IMAGE
-    if not image.is_file():
-        raise BenchError(f"{IMAGE} is missing (make rtl)")
-    shutil.copy(image, folder / image.name)
-    text = (root / SEQUENCER).read_text()
-    source = f"$ROOT/{IMAGE.as_posix()}"
-    if source not in text:
-        raise BenchError(f"{SEQUENCER} does not load {source}")
-    (folder / "sequencer.spice").write_text(text.replace(source, f"./{image.name}"))
-
-
 def simulate(folder, root, deck, outputs):
-    shutil.copy(root / DECKS / deck, folder / deck)
-    for name in outputs:
-        (folder / name).unlink(missing_ok=True)
-    log = folder / deck.replace(".sp", ".log")
-    env = dict(os.environ, ROOT=str(root), OMP_NUM_THREADS="1")
-    with log.open("w") as stream:
-        result = subprocess.run(["ngspice", "-b", deck], cwd=folder, env=env,
-                                stdout=stream, stderr=subprocess.STDOUT)
-    text = log.read_text()
-    errors = [line.strip() for line in text.splitlines() if re.match(r"\s*error", line, re.IGNORECASE)]
-    if result.returncode != 0 or errors:
-        raise BenchError(f"{deck}: ngspice exited with {result.returncode}"
-                         + (f", first error: {errors[0]}" if errors else ""))
-    for name in outputs:
-        if not (folder / name).is_file():
-            raise BenchError(f"{deck} wrote no {name}")
-    return text
-
-
-def echoed(text, name, deck):
-    values = re.findall(rf"^{name} = (\S+)$", text, re.MULTILINE)
-    if len(values) != 1:
-        raise BenchError(f"{deck}: {len(values)} lines of {name}, expected one")
-    try:
-        return float(values[0])
-    except ValueError:
-        raise BenchError(f"{deck}: {name} is not a number: {values[0]}") from None
+    return decks.simulate(folder, root, DECKS / deck, outputs)
 
 
 # Parameters

@@ -1,0 +1,73 @@
+"""ngspice runs of a command bench's own decks, each in its own process, in the run folder."""
+
+import os
+import re
+import shutil
+import subprocess
+from pathlib import Path
+
+IMAGE = Path("build") / "rtl" / "row_sequencer_cosim.vvp"
+SEQUENCER = Path("benches") / "parts" / "sequencer.spice"
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+def environment(name):
+    value = os.environ.get(name)
+    if not value:
+        raise BenchError(f"{name} is not set")
+    return value
+
+
+def prepare(folder, root):
+    """One thread an ngspice run, and a copy of the sequencer that loads the image from the folder."""
+    (folder / ".spiceinit").write_text("set num_threads=1\n")
+    image = root / IMAGE
+    if not image.is_file():
+        raise BenchError(f"{IMAGE} is missing (make rtl)")
+    shutil.copy(image, folder / image.name)
+    text = (root / SEQUENCER).read_text()
+    source = f"$ROOT/{IMAGE.as_posix()}"
+    if source not in text:
+        raise BenchError(f"{SEQUENCER} does not load {source}")
+    (folder / "sequencer.spice").write_text(text.replace(source, f"./{image.name}"))
+
+
+def simulate(folder, root, deck, outputs, params=None):
+    """Run one deck in the folder; params replace the deck's .param lines of the same name."""
+    deck = Path(deck)
+    text = (root / deck).read_text()
+    for name, value in (params or {}).items():
+        pattern = re.compile(rf"^\.param {name} = .*$", re.MULTILINE)
+        if len(pattern.findall(text)) != 1:
+            raise BenchError(f"{deck.name} has no single .param {name}")
+        text = pattern.sub(f".param {name} = {value:.6g}", text)
+    (folder / deck.name).write_text(text)
+    for name in outputs:
+        (folder / name).unlink(missing_ok=True)
+    log = folder / deck.name.replace(".sp", ".log")
+    env = dict(os.environ, ROOT=str(root), OMP_NUM_THREADS="1")
+    with log.open("w") as stream:
+        result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, env=env,
+                                stdout=stream, stderr=subprocess.STDOUT)
+    text = log.read_text()
+    errors = [line.strip() for line in text.splitlines() if re.match(r"\s*error", line, re.IGNORECASE)]
+    if result.returncode != 0 or errors:
+        raise BenchError(f"{deck.name}: ngspice exited with {result.returncode}"
+                         + (f", first error: {errors[0]}" if errors else ""))
+    for name in outputs:
+        if not (folder / name).is_file():
+            raise BenchError(f"{deck.name} wrote no {name}")
+    return text
+
+
+def echoed(text, name, deck):
+    values = re.findall(rf"^{name} = (\S+)$", text, re.MULTILINE)
+    if len(values) != 1:
+        raise BenchError(f"{deck}: {len(values)} lines of {name}, expected one")
+    try:
+        return float(values[0])
+    except ValueError:
+        raise BenchError(f"{deck}: {name} is not a number: {values[0]}") from None
