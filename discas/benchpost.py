@@ -44,6 +44,14 @@ ROW_SIGNALS = ["v(rst)", "v(tg)", "v(caprst)", "v(shs)", "v(fd)",
 # gate's own feedthrough
 LOOKAHEAD = 2e-9
 
+# The tg row line lifts fd through the transfer gate's overlap from the moment
+# it starts to move, some nanoseconds before it crosses half the supply. The
+# level before the transfer is read before tg has left its low level by 1 % of
+# the supply in either direction (a driver's output dips as its input switches),
+# looking back from the crossing over a quiet stretch of Clamp s.
+EDGE_DEPARTURE = 0.01
+EDGE_BASELINE = 20e-9
+
 # a held level counts as settled only when it stays so this long before it is read
 HELD = 100e-9
 TOLERANCE = 1e-3
@@ -58,6 +66,23 @@ def crossings(time, value, level, rising):
         index = index[above[index]]
     fraction = (level - value[index]) / (value[index + 1] - value[index])
     return time[index] + fraction * (time[index + 1] - time[index])
+
+
+def edge_start(time, value, crossing, departure, baseline=EDGE_BASELINE):
+    """Time at which a line first leaves its earlier level by departure, looking back from a crossing."""
+    begin = crossing - baseline
+    base = measure.value_at(time, value, begin)
+    inside = np.flatnonzero((time > begin) & (time < crossing))
+    span_time = np.concatenate(([begin], time[inside], [crossing]))
+    span_value = np.concatenate(([base], value[inside], [measure.value_at(time, value, crossing)]))
+    offset = np.abs(span_value - base)
+    if offset[-1] <= departure:
+        raise measure.MeasureError(
+            f"the line moves by less than {departure * 1e3:.3g} mV before its crossing at "
+            f"{crossing * 1e9:.1f} ns")
+    left = int(np.flatnonzero(offset > departure)[0])
+    fraction = (departure - offset[left - 1]) / (offset[left] - offset[left - 1])
+    return float(span_time[left - 1] + fraction * (span_time[left] - span_time[left - 1]))
 
 
 def first_after(edges, time, label):
@@ -85,6 +110,7 @@ class Row:
         self.clamp_residual = measure.value_at(time, data["v(xcol.xcore.cr)"], clamp_end - LOOKAHEAD) - VRST
         tg_rise = first_after(crossings(time, data["v(tg)"], half, True), start, "tg rise")
         tg_fall = first_after(crossings(time, data["v(tg)"], half, False), tg_rise, "tg fall")
+        self.tg_start = edge_start(time, data["v(tg)"], tg_rise, EDGE_DEPARTURE * vdd)
         settle_end = first_after(crossings(time, data["v(caprst)"], half, False), tg_fall,
                                  "end of Settle")
         self.hold = first_after(crossings(time, data["v(shs)"], half, False), settle_end,
@@ -96,12 +122,13 @@ class Row:
         self.levels = measure.RowLevels(
             vr=measure.value_at(time, data["v(xadcr.sample)"], read),
             vs=measure.value_at(time, data["v(xadcs.sample)"], read),
-            fd_before=measure.value_at(time, data["v(fd)"], tg_rise - LOOKAHEAD),
+            fd_before=measure.value_at(time, data["v(fd)"], self.tg_start - LOOKAHEAD),
             fd_after=measure.value_at(time, data["v(fd)"], settle_end - LOOKAHEAD))
         self.cr = measure.value_at(time, data["v(xcol.xcore.cr)"], read)
         self.cs = measure.value_at(time, data["v(xcol.xcore.cs)"], read)
 
-        first = max(int(np.searchsorted(time, start)) - 1, 0)
+        # Row time: the sample switch opening, then both followers settled
+        first = max(int(np.searchsorted(time, self.hold)) - 1, 0)
         window = np.zeros(time.size, dtype=bool)
         window[first:] = True
         window &= time <= read
@@ -114,10 +141,10 @@ class Row:
                 self.unsettled = (f"{name} still moves by {drift * 1e3:.3g} mV in the last "
                                   f"{2 * HELD * 1e9:.0f} ns of the row at {start * 1e9:.1f} ns")
                 break
-            settled.append(measure.settling_time(time[window], data[name][window], start, final,
+            settled.append(measure.settling_time(time[window], data[name][window], self.hold, final,
                                                  TOLERANCE, min_hold=HELD))
         else:
-            self.row_time = measure.worst(settled, "max")
+            self.row_time = self.hold - start + measure.worst(settled, "max")
 
         inside = (time > start) & (time < read)
         span = np.concatenate(([start], time[inside], [read]))
@@ -170,6 +197,11 @@ def report_row(prefix, row):
     report(f"{prefix}vs_mv", (row.cs - VRST) * 1e3)
 
 
+def black_level(dark, gain):
+    """The dark row's CDS output less what its own fd step gives at the lit row's gain."""
+    return dark.cds - gain * dark.step
+
+
 # charge of the lit row's packet in column.sp
 COLUMN_PACKET = 0.4e-15
 
@@ -187,8 +219,10 @@ def column(folder):
     report("reset_offset_mv", (dark.cr - VRST) * 1e3)
     report("row_time_us", lit.row_time * 1e6)
     report("power_mw", lit.power * 1e3)
-    report("gain_raw", lit.gain())
-    report("gain", lit.gain(dark))
+    gain = lit.gain()
+    report("gain", gain)
+    report("gain_dark", lit.gain(dark))
+    report("black_level_mv", black_level(dark, gain) * 1e3)
     report("cfd_implied_ff", COLUMN_PACKET / (lit.step - dark.step) * 1e15)
 
 
@@ -211,12 +245,17 @@ def ratio(folder):
         raise measure.MeasureError(f"the 4 us row holds {(long.cs - VRST) * 1e3:.0f} mV, past the swing")
     report("reset_offset_mv", (long_dark.cr - VRST) * 1e3)
     report("dark_step_pct", 100 * long_dark.step / long.step)
-    report("gain_250ns_raw", short.gain())
-    report("gain_4us_raw", long.gain())
-    short_gain = short.gain(short_dark)
-    long_gain = long.gain(long_dark)
+    short_gain = short.gain()
+    long_gain = long.gain()
     report("gain_250ns", short_gain)
     report("gain_4us", long_gain)
+    report("black_level_250ns_mv", black_level(short_dark, short_gain) * 1e3)
+    report("black_level_4us_mv", black_level(long_dark, long_gain) * 1e3)
+    short_dark_gain = short.gain(short_dark)
+    long_dark_gain = long.gain(long_dark)
+    report("gain_250ns_dark", short_dark_gain)
+    report("gain_4us_dark", long_dark_gain)
+    report("ratio_dark", long_dark_gain / short_dark_gain)
     report("row_time_us", long.row_time * 1e6)
     report("ratio", long_gain / short_gain)
 

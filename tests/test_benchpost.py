@@ -49,10 +49,10 @@ def phases(origin, tch):
     return {name: origin + count * CLOCK for name, count in clocks.items()}
 
 
-def logic(time, intervals, vdd):
+def logic(time, intervals, vdd, edge=EDGE):
     level = np.zeros(time.size)
     for rise, fall in intervals:
-        level += np.clip((time - rise) / EDGE, 0, 1) - np.clip((time - fall) / EDGE, 0, 1)
+        level += np.clip((time - rise) / edge, 0, 1) - np.clip((time - fall) / edge, 0, 1)
     return vdd * level
 
 
@@ -76,7 +76,7 @@ def held(time, rows, timings, output):
     return level
 
 
-def build_rows(rows, vdd=VDD, current=CURRENT, first=4 * CLOCK):
+def build_rows(rows, vdd=VDD, current=CURRENT, first=4 * CLOCK, tg_edge=EDGE):
     """Waveforms of consecutive sequenced rows, with the start and settling times they imply."""
     timings = []
     origin = first
@@ -96,7 +96,7 @@ def build_rows(rows, vdd=VDD, current=CURRENT, first=4 * CLOCK):
 
     # Time grid with every corner and crossing on it
     marks = [0.0, stop] + [value for timing in timings for value in timing.values()]
-    marks += [value + offset for value in list(marks) for offset in (EDGE / 2, EDGE)]
+    marks += [value + offset for value in list(marks) for offset in (EDGE / 2, EDGE, tg_edge)]
     marks += [value for row in truth for value in row["settled"]]
     time = np.concatenate((np.arange(0, stop, GRID), marks))
     time = np.unique(np.round(time[time <= stop] * 1e13)) / 1e13
@@ -105,7 +105,7 @@ def build_rows(rows, vdd=VDD, current=CURRENT, first=4 * CLOCK):
     starts = [timing["reset"] for timing in timings]
     table = {"time": time}
     table["v(rst)"] = logic(time, [(t["reset"], t["gap"]) for t in timings], vdd)
-    table["v(tg)"] = logic(time, [(t["transfer"], t["settle"]) for t in timings], vdd)
+    table["v(tg)"] = logic(time, [(t["transfer"], t["settle"]) for t in timings], vdd, tg_edge)
     table["v(shs)"] = logic(time, [(t["clamp_s"], t["gap_s"]) for t in timings], vdd)
     clamps = [(-np.inf, starts[0])]
     for number, t in enumerate(timings):
@@ -125,7 +125,7 @@ def build_rows(rows, vdd=VDD, current=CURRENT, first=4 * CLOCK):
             (t["clamp_r"], FD_GAP + row.shift), (t["clamp_r"] + EDGE, FD_CLAMPED),
             (t["integrate_r"], FD_CLAMPED), (t["gap_r"], FD_CLAMPED + COUPLING),
             (t["clamp_s"], FD_CLAMPED + COUPLING), (t["clamp_s"] + EDGE, FD_CLAMPED),
-            (t["transfer"], FD_CLAMPED), (t["transfer"] + EDGE, FD_CLAMPED + FEEDTHROUGH),
+            (t["transfer"], FD_CLAMPED), (t["transfer"] + tg_edge, FD_CLAMPED + FEEDTHROUGH),
             (t["transfer"] + 4 * CLOCK, FD_CLAMPED + FEEDTHROUGH - row.step),
             (t["settle"], FD_CLAMPED + FEEDTHROUGH - row.step),
             (t["settle"] + EDGE, after + SETTLING), (t["settle"] + 2 * CLOCK, after),
@@ -186,17 +186,55 @@ def column_file(folder, dark=DARK, lit=LIT, **options):
     return table, truth
 
 
+def spec_gain(row):
+    return (row.vs - row.vr) / row.step
+
+
 def test_column_gain(tmp_path, capsys):
     column_file(tmp_path)
     values = run_bench(benchpost.column, tmp_path, capsys)
-    assert values["gain"] == pytest.approx(GAIN, rel=1e-5)
-    assert values["gain_raw"] == pytest.approx((LIT.vs - LIT.vr) / LIT.step, rel=1e-5)
+    assert values["gain"] == pytest.approx(spec_gain(LIT), rel=1e-5)
+    assert values["gain_dark"] == pytest.approx(GAIN, rel=1e-5)
+    black = (DARK.vs - DARK.vr) - spec_gain(LIT) * DARK.step
+    assert values["black_level_mv"] == pytest.approx(black * 1e3, rel=1e-5)
     assert values["lit_fd_step_mv"] == pytest.approx(12.0, rel=1e-5)
     assert values["dark_fd_step_mv"] == pytest.approx(2.0, rel=1e-5)
     assert values["dark_mv"] == pytest.approx(60.0, rel=1e-5)
     assert values["reset_offset_mv"] == pytest.approx(20.0, rel=1e-5)
     assert values["lit_vs_mv"] == pytest.approx(LIT.vs * 1e3, rel=1e-5)
     assert values["cfd_implied_ff"] == pytest.approx(0.4e-15 / 10e-3 * 1e15, rel=1e-5)
+
+
+# The tg line takes 10 ns to rise, so it crosses half the supply 5 ns after it
+# starts to lift fd; a read 2 ns before the crossing would take 30 % of the
+# feedthrough into the step.
+@pytest.mark.parametrize("vdd", [1.8, 1.2])
+def test_column_step_read_before_the_tg_edge_begins(tmp_path, capsys, monkeypatch, vdd):
+    monkeypatch.setenv("SIGNOFF_VDD", str(vdd))
+    column_file(tmp_path, vdd=vdd, tg_edge=10e-9)
+    values = run_bench(benchpost.column, tmp_path, capsys)
+    assert values["lit_fd_step_mv"] == pytest.approx(LIT.step * 1e3, abs=1e-6)
+    assert values["dark_fd_step_mv"] == pytest.approx(DARK.step * 1e3, abs=1e-6)
+    assert values["gain"] == pytest.approx(spec_gain(LIT), rel=1e-5)
+
+
+def test_column_step_with_a_dip_before_the_tg_edge(tmp_path, capsys):
+    table, _ = build_rows([DARK, LIT], tg_edge=10e-9)
+    time = table["time"]
+    # the driver's output dips by 3 % of the supply as its input switches, and fd follows
+    for rise in benchpost.crossings(time, table["v(tg)"], VDD / 2, True):
+        dip = np.clip(1 - np.abs(time - (rise - 7e-9)) / 1e-9, 0, None)
+        table["v(tg)"] = table["v(tg)"] - 0.03 * VDD * dip
+        table["v(fd)"] = table["v(fd)"] - 0.2e-3 * dip
+    write_wrdata(tmp_path / "column.txt", table)
+    values = run_bench(benchpost.column, tmp_path, capsys)
+    assert values["lit_fd_step_mv"] == pytest.approx(LIT.step * 1e3, abs=1e-6)
+
+
+def test_edge_start_of_a_line_that_never_moves():
+    time = np.linspace(0, 100e-9, 101)
+    with pytest.raises(MeasureError, match="moves by less"):
+        benchpost.edge_start(time, np.zeros(time.size), 50e-9, 0.018)
 
 
 def test_column_fd_levels_after_reset_and_clamp(tmp_path, capsys):
@@ -212,8 +250,8 @@ def test_column_swapped_outputs_give_negative_gain(tmp_path, capsys):
     table, _ = build_rows([DARK, LIT])
     write_wrdata(tmp_path / "column.txt", table, rename={SAMPLE_R: SAMPLE_S, SAMPLE_S: SAMPLE_R})
     values = run_bench(benchpost.column, tmp_path, capsys)
-    assert values["gain"] == pytest.approx(-GAIN, rel=1e-5)
-    assert values["gain_raw"] == pytest.approx(-(LIT.vs - LIT.vr) / LIT.step, rel=1e-5)
+    assert values["gain"] == pytest.approx(-spec_gain(LIT), rel=1e-5)
+    assert values["gain_dark"] == pytest.approx(-GAIN, rel=1e-5)
 
 
 def test_column_fd_rising_in_transfer_gives_negative_gain(tmp_path, capsys):
@@ -221,7 +259,8 @@ def test_column_fd_rising_in_transfer_gives_negative_gain(tmp_path, capsys):
     lit = RowSpec(step=-LIT.step, vr=LIT.vr, vs=LIT.vs)
     column_file(tmp_path, dark, lit)
     values = run_bench(benchpost.column, tmp_path, capsys)
-    assert values["gain"] == pytest.approx(-GAIN, rel=1e-5)
+    assert values["gain"] == pytest.approx(-spec_gain(LIT), rel=1e-5)
+    assert values["gain_dark"] == pytest.approx(-GAIN, rel=1e-5)
 
 
 @pytest.mark.parametrize("lag, tau, slower", [
@@ -239,6 +278,17 @@ def test_column_row_time_is_the_slower_output(tmp_path, capsys, monkeypatch, lag
 
     values = run_bench(benchpost.column, tmp_path, capsys)
     assert values["row_time_us"] == pytest.approx(settled[slower] * 1e6, abs=2e-5)
+
+
+# An output that ends its ramp within the band and does not move after the
+# sample switch opens has settled at that edge, not where the ramp entered
+# the band some nanoseconds earlier.
+def test_column_row_time_starts_at_the_sample_edge(tmp_path, capsys):
+    lit = RowSpec(step=LIT.step, vr=LIT.vr, vs=LIT.vs, lag=(1e-6, 1e-6), tau=(20e-9, 20e-9))
+    table, truth = column_file(tmp_path, lit=lit)
+    shs_open = benchpost.crossings(table["time"], table["v(shs)"], VDD / 2, False)[-1]
+    values = run_bench(benchpost.column, tmp_path, capsys)
+    assert values["row_time_us"] == pytest.approx((shs_open - truth[1]["start"]) * 1e6, abs=1e-5)
 
 
 @pytest.mark.parametrize("vdd", [1.8, 1.2])
@@ -259,7 +309,7 @@ def test_power_window_starts_at_row_start(tmp_path, capsys):
 def test_column_main(tmp_path, monkeypatch, capsys):
     column_file(tmp_path)
     assert benchpost.main(["column", "--folder", str(tmp_path)]) == 0
-    assert figures(capsys.readouterr().out)["gain"] == pytest.approx(GAIN, rel=1e-5)
+    assert figures(capsys.readouterr().out)["gain"] == pytest.approx(spec_gain(LIT), rel=1e-5)
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     assert benchpost.main(["column"]) == 0
 
@@ -443,11 +493,13 @@ def corrected(row, dark):
 def test_ratio_gains(tmp_path, capsys):
     truth = ratio_file(tmp_path)
     values = run_bench(benchpost.ratio, tmp_path, capsys)
-    assert values["gain_250ns"] == pytest.approx(SHORT_GAIN, rel=1e-5)
-    assert values["gain_4us"] == pytest.approx(LONG_GAIN, rel=1e-5)
-    assert values["ratio"] == pytest.approx(LONG_GAIN / SHORT_GAIN, rel=1e-5)
-    assert values["gain_250ns_raw"] == pytest.approx(75e-3 / 11e-3, rel=1e-5)
-    assert values["gain_4us_raw"] == pytest.approx(320e-3 / 12e-3, rel=1e-5)
+    assert values["gain_250ns"] == pytest.approx(75e-3 / 11e-3, rel=1e-5)
+    assert values["gain_4us"] == pytest.approx(320e-3 / 12e-3, rel=1e-5)
+    assert values["ratio"] == pytest.approx((320e-3 / 12e-3) / (75e-3 / 11e-3), rel=1e-5)
+    assert values["gain_250ns_dark"] == pytest.approx(SHORT_GAIN, rel=1e-5)
+    assert values["gain_4us_dark"] == pytest.approx(LONG_GAIN, rel=1e-5)
+    assert values["ratio_dark"] == pytest.approx(LONG_GAIN / SHORT_GAIN, rel=1e-5)
+    assert values["black_level_4us_mv"] == pytest.approx(80 - 2 * 320 / 12, rel=1e-5)
     assert values["reset_offset_mv"] == pytest.approx(20.0, rel=1e-5)
     assert values["dark_step_pct"] == pytest.approx(100 * 2 / 12, rel=1e-5)
     assert values["short_dark_cds_mv"] == pytest.approx(15.0, rel=1e-5)
@@ -464,8 +516,8 @@ def test_ratio_dark_correction_uses_own_period(tmp_path, capsys):
 
     ratio_file(tmp_path)
     values = run_bench(benchpost.ratio, tmp_path, capsys)
-    assert values["gain_250ns"] == pytest.approx(corrected(SHORT_LIT, SHORT_DARK), rel=1e-5)
-    assert values["gain_4us"] == pytest.approx(corrected(LONG_LIT, LONG_DARK), rel=1e-5)
+    assert values["gain_250ns_dark"] == pytest.approx(corrected(SHORT_LIT, SHORT_DARK), rel=1e-5)
+    assert values["gain_4us_dark"] == pytest.approx(corrected(LONG_LIT, LONG_DARK), rel=1e-5)
 
 
 def test_ratio_long_rows_first_raise(tmp_path, capsys):
