@@ -53,12 +53,13 @@ test: all pytest signoff
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-# the drawn core first, then the whole column; each prints its wall time
+# the drawn core first, then the whole column; each prints its wall and CPU time
 signoff: all
 	@for config in signoff/colcore.toml $(CONFIG); do \
 		start=$$(date +%s); \
-		signoff run $$config || exit 1; \
-		echo "$$config: $$(( $$(date +%s) - start )) s wall"; \
+		bash -c 'signoff run "$$0" || exit 1; times > build/cpu_time' $$config || exit 1; \
+		cpu=$$(tail -n 1 build/cpu_time | sed 's/ / user, /'); \
+		echo "$$config: $$(( $$(date +%s) - start )) s wall, CPU $$cpu system"; \
 	done
 
 pending:
