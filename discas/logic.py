@@ -13,7 +13,7 @@ DESIGN = ROOT / "rtl" / "row_sequencer.sv"
 BENCH = ROOT / "rtl" / "tb" / "row_sequencer_tb.sv"
 RESET_BENCH = ROOT / "rtl" / "tb" / "row_sequencer_reset_tb.sv"
 
-# A hung simulation is a failure, never a figure. Both benches finish in well under a second.
+# A hung simulation is a failure, never a figure. The testbench takes about 10 s and the reset test under a second.
 TIMEOUT = 300
 
 

@@ -11,7 +11,7 @@ SEQUENCER = ROOT / "rtl" / "row_sequencer.sv"
 WRAPPER = ROOT / "rtl" / "row_sequencer_cosim.sv"
 BENCH = ROOT / "rtl" / "tb" / "row_sequencer_tb.sv"
 
-PHASES = ["hold", "reset", "gap", "clamp_r", "integrate_r", "gap", "clamp_s",
+PHASES = ["hold", "reset", "gap", "zero", "gap", "clamp_r", "integrate_r", "gap", "clamp_s",
           "transfer", "settle", "integrate_s", "gap", "row"]
 
 
@@ -33,6 +33,12 @@ def compile_sources(output, *sources):
     BUILD.mkdir(parents=True, exist_ok=True)
     run([tool("iverilog"), "-g2012", "-Wall", "-o", str(output), *map(str, sources)])
     assert output.is_file()
+
+
+def zero_clocks():
+    values = re.findall(r"ZERO_CLOCKS = 8'd(\d+);", SEQUENCER.read_text())
+    assert len(values) == 1, "no single ZERO_CLOCKS in the design"
+    return int(values[0])
 
 
 def parse_phases(log):
@@ -58,14 +64,16 @@ def test_bench_passes():
     assert "FAIL" not in log, log
 
     # Phase lengths against the row table, independently of the bench
+    zero = zero_clocks()
+    assert 8 <= zero <= 12
     rows = parse_phases(log)
-    for count in (4, 40, 2):
+    for count in (0, 2, 4, 40, 255):
         assert count in rows, f"phase lengths for tch = {count} not printed\n{log}"
         tch = max(count, 4)
         hold, *phases, total = rows[count]
         assert hold >= 1
-        assert phases == [16, 2, 6, tch, 1, 4, 12, 4, tch, 1]
-        assert total == 46 + 2 * tch
+        assert phases == [16, 2, zero, 1, 4, tch, 1, 4, 12, 4, tch, 1]
+        assert total == 45 + zero + 2 * tch
 
 
 def test_cosim_wrapper_builds():

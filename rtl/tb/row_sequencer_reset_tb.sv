@@ -9,6 +9,7 @@ module row_sequencer_reset_tb;
     localparam int  STOPPED_CLOCKS = 4;
     localparam int  RUN_CLOCKS = 64;
     localparam int  COPIES = 4;
+    localparam int  OUTPUTS = 8;
 
     function automatic string clock_name(input int copy);
         case (copy)
@@ -23,7 +24,7 @@ module row_sequencer_reset_tb;
     logic                   rst_n = 1'bx;
     logic [COPIES-1:0]      start = 'x;
     logic [7:0]             tch [COPIES];
-    wire  [6*COPIES-1:0]    outputs;
+    wire  [OUTPUTS*COPIES-1:0] outputs;
 
     int  unknowns = 0;
     int  seed = SEED;
@@ -37,12 +38,14 @@ module row_sequencer_reset_tb;
             .rst_n  (rst_n),
             .start  (start[copy]),
             .tch    (tch[copy]),
-            .rst    (outputs[6 * copy + 5]),
-            .tg     (outputs[6 * copy + 4]),
-            .caprst (outputs[6 * copy + 3]),
-            .shr    (outputs[6 * copy + 2]),
-            .shs    (outputs[6 * copy + 1]),
-            .busy   (outputs[6 * copy + 0])
+            .rst    (outputs[OUTPUTS * copy + 7]),
+            .tg     (outputs[OUTPUTS * copy + 6]),
+            .caprst (outputs[OUTPUTS * copy + 5]),
+            .shr    (outputs[OUTPUTS * copy + 4]),
+            .shs    (outputs[OUTPUTS * copy + 3]),
+            .az     (outputs[OUTPUTS * copy + 2]),
+            .azhold (outputs[OUTPUTS * copy + 1]),
+            .busy   (outputs[OUTPUTS * copy + 0])
         );
     end
 
@@ -77,12 +80,12 @@ module row_sequencer_reset_tb;
         int count;
         for (int copy = 0; copy < COPIES; copy++) begin
             count = 0;
-            for (int index = 0; index < 6; index++)
-                if (outputs[6 * copy + index] !== 1'b0 && outputs[6 * copy + index] !== 1'b1)
+            for (int index = 0; index < OUTPUTS; index++)
+                if (outputs[OUTPUTS * copy + index] !== 1'b0 && outputs[OUTPUTS * copy + index] !== 1'b1)
                     count++;
             if (count > 0)
-                $display("UNKNOWN: %s, clock %s, at %0t: rst tg caprst shr shs busy = %b",
-                         when, clock_name(copy), $time, outputs[6 * copy +: 6]);
+                $display("UNKNOWN: %s, clock %s, at %0t: rst tg caprst shr shs az azhold busy = %b",
+                         when, clock_name(copy), $time, outputs[OUTPUTS * copy +: OUTPUTS]);
             unknowns += count;
         end
     endtask

@@ -4,29 +4,35 @@
 module row_sequencer_tb;
 
     localparam real PERIOD = 25.0;
-    localparam int  WATCHDOG_CLOCKS = 40000;
+    localparam int  WATCHDOG_CLOCKS = 200000;
     localparam int  SEED = 17;
     localparam int  RANDOM_ROWS = 12;
+    localparam int  ZERO_MIN = 8;
+    localparam int  ZERO_MAX = 12;
+    localparam int  HOLD = 12;
 
-    // Output patterns as {rst, shr, shs, caprst, tg}
-    localparam logic [4:0] RESET_P       = 5'b10000;
-    localparam logic [4:0] GAP_P         = 5'b00000;
-    localparam logic [4:0] CLAMP_R_P     = 5'b01010;
-    localparam logic [4:0] INTEGRATE_R_P = 5'b01000;
-    localparam logic [4:0] CLAMP_S_P     = 5'b00110;
-    localparam logic [4:0] TRANSFER_P    = 5'b00111;
-    localparam logic [4:0] INTEGRATE_S_P = 5'b00100;
-    localparam logic [4:0] HOLD_P        = 5'b00010;
+    // Output patterns as {rst, az, azhold, shr, shs, caprst, tg}
+    localparam logic [6:0] RESET_P       = 7'b1000000;
+    localparam logic [6:0] GAP_P         = 7'b0010000;
+    localparam logic [6:0] ZERO_P        = 7'b0110000;
+    localparam logic [6:0] CLAMP_R_P     = 7'b0011010;
+    localparam logic [6:0] INTEGRATE_R_P = 7'b0011000;
+    localparam logic [6:0] CLAMP_S_P     = 7'b0010110;
+    localparam logic [6:0] TRANSFER_P    = 7'b0010111;
+    localparam logic [6:0] INTEGRATE_S_P = 7'b0010100;
+    localparam logic [6:0] HOLD_P        = 7'b0000010;
+    localparam logic [6:0] SWITCHES      = 7'b1101111;
 
     logic       clk = 1'b0;
     logic       rst_n = 1'b1;
     logic       start = 1'b0;
     logic [7:0] tch = 8'd4;
-    logic       rst, tg, caprst, shr, shs, busy;
-    logic [4:0] pattern;
+    logic       rst, tg, caprst, shr, shs, az, azhold, busy;
+    logic [6:0] pattern;
 
     int failures = 0;
     int seed = SEED;
+    int zero_clocks;
     bit checking = 1'b0;
 
     row_sequencer dut (
@@ -39,10 +45,12 @@ module row_sequencer_tb;
         .caprst (caprst),
         .shr    (shr),
         .shs    (shs),
+        .az     (az),
+        .azhold (azhold),
         .busy   (busy)
     );
 
-    assign pattern = {rst, shr, shs, caprst, tg};
+    assign pattern = {rst, az, azhold, shr, shs, caprst, tg};
 
     always #(PERIOD / 2) clk = ~clk;
 
@@ -50,26 +58,28 @@ module row_sequencer_tb;
     function automatic string phase_name(input int index);
         case (index)
             0:       return "reset";
-            2:       return "clamp_r";
-            3:       return "integrate_r";
-            5:       return "clamp_s";
-            6:       return "transfer";
-            7:       return "settle";
-            8:       return "integrate_s";
-            10:      return "hold";
+            2:       return "zero";
+            4:       return "clamp_r";
+            5:       return "integrate_r";
+            7:       return "clamp_s";
+            8:       return "transfer";
+            9:       return "settle";
+            10:      return "integrate_s";
+            HOLD:    return "hold";
             default: return "gap";
         endcase
     endfunction
 
-    function automatic logic [4:0] phase_pattern(input int index);
+    function automatic logic [6:0] phase_pattern(input int index);
         case (index)
             0:       return RESET_P;
-            2:       return CLAMP_R_P;
-            3:       return INTEGRATE_R_P;
-            5, 7:    return CLAMP_S_P;
-            6:       return TRANSFER_P;
-            8:       return INTEGRATE_S_P;
-            10:      return HOLD_P;
+            2:       return ZERO_P;
+            4:       return CLAMP_R_P;
+            5:       return INTEGRATE_R_P;
+            7, 9:    return CLAMP_S_P;
+            8:       return TRANSFER_P;
+            10:      return INTEGRATE_S_P;
+            HOLD:    return HOLD_P;
             default: return GAP_P;
         endcase
     endfunction
@@ -78,12 +88,19 @@ module row_sequencer_tb;
         case (index)
             0:       return 16;
             1:       return 2;
-            2:       return 6;
-            3, 8:    return tch_row;
-            5, 7:    return 4;
-            6:       return 12;
+            2:       return zero_clocks;
+            4, 7, 9: return 4;
+            5, 10:   return tch_row;
+            8:       return 12;
             default: return 1;
         endcase
+    endfunction
+
+    function automatic int row_length(input int tch_row);
+        int total = 0;
+        for (int index = 0; index < HOLD; index++)
+            total += phase_length(index, tch_row);
+        return total;
     endfunction
 
     // Reference model
@@ -102,7 +119,7 @@ module row_sequencer_tb;
             model_clock = 0;
         end else if (model_busy) begin
             model_clock++;
-            if (model_clock == 46 + 2 * model_tch) begin
+            if (model_clock == row_length(model_tch)) begin
                 model_busy  = 1'b0;
                 model_ready = 1'b1;
             end
@@ -117,11 +134,11 @@ module row_sequencer_tb;
     function automatic int model_phase();
         int boundary = 0;
         if (!model_busy)
-            return 10;
-        for (int i = 0; i < 10; i++) begin
-            boundary += phase_length(i, model_tch);
+            return HOLD;
+        for (int index = 0; index < HOLD; index++) begin
+            boundary += phase_length(index, model_tch);
             if (model_clock < boundary)
-                return i;
+                return index;
         end
         return -1;
     endfunction
@@ -129,15 +146,14 @@ module row_sequencer_tb;
     // Compare the design with the model
     task automatic compare(input string where);
         int phase;
-        logic [4:0] expected;
+        logic [6:0] expected;
 
         phase = model_phase();
         expected = phase_pattern(phase);
         if (pattern !== expected || busy !== model_busy) begin
-            $display("FAIL: %s at %0t in %s (row clock %0d, tch %0d): rst tg caprst shr shs busy = %b %b %b %b %b %b, expected %b %b %b %b %b %b",
+            $display("FAIL: %s at %0t in %s (row clock %0d, tch %0d): rst az azhold shr shs caprst tg busy = %b %b, expected %b %b",
                      where, $time, phase_name(phase), model_clock, model_tch,
-                     rst, tg, caprst, shr, shs, busy,
-                     expected[4], expected[0], expected[1], expected[3], expected[2], model_busy);
+                     pattern, busy, expected, model_busy);
             failures++;
         end
     endtask
@@ -151,17 +167,19 @@ module row_sequencer_tb;
             #1 compare("reset");
 
     // Break before make
-    // Reset, the r sample and the s sample each begin only after an all-open
-    // clock, except Reset straight after Hold.
-    int last_group = 4;
+    // Reset, Zero, the r sample and the s sample each begin only after an
+    // all-open clock, except Reset straight after Hold. azhold is no switch of
+    // the column here, since it stays high through the gaps.
+    int last_group = 5;
 
-    function automatic int switch_group(input logic [4:0] outputs);
+    function automatic int switch_group(input logic [6:0] outputs);
         case (outputs)
             GAP_P:                                return 0;
             RESET_P:                              return 1;
-            CLAMP_R_P, INTEGRATE_R_P:             return 2;
-            CLAMP_S_P, TRANSFER_P, INTEGRATE_S_P: return 3;
-            HOLD_P:                               return 4;
+            ZERO_P:                               return 2;
+            CLAMP_R_P, INTEGRATE_R_P:             return 3;
+            CLAMP_S_P, TRANSFER_P, INTEGRATE_S_P: return 4;
+            HOLD_P:                               return 5;
             default:                              return -1;
         endcase
     endfunction
@@ -171,10 +189,10 @@ module row_sequencer_tb;
             int group;
             group = switch_group(pattern);
             if (group < 0) begin
-                $display("FAIL: switch pattern %b (rst shr shs caprst tg) is not in the row table at %0t", pattern, $time);
+                $display("FAIL: switch pattern %b (rst az azhold shr shs caprst tg) is not in the row table at %0t", pattern, $time);
                 failures++;
             end else if (group != 0 && last_group != 0 && group != last_group &&
-                         !(last_group == 4 && group == 1)) begin
+                         !(last_group == 5 && group == 1)) begin
                 $display("FAIL: no all-open clock between switch groups %0d and %0d at %0t", last_group, group, $time);
                 failures++;
             end
@@ -182,12 +200,49 @@ module row_sequencer_tb;
         end
 
     always @(negedge rst_n)
-        last_group = 4;
+        last_group = 5;
+
+    // Open clocks around az
+    // az closes a loop through the sink, so it must never overlap rst or the
+    // clamp. An all-open clock must lie between rst falling and az rising, and
+    // between az falling and caprst or shr rising.
+    logic [6:0] last_pattern = HOLD_P;
+    bit         open_after_rst = 1'b1;
+    bit         open_after_az = 1'b1;
+
+    always @(negedge rst_n) begin
+        last_pattern = HOLD_P;
+        open_after_rst = 1'b1;
+        open_after_az = 1'b1;
+    end
+
+    always @(negedge clk)
+        if (checking && rst_n) begin
+            if (az === 1'b1 && last_pattern[5] !== 1'b1 && !open_after_rst) begin
+                $display("FAIL: az rose with no all-open clock after rst at %0t", $time);
+                failures++;
+            end
+            if (((caprst === 1'b1 && last_pattern[1] !== 1'b1) || (shr === 1'b1 && last_pattern[3] !== 1'b1)) &&
+                !open_after_az) begin
+                $display("FAIL: caprst or shr rose with no all-open clock after az at %0t", $time);
+                failures++;
+            end
+
+            if ((pattern & SWITCHES) === 7'b0) begin
+                open_after_rst = 1'b1;
+                open_after_az = 1'b1;
+            end
+            if (rst !== 1'b0)
+                open_after_rst = 1'b0;
+            if (az !== 1'b0)
+                open_after_az = 1'b0;
+            last_pattern = pattern;
+        end
 
     // Run lengths of the output patterns, sampled mid-clock
-    logic [4:0] run_pattern = HOLD_P;
+    logic [6:0] run_pattern = HOLD_P;
     int         run_length = 0;
-    logic [4:0] pattern_queue[$];
+    logic [6:0] pattern_queue[$];
     int         length_queue[$];
 
     always @(negedge rst_n) begin
@@ -245,16 +300,17 @@ module row_sequencer_tb;
     // Compare the recorded runs of one row with the table
     task automatic check_row(input logic [7:0] count, input int hold_expected);
         int tch_row;
-        int length [0:9];
+        int length [0:HOLD-1];
         int total;
-        logic [4:0] hold_pattern;
+        logic [6:0] hold_pattern;
         int hold_length;
+        string line;
 
         tch_row = (count < 4) ? 4 : count;
 
-        if (pattern_queue.size() != 11) begin
-            $display("FAIL: tch = %0d gave %0d runs instead of Hold and 10 phases",
-                     count, pattern_queue.size());
+        if (pattern_queue.size() != HOLD + 1) begin
+            $display("FAIL: tch = %0d gave %0d runs instead of Hold and %0d phases",
+                     count, pattern_queue.size(), HOLD);
             failures++;
             pattern_queue.delete();
             length_queue.delete();
@@ -269,24 +325,25 @@ module row_sequencer_tb;
             end
 
             total = 0;
-            for (int i = 0; i < 10; i++) begin
-                length[i] = length_queue.pop_front();
-                total += length[i];
-                if (pattern_queue.pop_front() !== phase_pattern(i) || length[i] != phase_length(i, tch_row)) begin
+            line = $sformatf("phases tch=%0d: hold %0d", count, hold_length);
+            for (int index = 0; index < HOLD; index++) begin
+                length[index] = length_queue.pop_front();
+                total += length[index];
+                line = {line, $sformatf(" %s %0d", phase_name(index), length[index])};
+                if (pattern_queue.pop_front() !== phase_pattern(index) ||
+                    length[index] != phase_length(index, tch_row)) begin
                     $display("FAIL: tch = %0d phase %0d expected %b for %0d clocks, got %0d clocks",
-                             count, i, phase_pattern(i), phase_length(i, tch_row), length[i]);
+                             count, index, phase_pattern(index), phase_length(index, tch_row), length[index]);
                     failures++;
                 end
             end
 
-            if (total != 46 + 2 * tch_row) begin
-                $display("FAIL: tch = %0d row took %0d clocks, expected %0d", count, total, 46 + 2 * tch_row);
+            if (total != row_length(tch_row)) begin
+                $display("FAIL: tch = %0d row took %0d clocks, expected %0d", count, total, row_length(tch_row));
                 failures++;
             end
 
-            $display("phases tch=%0d: hold %0d reset %0d gap %0d clamp_r %0d integrate_r %0d gap %0d clamp_s %0d transfer %0d settle %0d integrate_s %0d gap %0d row %0d",
-                     count, hold_length, length[0], length[1], length[2], length[3], length[4],
-                     length[5], length[6], length[7], length[8], length[9], total);
+            $display("%s row %0d", line, total);
         end
     endtask
 
@@ -322,10 +379,19 @@ module row_sequencer_tb;
     endtask
 
     logic [7:0] next_count;
+    int first;
 
     initial begin
         $timeformat(-9, 1, " ns", 0);
         void'($urandom(seed));
+
+        // Zero length of the design
+        // It may be set anywhere in its range, so the table takes it from the design.
+        zero_clocks = dut.ZERO_CLOCKS;
+        if (zero_clocks < ZERO_MIN || zero_clocks > ZERO_MAX) begin
+            $display("FAIL: Zero lasts %0d clocks, outside %0d to %0d", zero_clocks, ZERO_MIN, ZERO_MAX);
+            failures++;
+        end
 
         // Reset with the clock running
         checking = 1'b1;
@@ -335,15 +401,9 @@ module row_sequencer_tb;
         finish_row(1'b0);
         check_row(8'd4, 0);
 
-        // Phase lengths, with start pulses and tch changes while busy
-        read_row(8'd40, 2, 1'b1);
-        read_row(8'd2, 0, 1'b1);
-        read_row(8'd0, 0, 1'b1);
-        read_row(8'd1, 1, 1'b0);
-        read_row(8'd3, 4, 1'b1);
-        read_row(8'd4, 0, 1'b1);
-        read_row(8'd5, 0, 1'b0);
-        read_row(8'd255, 1, 1'b1);
+        // Phase lengths at every tch, with start pulses and tch changes while busy
+        for (int count = 0; count < 256; count++)
+            read_row(8'(count), count % 4, count % 8 != 5);
 
         // Back-to-back rows with start held high on every clock
         start = 1'b1;
@@ -369,19 +429,15 @@ module row_sequencer_tb;
         for (int row = 0; row < RANDOM_ROWS; row++)
             read_row(8'($urandom), $urandom_range(0, 3), 1'b1);
 
-        // rst_n asserted in every phase of a row at tch = 10, then near clock edges
-        reset_in_row(8'd10, 0, 3);
-        reset_in_row(8'd10, 3, 3);
-        reset_in_row(8'd10, 16, 3);
-        reset_in_row(8'd10, 17, 3);
-        reset_in_row(8'd10, 20, 3);
-        reset_in_row(8'd10, 28, 3);
-        reset_in_row(8'd10, 34, 3);
-        reset_in_row(8'd10, 37, 3);
-        reset_in_row(8'd10, 42, 3);
-        reset_in_row(8'd10, 52, 3);
-        reset_in_row(8'd10, 60, 3);
-        reset_in_row(8'd10, 65, 3);
+        // rst_n asserted in the first and last clock of every phase at tch = 10,
+        // in the Hold after the row, then near clock edges
+        first = 0;
+        for (int index = 0; index < HOLD; index++) begin
+            reset_in_row(8'd10, first, 3);
+            reset_in_row(8'd10, first + phase_length(index, 10) - 1, 3);
+            first += phase_length(index, 10);
+        end
+        reset_in_row(8'd10, first, 3);
         reset_in_row(8'd200, 100, 13);
         reset_in_row(8'd200, 300, 11);
 
