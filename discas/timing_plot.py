@@ -14,8 +14,9 @@ import matplotlib.pyplot as plt  # noqa: E402
 from discas import logic  # noqa: E402
 
 BENCH = logic.ROOT / "rtl" / "tb" / "row_timing_tb.sv"
-SIGNALS = ["rst", "tg", "caprst", "shr", "shs", "busy"]
-TRACES = ["clk", "rst", "tg", "caprst", "shr", "shs", "busy"]
+SIGNALS = ["rst", "tg", "caprst", "shr", "shs", "az", "azhold", "busy"]
+SWITCHES = ["rst", "az", "tg", "caprst", "shr", "shs"]
+TRACES = ["clk", "rst", "azhold", "az", "caprst", "shr", "shs", "tg", "busy"]
 
 LINE = re.compile(r"clock (\d+) " + " ".join(rf"{name} ([01])" for name in SIGNALS))
 
@@ -38,11 +39,13 @@ def parse(log):
 
 
 def phase_name(outputs, transferred):
-    closed = tuple(name for name in SIGNALS[:-1] if outputs[name])
+    closed = tuple(name for name in SWITCHES if outputs[name])
     if closed == ("rst",):
         return "Reset"
     if closed == ():
         return "gap"
+    if closed == ("az",):
+        return "Zero"
     if closed == ("caprst", "shr"):
         return "Clamp r"
     if closed == ("shr",):
@@ -74,7 +77,7 @@ def phases(clocks):
 
 def draw(clocks, tch, target):
     count = len(clocks)
-    figure, axes = plt.subplots(figsize=(9, 4), dpi=100)
+    figure, axes = plt.subplots(figsize=(9, 5), dpi=100)
     levels = {name: (len(TRACES) - 1 - row) * 1.5 for row, name in enumerate(TRACES)}
     top = len(TRACES) * 1.5 - 0.2
 

@@ -10,7 +10,7 @@ module row_timing_tb;
     logic       rst_n = 1'b0;
     logic       start = 1'b0;
     logic [7:0] tch = 8'd8;
-    logic       rst, tg, caprst, shr, shs, busy;
+    logic       rst, tg, caprst, shr, shs, az, azhold, busy;
     int         clock = 0;
 
     row_sequencer dut (
@@ -23,6 +23,8 @@ module row_timing_tb;
         .caprst (caprst),
         .shr    (shr),
         .shs    (shs),
+        .az     (az),
+        .azhold (azhold),
         .busy   (busy)
     );
 
@@ -31,8 +33,8 @@ module row_timing_tb;
     // Outputs of each clock, read just after its rising edge
     task automatic print_clock();
         @(posedge clk);
-        #1 $display("clock %0d rst %b tg %b caprst %b shr %b shs %b busy %b",
-                    clock, rst, tg, caprst, shr, shs, busy);
+        #1 $display("clock %0d rst %b tg %b caprst %b shr %b shs %b az %b azhold %b busy %b",
+                    clock, rst, tg, caprst, shr, shs, az, azhold, busy);
         clock++;
     endtask
 
