@@ -43,12 +43,12 @@ aadc [tch7 tch6 tch5 tch4 tch3 tch2 tch1 tch0 start rst_n clk]
 
 * Sequencer
 asequencer [tch7_d tch6_d tch5_d tch4_d tch3_d tch2_d tch1_d tch0_d start_d rst_n_d clk_d]
-+ [busy_d shs_d shr_d caprst_d tg_d rst_d] null row_sequencer
++ [azhold_d az_d busy_d shs_d shr_d caprst_d tg_d rst_d] null row_sequencer
 .model row_sequencer d_cosim(simulation="ivlng" sim_args=[{sequencer_vvp}] delay=1n)
 
 * Digital to analog
-adac [busy_d shs_d shr_d caprst_d tg_d rst_d]
-+ [busy_in shs_in shr_in caprst_in tg_in rst_in] dac
+adac [azhold_d az_d busy_d shs_d shr_d caprst_d tg_d rst_d]
++ [azhold_in az_in busy_in shs_in shr_in caprst_in tg_in rst_in] dac
 .model dac dac_bridge(out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=1n t_fall=1n)
 
 * Output buffers and loads
@@ -57,20 +57,24 @@ xtg tg_in 0 0 vdd vdd tg sky130_fd_sc_hd__buf_2
 xcaprst caprst_in 0 0 vdd vdd caprst sky130_fd_sc_hd__buf_2
 xshr shr_in 0 0 vdd vdd shr sky130_fd_sc_hd__buf_2
 xshs shs_in 0 0 vdd vdd shs sky130_fd_sc_hd__buf_2
+xaz az_in 0 0 vdd vdd az sky130_fd_sc_hd__buf_2
+xazhold azhold_in 0 0 vdd vdd azhold sky130_fd_sc_hd__buf_2
 xbusy busy_in 0 0 vdd vdd busy sky130_fd_sc_hd__buf_2
 crst rst 0 20f
 ctg tg 0 20f
 ccaprst caprst 0 20f
 cshr shr 0 20f
 cshs shs 0 20f
+caz az 0 20f
+cazhold azhold 0 20f
 cbusy busy 0 20f
 
 .control
 set num_threads=1
-save rst tg caprst shr shs busy
-tran 0.1n 2u
+save rst tg caprst shr shs az azhold busy
+tran 0.1n 2.5u
 
-* Pulse widths
+* Pulse widths and the open clocks around az
 * Every result starts at -1 because a failed meas leaves its vector as it was.
 * The caprst counts start at 100 ns to skip its rising edge out of reset.
 let width_rst = -1
@@ -82,6 +86,10 @@ let width_caprst_s = -1
 let width_integrate_r = -1
 let width_integrate_s = -1
 let width_busy = -1
+let width_az = -1
+let width_azhold = -1
+let gap_rst_az = -1
+let gap_az_caprst = -1
 meas tran width_rst trig v(rst) val=0.9 rise=1 targ v(rst) val=0.9 fall=1
 meas tran width_tg trig v(tg) val=0.9 rise=1 targ v(tg) val=0.9 fall=1
 meas tran width_shr trig v(shr) val=0.9 rise=1 targ v(shr) val=0.9 fall=1
@@ -91,17 +99,21 @@ meas tran width_caprst_s trig v(caprst) val=0.9 td=100n rise=2 targ v(caprst) va
 meas tran width_integrate_r trig v(caprst) val=0.9 td=100n fall=1 targ v(shr) val=0.9 fall=1
 meas tran width_integrate_s trig v(caprst) val=0.9 td=100n fall=2 targ v(shs) val=0.9 fall=1
 meas tran width_busy trig v(busy) val=0.9 rise=1 targ v(busy) val=0.9 fall=1
+meas tran width_az trig v(az) val=0.9 rise=1 targ v(az) val=0.9 fall=1
+meas tran width_azhold trig v(azhold) val=0.9 rise=1 targ v(azhold) val=0.9 fall=1
+meas tran gap_rst_az trig v(rst) val=0.9 fall=1 targ v(az) val=0.9 rise=1
+meas tran gap_az_caprst trig v(az) val=0.9 fall=1 targ v(caprst) val=0.9 td=100n rise=1
 
 * Report in ns
 let failed = 0
-foreach name rst tg shr shs caprst_r caprst_s integrate_r integrate_s busy
-  let width = width_$name
-  if width < 0
+foreach name width_rst width_tg width_shr width_shs width_caprst_r width_caprst_s width_integrate_r width_integrate_s width_az width_azhold width_busy gap_rst_az gap_az_caprst
+  let span = $name
+  if span < 0
     echo "$name measure failed"
     let failed = failed + 1
   else
-    let width_ns = width*1e9
-    echo "$name = $&width_ns"
+    let span_ns = span*1e9
+    echo "$name = $&span_ns"
   end
 end
 if failed > 0
