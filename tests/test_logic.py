@@ -1,5 +1,6 @@
 """Sign-off bench of the row sequencer: log parsing, tool failures and a broken design."""
 
+import re
 import shutil
 import subprocess
 from pathlib import Path
@@ -10,11 +11,17 @@ from discas import logic
 from discas.logic import LogicError
 
 CASES = Path(__file__).resolve().parent / "cases" / "logic"
-FAULT = Path(__file__).resolve().parent / "faults" / "integrate_s_one_clock_short.patch"
+FAULTS = Path(__file__).resolve().parent / "faults"
 
 
 def case(name):
     return (CASES / name).read_text()
+
+
+def zero_clocks():
+    values = re.findall(r"ZERO_CLOCKS = 8'd(\d+);", logic.DESIGN.read_text())
+    assert len(values) == 1, "no single ZERO_CLOCKS in the design"
+    return int(values[0])
 
 
 # Log parsing
@@ -88,21 +95,24 @@ def test_main_fails_without_tools(tmp_path, monkeypatch, capsys):
 
 # Broken designs
 
-def test_reset_test_sees_unreset_output(tmp_path):
+@pytest.mark.parametrize("name", ["shs", "az", "azhold"])
+def test_reset_test_sees_unreset_output(tmp_path, name):
     source = logic.DESIGN.read_text()
-    assert source.count("shs     <= 1'b0;") == 1
+    line = f"{name:<8}<= 1'b0;"
+    assert source.count(line) == 1
     design = tmp_path / "row_sequencer.sv"
-    design.write_text(source.replace("shs     <= 1'b0;", ""))
+    design.write_text(source.replace(line, ""))
 
     log = logic.simulate(logic.RESET_BENCH, tmp_path / "run", design=design)
     assert logic.reset_unknowns(log) > 0
 
 
-def test_planted_fault(tmp_path):
+@pytest.mark.parametrize("name", ["integrate_s_one_clock_short.patch", "az_overlaps_clamp.patch"])
+def test_planted_fault(tmp_path, name):
     patch = shutil.which("patch")
     assert patch is not None, "patch not found on PATH"
     shutil.copytree(logic.ROOT / "rtl", tmp_path / "rtl")
-    with FAULT.open() as diff:
+    with (FAULTS / name).open() as diff:
         subprocess.run([patch, "-p1", "--quiet"], cwd=tmp_path, stdin=diff, check=True)
     design = tmp_path / "rtl" / "row_sequencer.sv"
     assert design.read_text() != logic.DESIGN.read_text()
@@ -117,18 +127,26 @@ def test_timing_phases(tmp_path):
     from discas import timing_plot
 
     log = logic.simulate(timing_plot.BENCH, tmp_path, plusargs=["+tch=5"])
-    runs = timing_plot.phases(timing_plot.parse(log))
+    clocks = timing_plot.parse(log)
+    runs = timing_plot.phases(clocks)
     assert [(name, length) for name, _, length in runs] == [
-        ("Hold", 3), ("Reset", 16), ("gap", 2), ("Clamp r", 6), ("Integrate r", 5), ("gap", 1),
-        ("Clamp s", 4), ("Transfer", 12), ("Settle", 4), ("Integrate s", 5), ("gap", 1), ("Hold", 3)]
+        ("Hold", 3), ("Reset", 16), ("gap", 2), ("Zero", zero_clocks()), ("gap", 1),
+        ("Clamp r", 4), ("Integrate r", 5), ("gap", 1), ("Clamp s", 4), ("Transfer", 12),
+        ("Settle", 4), ("Integrate s", 5), ("gap", 1), ("Hold", 3)]
+
+    # azhold from the gap after Reset to the last gap
+    held = [index for index, outputs in enumerate(clocks) if outputs["azhold"]]
+    assert held == list(range(runs[2][1], runs[-1][1]))
 
 
 def test_timing_garbled():
     from discas import timing_plot
 
     with pytest.raises(LogicError):
-        timing_plot.parse("clock 0 rst 0 tg 0 caprst 1 shr 0 shs x busy 0\n")
+        timing_plot.parse("clock 0 rst 0 tg 0 caprst 1 shr 0 shs x az 0 azhold 0 busy 0\n")
     with pytest.raises(LogicError):
-        timing_plot.parse("clock 1 rst 0 tg 0 caprst 1 shr 0 shs 0 busy 0\n")
+        timing_plot.parse("clock 1 rst 0 tg 0 caprst 1 shr 0 shs 0 az 0 azhold 0 busy 0\n")
+    with pytest.raises(LogicError):
+        timing_plot.parse("clock 0 rst 0 tg 0 caprst 1 shr 0 shs 0 busy 0\n")
     with pytest.raises(LogicError):
         timing_plot.parse("$finish called\n")
