@@ -168,8 +168,8 @@ module row_sequencer_tb;
 
     // Break before make
     // Reset, Zero, the r sample and the s sample each begin only after an
-    // all-open clock, except Reset straight after Hold. azhold is no switch of
-    // the column here, since it stays high through the gaps.
+    // all-open clock, except Reset straight after Hold. azhold is left out of
+    // the all-open test because it stays high through the gaps.
     int last_group = 5;
 
     function automatic int switch_group(input logic [6:0] outputs);
@@ -203,7 +203,7 @@ module row_sequencer_tb;
         last_group = 5;
 
     // Open clocks around az
-    // az closes a loop through the sink, so it must never overlap rst or the
+    // az closes a loop through the sink and must never overlap rst or the
     // clamp. An all-open clock must lie between rst falling and az rising, and
     // between az falling and caprst or shr rising.
     logic [6:0] last_pattern = HOLD_P;
