@@ -104,6 +104,7 @@ class Row:
         clamp_start = first_after(crossings(time, data["v(caprst)"], half, True), reset_end, "Clamp r")
         clamp_end = first_after(crossings(time, data["v(caprst)"], half, False), clamp_start,
                                 "end of Clamp r")
+        self.clamp_end = clamp_end
         self.fd_reset = measure.value_at(time, data["v(fd)"], reset_end - LOOKAHEAD)
         self.fd_gap = measure.value_at(time, data["v(fd)"], clamp_start - LOOKAHEAD)
         self.fd_clamp = measure.value_at(time, data["v(fd)"], clamp_end - LOOKAHEAD)
@@ -337,72 +338,102 @@ def fd_capacitance(path, name):
     return float(capacitance)
 
 
-# The dark deck cannot run a .noise of its own, because the Icarus runtime
-# serves one analysis a run. Its reserve takes the closed-loop reset noise on fd
-# from the noise bench (fd_reset_noise_uv, core extracted) at each corner, and the
-# mismatch sigma on fd from darkmc at tt (20.2 mV of dark Vr over 30 samples at
-# the 4 us gain of 55.6, core extracted).
-RESET_NOISE = {"tt": 312e-6, "ss_cold": 278e-6, "ss_hot": 345e-6, "ff_hot": 347e-6}
-MISMATCH = 363e-6
+# names of the held gates in the dark rows' data, as the schematic and a drawn core give them
+GATE_SIGNALS = ("v(xcol.xcore.xsink.ng)", "v(xcol.xcore.xsink_ng)")
+DARK_ROWS = 8
 
 
-def reserve_sigma():
-    corner = os.environ.get("SIGNOFF_CORNER")
-    if corner not in RESET_NOISE:
-        raise measure.MeasureError(f"no reset noise for corner {corner!r}")
-    return RESET_NOISE[corner], MISMATCH
+def gate_levels(path, rows):
+    """The held gates' level of each row at the end of Clamp r."""
+    header = Path(path).open().readline().lower().split()
+    names = [name for name in GATE_SIGNALS if name in header]
+    if len(names) != 1:
+        raise measure.MeasureError(f"{Path(path).name}: no single gate signal of {', '.join(GATE_SIGNALS)}")
+    data = measure.read_wrdata(path, names)
+    return [measure.value_at(data["time"], data[names[0]], row.clamp_end - LOOKAHEAD) for row in rows]
 
 
-def dark(folder):
-    warm, *rows = read_rows(folder / "dark.txt", 7, settled_from=1)
+def spread(nominal, deviations):
+    """Highest and lowest level: the nominal level with the root sum of each term's worst deviation."""
+    high = np.sqrt(sum(max(*pair, 0.0) ** 2 for pair in deviations))
+    low = np.sqrt(sum(max(-pair[0], -pair[1], 0.0) ** 2 for pair in deviations))
+    return nominal + high, nominal - low
+
+
+def dark(folder, reset_noise, mismatch, gate_sigma):
+    """Dark levels at 4 us with fd and the held gates shifted by 3 sigma.
+
+    The rows after a short one are dark and lit nominal, dark and lit with fd
+    high, the same with fd low, and a dark row with the held gates high. Each
+    shift lies above 3 sigma and is scaled back to it, since the levels are
+    close to linear in the shift. The fd term and the gate term are independent,
+    so the spread takes their root sum on each side.
+    """
+    path = folder / "dark.txt"
+    warm, *rows = read_rows(path, DARK_ROWS, settled_from=1)
     check_period([warm], 4)
     check_period(rows, 160)
-    reset, mismatch = reserve_sigma()
-    sigma = np.hypot(reset, mismatch)
-    report("fd_reset_noise_uv", reset * 1e6)
+    fd_sigma = float(np.hypot(reset_noise, mismatch))
+    report("fd_reset_noise_uv", reset_noise * 1e6)
     report("fd_mismatch_uv", mismatch * 1e6)
-    report("fd_sigma_uv", sigma * 1e6)
-    named = dict(zip(["nominal", "plus", "minus"], zip(rows[0::2], rows[1::2])))
+    report("fd_sigma_uv", fd_sigma * 1e6)
+    report("gate_sigma_uv", gate_sigma * 1e6)
+    named = dict(zip(["nominal", "plus", "minus"], zip(rows[0:6:2], rows[1:6:2])))
     for name, (dark_row, lit_row) in named.items():
         report_row(f"{name}_dark_", dark_row)
         report_row(f"{name}_lit_", lit_row)
+    gate_row = rows[6]
+    report_row("gate_dark_", gate_row)
 
     nominal_dark, nominal_lit = named["nominal"]
     report("reset_offset_mv", (nominal_dark.cr - VRST) * 1e3)
-    nominal_gain = nominal_lit.gain(nominal_dark)
+    nominal_gain = nominal_lit.gain()
     report("gain_4us", nominal_gain)
-    # The shifted rows move fd by at least 3 sigma, and their dark levels and
-    # gain changes are scaled back to exactly 3 sigma. Both are close to linear
-    # in the shift, since the gain moves by a few percent across it.
+    report("gain_4us_dark", nominal_lit.gain(nominal_dark))
+    levels = np.array([nominal_dark.cr - VRST, nominal_dark.cs - VRST])
+
+    # fd shifted before the Zero
     changes = []
-    vr = [nominal_dark.cr - VRST]
-    vs = [nominal_dark.cs - VRST]
+    fd_terms = []
     for name, sign in (("plus", 1), ("minus", -1)):
         dark_row, lit_row = named[name]
         shift = dark_row.fd_gap - nominal_dark.fd_gap
         report(f"{name}_fd_shift_mv", shift * 1e3)
-        if sign * shift < 3 * sigma:
+        if sign * shift < 3 * fd_sigma:
             raise measure.MeasureError(
                 f"the {name} rows move fd by {shift * 1e3:.3f} mV, short of 3 sigma "
-                f"({3 * sigma * 1e3:.3f} mV)")
-        scale = 3 * sigma / abs(shift)
-        vr.append(vr[0] + scale * (dark_row.cr - nominal_dark.cr))
-        vs.append(vs[0] + scale * (dark_row.cs - nominal_dark.cs))
-        report(f"{name}_vr_3sigma_mv", vr[-1] * 1e3)
-        report(f"{name}_vs_3sigma_mv", vs[-1] * 1e3)
-        change = 100 * (lit_row.gain(dark_row) / nominal_gain - 1)
+                f"({3 * fd_sigma * 1e3:.3f} mV)")
+        scale = 3 * fd_sigma / abs(shift)
+        fd_terms.append(scale * (np.array([dark_row.cr, dark_row.cs]) - [nominal_dark.cr, nominal_dark.cs]))
+        change = 100 * (lit_row.gain() / nominal_gain - 1)
         report(f"{name}_gain_change_pct", change)
         changes.append(scale * change)
+    report("dark_vr_per_fd", (named["plus"][0].cr - named["minus"][0].cr)
+           / (named["plus"][0].fd_gap - named["minus"][0].fd_gap))
     report("gain_change_pct", signed_worst(changes))
 
-    vr = np.array(vr) * 1e3
-    vs = np.array(vs) * 1e3
-    report("vr_high_mv", vr.max())
-    report("vr_low_mv", vr.min())
-    report("vs_high_mv", vs.max())
-    report("vs_low_mv", vs.min())
-    report("dark_high_mv", max(vr.max(), vs.max()))
-    report("dark_low_mv", min(vr.min(), vs.min()))
+    # held gates shifted after the Zero
+    nominal_gates, shifted_gates = gate_levels(path, [nominal_dark, gate_row])
+    shift = shifted_gates - nominal_gates
+    report("gate_shift_uv", shift * 1e6)
+    if shift < 3 * gate_sigma:
+        raise measure.MeasureError(f"the gate row moves the held gates by {shift * 1e6:.1f} uV, "
+                                   f"short of 3 sigma ({3 * gate_sigma * 1e6:.1f} uV)")
+    gate_term = 3 * gate_sigma / shift * (np.array([gate_row.cr, gate_row.cs])
+                                          - [nominal_dark.cr, nominal_dark.cs])
+    report("dark_vr_per_gate", (gate_row.cr - nominal_dark.cr) / shift)
+
+    highs, lows = [], []
+    for index, name in enumerate(("vr", "vs")):
+        deviations = [(fd_terms[0][index], fd_terms[1][index]),
+                      (gate_term[index], -gate_term[index])]
+        high, low = spread(levels[index], deviations)
+        report(f"{name}_high_mv", high * 1e3)
+        report(f"{name}_low_mv", low * 1e3)
+        highs.append(high)
+        lows.append(low)
+    report("dark_high_mv", max(highs) * 1e3)
+    report("dark_low_mv", min(lows) * 1e3)
 
 
 # Driver skew
@@ -596,7 +627,6 @@ BENCHES = {
     "linearity": linearity,
     "swing": swing,
     "darkmc": darkmc,
-    "dark": dark,
     "skew": skew,
 }
 

@@ -35,10 +35,17 @@ def prepare(folder, root):
     (folder / "sequencer.spice").write_text(text.replace(source, f"./{image.name}"))
 
 
-def simulate(folder, root, deck, outputs, params=None):
-    """Run one deck in the folder; params replace the deck's .param lines of the same name."""
+def simulate(folder, root, deck, outputs, params=None, replace=None, variables=None):
+    """Run one deck in the folder.
+
+    params replace the deck's .param lines of the same name, replace maps
+    strings of the deck's text to others (an inner net's name in an extracted
+    cell), and variables are set in ngspice's environment.
+    """
     deck = Path(deck)
     text = (root / deck).read_text()
+    for old, new in (replace or {}).items():
+        text = text.replace(old, new)
     for name, value in (params or {}).items():
         pattern = re.compile(rf"^\.param {name} = .*$", re.MULTILINE)
         if len(pattern.findall(text)) != 1:
@@ -48,7 +55,7 @@ def simulate(folder, root, deck, outputs, params=None):
     for name in outputs:
         (folder / name).unlink(missing_ok=True)
     log = folder / deck.name.replace(".sp", ".log")
-    env = dict(os.environ, ROOT=str(root), OMP_NUM_THREADS="1")
+    env = dict(os.environ, ROOT=str(root), OMP_NUM_THREADS="1", **(variables or {}))
     with log.open("w") as stream:
         result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, env=env,
                                 stdout=stream, stderr=subprocess.STDOUT)

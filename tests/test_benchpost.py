@@ -614,6 +614,12 @@ def test_swing_top_row_short_of_swing(tmp_path, capsys):
 DARK_STEP = -0.3e-3
 LIT_STEP = 2.7e-3
 DARK_SHIFT = 1.2e-3
+RESET_NOISE = 0.3e-3
+MISMATCH = 0.2e-3
+GATE_SIGMA = 80e-6
+GATE_LEVEL = 0.5
+GATE_SHIFT = 0.3e-3
+GATE_NAME = "v(xcol.xcore.xsink.ng)"
 
 
 def dark_pair(vr, offset, gain, shift):
@@ -623,45 +629,62 @@ def dark_pair(vr, offset, gain, shift):
     return [dark, lit]
 
 
-@pytest.fixture
-def reserve(monkeypatch):
-    monkeypatch.setenv("SIGNOFF_CORNER", "ss_hot")
-    monkeypatch.setattr(benchpost, "RESET_NOISE", {"tt": 0.5e-3, "ss_hot": 0.3e-3})
-    monkeypatch.setattr(benchpost, "MISMATCH", 0.2e-3)
-
-
 WARM = RowSpec(step=DARK_STEP, vr=-40e-3, vs=-40e-3, tch=4, hold=20, shift=-3e-3)
 
 
 def dark_file(folder, vr=(60e-3, 110e-3, 10e-3), offset=-15e-3, gains=(50.0, 51.0, 48.0),
-              shift=DARK_SHIFT, warm=WARM):
+              shift=DARK_SHIFT, warm=WARM, gate_vr=30e-3, gate_shift=GATE_SHIFT, gate_name=GATE_NAME):
+    """Dark and lit rows nominal, with fd high and low, then a dark row with the gates high."""
     rows = [warm]
     for level, gain, sign in zip(vr, gains, (0, 1, -1)):
         rows += dark_pair(level, offset, gain, sign * shift)
-    table, _ = build_rows(rows)
-    write_wrdata(folder / "dark.txt", table)
+    rows.append(RowSpec(step=DARK_STEP, vr=gate_vr, vs=gate_vr + offset, tch=160, hold=20))
+    table, truth = build_rows(rows)
+    gates = np.full(table["time"].size, GATE_LEVEL)
+    held = table["time"] > truth[-1]["start"] + 17 * CLOCK
+    gates[held] += gate_shift
+    table[GATE_NAME] = gates
+    names = benchpost.ROW_SIGNALS + [GATE_NAME]
+    write_wrdata(folder / "dark.txt", table, names, rename={GATE_NAME: gate_name})
 
 
-# the rows are shifted by 1.2 mV and 3 sigma is 1.0817 mV
-SCALE = 3 * np.hypot(0.3e-3, 0.2e-3) / DARK_SHIFT
+def run_dark(folder, capsys, reset_noise=RESET_NOISE, mismatch=MISMATCH, gate_sigma=GATE_SIGMA):
+    benchpost.dark(folder, reset_noise, mismatch, gate_sigma)
+    return figures(capsys.readouterr().out)
 
 
-def test_dark_levels_and_gain_change(tmp_path, capsys, reserve):
-    dark_file(tmp_path)
-    values = run_bench(benchpost.dark, tmp_path, capsys)
-    high = 60.0 + SCALE * 50.0
-    low = 60.0 - SCALE * 50.0
+def spec(vr, vs, step):
+    return (vs - vr) / step
+
+
+# the rows are shifted by 1.2 mV and 3 sigma is 1.0817 mV, the gates by 0.3 mV for 0.24 mV
+SCALE = 3 * np.hypot(RESET_NOISE, MISMATCH) / DARK_SHIFT
+GATE_SCALE = 3 * GATE_SIGMA / GATE_SHIFT
+
+
+@pytest.mark.parametrize("gate_name", [GATE_NAME, "v(xcol.xcore.xsink_ng)"], ids=["schematic", "drawn"])
+def test_dark_levels_and_gain_change(tmp_path, capsys, gate_name):
+    dark_file(tmp_path, gate_name=gate_name)
+    values = run_dark(tmp_path, capsys)
+    fd_term = SCALE * 50.0
+    gate_term = GATE_SCALE * (30.0 - 60.0)
+    high = 60.0 + np.hypot(fd_term, gate_term)
+    low = 60.0 - np.hypot(fd_term, gate_term)
+    nominal = spec(60e-3, 60e-3 - 15e-3 + 50.0 * 3e-3, LIT_STEP)
+    plus = spec(110e-3, 110e-3 - 15e-3 + 51.0 * 3e-3, LIT_STEP)
+    minus = spec(10e-3, 10e-3 - 15e-3 + 48.0 * 3e-3, LIT_STEP)
     assert values["reset_offset_mv"] == pytest.approx(60.0, rel=1e-5)
-    assert values["gain_4us"] == pytest.approx(50.0, rel=1e-5)
-    assert values["plus_gain_change_pct"] == pytest.approx(2.0, rel=1e-4)
-    assert values["minus_gain_change_pct"] == pytest.approx(-4.0, rel=1e-4)
-    assert values["gain_change_pct"] == pytest.approx(-4.0 * SCALE, rel=1e-4)
+    assert values["gain_4us"] == pytest.approx(nominal, rel=1e-5)
+    assert values["gain_4us_dark"] == pytest.approx(50.0, rel=1e-5)
+    assert values["plus_gain_change_pct"] == pytest.approx(100 * (plus / nominal - 1), rel=1e-4)
+    assert values["minus_gain_change_pct"] == pytest.approx(100 * (minus / nominal - 1), rel=1e-4)
+    assert values["gain_change_pct"] == pytest.approx(100 * (minus / nominal - 1) * SCALE, rel=1e-4)
     assert values["plus_fd_shift_mv"] == pytest.approx(1.2, rel=1e-5)
     assert values["minus_fd_shift_mv"] == pytest.approx(-1.2, rel=1e-5)
+    assert values["dark_vr_per_fd"] == pytest.approx(100.0 / 2.4, rel=1e-5)
+    assert values["gate_shift_uv"] == pytest.approx(300.0, rel=1e-5)
+    assert values["dark_vr_per_gate"] == pytest.approx(-30.0 / 0.3, rel=1e-5)
     assert values["plus_dark_vr_mv"] == pytest.approx(110.0, rel=1e-5)
-    assert values["minus_lit_vr_mv"] == pytest.approx(10.0, rel=1e-5)
-    assert values["plus_vr_3sigma_mv"] == pytest.approx(high, rel=1e-5)
-    assert values["minus_vs_3sigma_mv"] == pytest.approx(low - 15.0, rel=1e-5)
     assert values["vr_high_mv"] == pytest.approx(high, rel=1e-5)
     assert values["vr_low_mv"] == pytest.approx(low, rel=1e-5)
     assert values["vs_high_mv"] == pytest.approx(high - 15.0, rel=1e-5)
@@ -669,77 +692,99 @@ def test_dark_levels_and_gain_change(tmp_path, capsys, reserve):
     assert values["dark_high_mv"] == pytest.approx(high, rel=1e-5)
     assert values["dark_low_mv"] == pytest.approx(low - 15.0, rel=1e-5)
     assert values["fd_reset_noise_uv"] == pytest.approx(300.0, rel=1e-5)
-    assert values["fd_sigma_uv"] == pytest.approx(1e6 * np.hypot(0.3e-3, 0.2e-3), rel=1e-5)
+    assert values["fd_mismatch_uv"] == pytest.approx(200.0, rel=1e-5)
+    assert values["fd_sigma_uv"] == pytest.approx(1e6 * np.hypot(RESET_NOISE, MISMATCH), rel=1e-5)
 
 
-def test_dark_unsettled_short_first_row(tmp_path, capsys, reserve):
+def test_dark_gate_term_alone(tmp_path, capsys):
+    # no fd effect on the dark level, as with a settled Zero: the gates set the spread
+    dark_file(tmp_path, vr=(60e-3, 60e-3, 60e-3), gains=(50.0, 50.0, 50.0), gate_vr=100e-3)
+    values = run_dark(tmp_path, capsys)
+    assert values["vr_high_mv"] == pytest.approx(60.0 + GATE_SCALE * 40.0, rel=1e-5)
+    assert values["vr_low_mv"] == pytest.approx(60.0 - GATE_SCALE * 40.0, rel=1e-5)
+    assert values["gain_change_pct"] == pytest.approx(0.0, abs=1e-6)
+
+
+def test_spread_takes_the_root_sum_of_each_side():
+    high, low = benchpost.spread(0.0, [(3.0, -1.0), (-4.0, 2.0)])
+    assert high == pytest.approx(np.hypot(3.0, 2.0))
+    assert low == pytest.approx(-np.hypot(1.0, 4.0))
+    high, low = benchpost.spread(10.0, [(-1.0, -2.0)])
+    assert (high, low) == (10.0, pytest.approx(8.0))
+
+
+def test_dark_unsettled_short_first_row(tmp_path, capsys):
     dark_file(tmp_path, warm=RowSpec(step=DARK_STEP, vr=-40e-3, vs=-40e-3, tch=4, hold=20,
                                      shift=-3e-3, tau=(20e-9, 300e-9)))
     with pytest.raises(MeasureError, match="still moves"):
-        benchpost.read_rows(tmp_path / "dark.txt", 7)
-    values = run_bench(benchpost.dark, tmp_path, capsys)
+        benchpost.read_rows(tmp_path / "dark.txt", 8)
+    values = run_dark(tmp_path, capsys)
     assert values["reset_offset_mv"] == pytest.approx(60.0, rel=1e-5)
 
 
-def test_dark_unsettled_nominal_row(tmp_path, capsys, reserve):
+def test_dark_unsettled_nominal_row(tmp_path, capsys):
     rows = [WARM] + dark_pair(60e-3, -15e-3, 50.0, 0.0)
     rows[1] = RowSpec(step=DARK_STEP, vr=60e-3, vs=45e-3, tch=160, hold=20, tau=(20e-9, 300e-9))
     rows += dark_pair(110e-3, -15e-3, 51.0, DARK_SHIFT) + dark_pair(10e-3, -15e-3, 48.0, -DARK_SHIFT)
+    rows.append(RowSpec(step=DARK_STEP, vr=30e-3, vs=15e-3, tch=160, hold=20))
     table, _ = build_rows(rows)
-    write_wrdata(tmp_path / "dark.txt", table)
+    table[GATE_NAME] = np.full(table["time"].size, GATE_LEVEL)
+    write_wrdata(tmp_path / "dark.txt", table, benchpost.ROW_SIGNALS + [GATE_NAME])
     with pytest.raises(MeasureError, match="still moves"):
-        benchpost.dark(tmp_path)
+        benchpost.dark(tmp_path, RESET_NOISE, MISMATCH, GATE_SIGMA)
 
 
-def test_dark_shift_short_of_three_sigma(tmp_path, capsys, reserve):
+def test_dark_shift_short_of_three_sigma(tmp_path, capsys):
     # 3 sigma is 1.08 mV, so a 1.0 mV shift does not cover it
     dark_file(tmp_path, shift=1.0e-3)
     with pytest.raises(MeasureError, match="short of 3 sigma"):
-        benchpost.dark(tmp_path)
-    assert benchpost.main(["dark", "--folder", str(tmp_path)]) != 0
+        benchpost.dark(tmp_path, RESET_NOISE, MISMATCH, GATE_SIGMA)
 
 
-def test_dark_shift_with_swapped_sign(tmp_path, capsys, reserve):
+def test_dark_shift_with_swapped_sign(tmp_path, capsys):
     dark_file(tmp_path, shift=-DARK_SHIFT)
     with pytest.raises(MeasureError, match="short of 3 sigma"):
-        benchpost.dark(tmp_path)
+        benchpost.dark(tmp_path, RESET_NOISE, MISMATCH, GATE_SIGMA)
 
 
-def test_dark_at_unknown_corner(tmp_path, capsys, reserve, monkeypatch):
+def test_dark_reserve_follows_its_sigma(tmp_path, capsys):
+    # with 0.5 mV of reset noise 3 sigma is 1.62 mV, so the 1.2 mV rows no longer cover it
     dark_file(tmp_path)
-    monkeypatch.setenv("SIGNOFF_CORNER", "fs_cold")
-    with pytest.raises(MeasureError, match="corner"):
-        benchpost.dark(tmp_path)
-    monkeypatch.delenv("SIGNOFF_CORNER")
-    with pytest.raises(MeasureError, match="corner"):
-        benchpost.dark(tmp_path)
-
-
-def test_dark_reserve_follows_corner(tmp_path, capsys, reserve, monkeypatch):
-    # at tt 3 sigma is 1.62 mV, so the 1.2 mV rows no longer cover it
-    dark_file(tmp_path)
-    monkeypatch.setenv("SIGNOFF_CORNER", "tt")
     with pytest.raises(MeasureError, match="short of 3 sigma"):
-        benchpost.dark(tmp_path)
+        benchpost.dark(tmp_path, 0.5e-3, MISMATCH, GATE_SIGMA)
 
 
-def test_dark_worst_in_other_order(tmp_path, capsys, reserve):
-    dark_file(tmp_path, vr=(60e-3, 5e-3, 120e-3), offset=20e-3, gains=(50.0, 53.0, 49.0))
-    values = run_bench(benchpost.dark, tmp_path, capsys)
+@pytest.mark.parametrize("gate_shift", [0.2e-3, -0.3e-3])
+def test_dark_gate_shift_short_of_three_sigma(tmp_path, capsys, gate_shift):
+    dark_file(tmp_path, gate_shift=gate_shift)
+    with pytest.raises(MeasureError, match="gate row"):
+        benchpost.dark(tmp_path, RESET_NOISE, MISMATCH, GATE_SIGMA)
+
+
+def test_dark_without_gate_signal(tmp_path, capsys):
+    dark_file(tmp_path, gate_name="v(xcol.xcore.ng)")
+    with pytest.raises(MeasureError, match="gate signal"):
+        benchpost.dark(tmp_path, RESET_NOISE, MISMATCH, GATE_SIGMA)
+
+
+def test_dark_worst_in_other_order(tmp_path, capsys):
+    dark_file(tmp_path, vr=(60e-3, 5e-3, 120e-3), offset=20e-3, gains=(50.0, 53.0, 49.0), gate_vr=60e-3)
+    values = run_dark(tmp_path, capsys)
     high = 60.0 + SCALE * 60.0
     low = 60.0 - SCALE * 55.0
-    assert values["gain_change_pct"] == pytest.approx(6.0 * SCALE, rel=1e-4)
-    assert values["plus_gain_change_pct"] == pytest.approx(6.0, rel=1e-4)
+    nominal = spec(60e-3, 80e-3 + 50.0 * 3e-3, LIT_STEP)
+    plus = spec(5e-3, 25e-3 + 53.0 * 3e-3, LIT_STEP)
+    assert values["gain_change_pct"] == pytest.approx(100 * (plus / nominal - 1) * SCALE, rel=1e-4)
     assert values["vr_high_mv"] == pytest.approx(high, rel=1e-5)
     assert values["vr_low_mv"] == pytest.approx(low, rel=1e-5)
     assert values["dark_high_mv"] == pytest.approx(high + 20.0, rel=1e-5)
     assert values["dark_low_mv"] == pytest.approx(low, rel=1e-5)
 
 
-def test_dark_nominal_row_sets_the_worst(tmp_path, capsys, reserve):
+def test_dark_nominal_row_sets_the_worst(tmp_path, capsys):
     # rows shifted the wrong way round on the dark level leave the nominal row highest
-    dark_file(tmp_path, vr=(60e-3, 40e-3, 50e-3), offset=-15e-3, gains=(50.0, 50.0, 50.0))
-    values = run_bench(benchpost.dark, tmp_path, capsys)
+    dark_file(tmp_path, vr=(60e-3, 40e-3, 50e-3), offset=-15e-3, gains=(50.0, 50.0, 50.0), gate_vr=60e-3)
+    values = run_dark(tmp_path, capsys)
     assert values["vr_high_mv"] == pytest.approx(60.0, rel=1e-5)
     assert values["vr_low_mv"] == pytest.approx(60.0 - SCALE * 20.0, rel=1e-5)
 
@@ -756,28 +801,28 @@ def test_signed_worst_without_values(values):
         benchpost.signed_worst(values)
 
 
-@pytest.mark.parametrize("count", [4, 7])
-def test_dark_wrong_number_of_rows(tmp_path, capsys, reserve, count):
-    rows = [WARM] + (dark_pair(0.05, 0.0, 50.0, 0.0) * 4)[:count]
+@pytest.mark.parametrize("count", [4, 9])
+def test_dark_wrong_number_of_rows(tmp_path, capsys, count):
+    rows = [WARM] + (dark_pair(0.05, 0.0, 50.0, 0.0) * 5)[:count]
     table, _ = build_rows(rows)
-    write_wrdata(tmp_path / "dark.txt", table)
+    table[GATE_NAME] = np.full(table["time"].size, GATE_LEVEL)
+    write_wrdata(tmp_path / "dark.txt", table, benchpost.ROW_SIGNALS + [GATE_NAME])
     with pytest.raises(MeasureError, match="rows"):
-        benchpost.dark(tmp_path)
-    assert benchpost.main(["dark", "--folder", str(tmp_path)]) != 0
+        benchpost.dark(tmp_path, RESET_NOISE, MISMATCH, GATE_SIGMA)
 
 
-def test_dark_without_short_first_row(tmp_path, capsys, reserve):
-    rows = [dark_pair(0.05, 0.0, 50.0, 0.0)[0]] + dark_pair(0.05, 0.0, 50.0, 0.0) * 3
+def test_dark_without_short_first_row(tmp_path, capsys):
+    rows = [dark_pair(0.05, 0.0, 50.0, 0.0)[0]] + dark_pair(0.05, 0.0, 50.0, 0.0) * 3 + [WARM]
     table, _ = build_rows(rows)
-    write_wrdata(tmp_path / "dark.txt", table)
+    table[GATE_NAME] = np.full(table["time"].size, GATE_LEVEL)
+    write_wrdata(tmp_path / "dark.txt", table, benchpost.ROW_SIGNALS + [GATE_NAME])
     with pytest.raises(MeasureError, match="integrates for"):
-        benchpost.dark(tmp_path)
+        benchpost.dark(tmp_path, RESET_NOISE, MISMATCH, GATE_SIGMA)
 
 
 def test_dark_missing_file(tmp_path, capsys):
     with pytest.raises(MeasureError):
-        benchpost.dark(tmp_path)
-    assert benchpost.main(["dark", "--folder", str(tmp_path)]) != 0
+        benchpost.dark(tmp_path, RESET_NOISE, MISMATCH, GATE_SIGMA)
 
 
 def test_darkmc_levels(tmp_path, capsys):
