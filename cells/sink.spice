@@ -14,9 +14,9 @@ xo2 no ng vss vss sky130_fd_pr__nfet_01v8 w=16 l=2.5 ad=4.64 as=4.64 pd=32.58 ps
 xo3 no ng vss vss sky130_fd_pr__nfet_01v8 w=16 l=2.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
 xo4 no ng vss vss sky130_fd_pr__nfet_01v8 w=16 l=2.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
 xo5 no ng vss vss sky130_fd_pr__nfet_01v8 w=16 l=2.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
-* Cascode in weak inversion, leaves the units about 0.13 V. Its source is the
-* Zero loop's second pole, so it is 40 by 1 um: the 80 by 4 um cascode put 1.2 pF
-* there and left 32 degrees of margin, and at 1 um the output resistance holds.
+* Cascode in weak inversion, which leaves the units about 0.13 V. Its source is
+* the Zero loop's second pole. At 80 by 4 um it carried 1.2 pF and left 32 degrees
+* of margin, while 40 by 1 um gives 65 degrees with about the same output resistance.
 xoc col vcn no vss sky130_fd_pr__nfet_01v8 w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
 
 * pmos bias branch, ibias into the vbp diode, long for the buffers' output resistance
