@@ -1,7 +1,6 @@
-* discas headroom: operating points of the pixel, sink, off rows and buffer
+* discas headroom: operating points of the pixel, sink and off rows
 .include $ROOT/cells/gmcell.spice
 .include $ROOT/cells/sink.spice
-.include $ROOT/cells/buffer.spice
 .include $ROOT/cells/colcore.spice
 .include $ROOT/cells/column.spice
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
@@ -29,23 +28,16 @@ vcolb colb 0 0.3
 rlb vrb 0 1meg
 rsb vsb 0 1meg
 
-* sink alone, col swept
+* sink alone with its output gates held off the reference, as while integrating,
+* at the reference's level through 1 GH; col swept
 ibc vdd ibc 1u
-xc colc ibc vbpc off off vdd 0 sink
+xc colc ibc vbpc off on vdd 0 sink
+lgc xc.ng ibc 1g
 vcolc colc 0 0.3
 
 * 255 unselected rows alone, col swept
 xd cold cold_core fd_off vdd 0 colwire
 vcold cold_core 0 0.3
-
-* buffer into the ADC load, input swept
-ibe vdd ibe 1u
-xe cole ibe vbpe off off vdd 0 sink
-vcole cole 0 0.3
-xbuf ine oute vbpe vdd 0 buffer
-vine ine 0 0.3
-radc oute adce 1k
-cadc adce 0 2p
 
 .control
 op
@@ -70,8 +62,6 @@ echo x_step_mv = $&xstep
 echo mcs_margin_integrate = $&mcs_i
 echo mrs_margin_integrate = $&mrs_i
 echo col_current_na = $&icol
-let vsg = v(oute) - v(ine)
-echo buffer_vsg = $&vsg
 
 * vcas window: Mrs saturated in Reset, Mcs saturated while integrating
 save all @m.xa.xpix.xrs.msky130_fd_pr__pfet_01v8[vdsat] @m.xb.xpix.xcs.msky130_fd_pr__pfet_01v8[vdsat]
@@ -112,16 +102,5 @@ let dio = 1e9 * (io_fd - io_rst)
 echo offrows_ns = $&gmax
 echo offrows_di_na = $&dio
 
-dc vine 0.25 0.75 0.005
-let gain = deriv(v(oute))
-meas dc g_low find gain at=0.3
-meas dc g_high find gain at=0.7
-meas dc out_top find v(oute) at=0.75
-meas dc vdd_top find v(vdd) at=0.75
-let gdiff = 100 * abs(g_high - g_low) / g_low
-let vsd = vdd_top - out_top
-echo buffer_gain = $&g_low
-echo buffer_gain_change_pct = $&gdiff
-echo buffer_source_vsd_top = $&vsd
 .endc
 .end
