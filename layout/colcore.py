@@ -16,7 +16,14 @@ TEXT = {"met2": (69, 5), "met3": (70, 5), "met4": (71, 5)}
 
 # met2 tracks; col lands on the drain of the reset-level gate
 VSS, VDD = 0.4, 19.6
-COL, NO, NR1, IBIAS, VBP, VCN = 2.44, 5.0, 7.0, 9.0, 10.0, 11.0
+COL, NO, NR1, IBIAS, VBP, VCN, NG = 2.44, 5.0, 7.0, 9.0, 10.0, 11.0, 18.175
+
+# sink sizes
+UNIT_W, UNIT_L = 16, 2.5
+UNIT_ROW = "DOOROROOD"
+CASCODE_L, REF_CASCODE_FINGERS, OUT_CASCODE_FINGERS = 4, 2, 5
+AZ_W, DUMMY_W, REF_W, SWITCH_L = 0.84, 0.42, 0.84, 0.15
+INV_N_W, INV_P_W, INV_L = 0.42, 0.84, 0.15
 
 top = gdstk.Cell("colcore")
 
@@ -117,7 +124,21 @@ def mos(at, w, l, fingers, spine="left", stretch=0.13):
     return regions, gates
 
 
-def ring(x1, y1, x2, y2, kind):
+def upright(x, y, w, l, spine="left"):
+    """One finger with its gate along y; gives the x of its left column, gate and right column."""
+    mos(frame(x, y, swap=True), w, l, 1, spine=spine)
+    return x + SD / 2, x + SD + l / 2, x + 1.5 * SD + l
+
+
+def slim_contact(x, y):
+    square("licon", x, y, 0.17)
+    square("npc", x, y, 0.37)
+    box("li", x - 0.085, y - 0.165, x + 0.085, y + 0.165)
+    square("mcon", x, y, 0.17)
+    square("met1", x, y, 0.32)
+
+
+def ring(x1, y1, x2, y2, kind, hole=None):
     implant = "psdm" if kind == "p" else "nsdm"
     for a, b, c, d in ((x1, y1, x2, y1 + 0.4), (x1, y2 - 0.4, x2, y2),
                        (x1, y1, x1 + 0.4, y2), (x2 - 0.4, y1, x2, y2)):
@@ -131,7 +152,13 @@ def ring(x1, y1, x2, y2, kind):
         square("licon", x1 + 0.2, y, 0.17)
         square("licon", x2 - 0.2, y, 0.17)
     inside = "nsdm" if kind == "p" else "psdm"
-    box(inside, x1 + 0.525, y1 + 0.525, x2 - 0.525, y2 - 0.525)
+    area = gdstk.rectangle((snap(x1 + 0.525), snap(y1 + 0.525)), (snap(x2 - 0.525), snap(y2 - 0.525)))
+    if hole:
+        cut = gdstk.rectangle(*[(snap(x), snap(y)) for x, y in hole])
+        layer, datatype = LAYERS[inside]
+        top.add(*gdstk.boolean(area, cut, "not", layer=layer, datatype=datatype))
+    else:
+        box(inside, x1 + 0.525, y1 + 0.525, x2 - 0.525, y2 - 0.525)
     if kind == "n":
         box("nwell", x1 - 0.18, y1 - 0.18, x2 + 0.18, y2 + 0.18)
 
@@ -339,8 +366,31 @@ via1(VBP, y + regions[1])
 gate_stub(1.9, y + gates[0], VBP)
 box("poly", 1.15, SINK + 0.9 + SD, 1.55, y + SD + 2)
 
-# sink: nmos inside a vss ring
-ring(0.3, SINK + 8.8, 18.9, SINK + 92.02, "p")
+# sink: Zero section between the bias branch and the units
+ZERO = SINK + 22.0
+ISLAND = ZERO + INV_N_W + 0.98
+PFET = ISLAND + 1.35
+island_top = PFET + INV_P_W + 0.76
+SWITCHES = island_top + 1.05
+AZ_LINE, AZHOLD_LINE = SWITCHES - 0.55, SWITCHES - 1.35
+NG_RUN = SWITCHES + max(AZ_W, REF_W) + 0.66
+UNITS = NG_RUN + 0.7
+UNIT_PITCH = UNIT_L + 2 * SD + 0.6
+REF_CASCODE = UNITS + len(UNIT_ROW) * UNIT_PITCH
+OUT_CASCODE = REF_CASCODE + REF_CASCODE_FINGERS * (CASCODE_L + SD) + SD + 0.6
+RING_TOP = OUT_CASCODE + OUT_CASCODE_FINGERS * (CASCODE_L + SD) + SD + 0.9
+TOP = RING_TOP + 0.5
+
+AZ_X = 2.5
+DUMMY_X = AZ_X + SWITCH_L + 2 * SD + 0.35
+REF_X = IBIAS - 1.5 * SD - SWITCH_L
+INV_AZ = DUMMY_X + SD + SWITCH_L / 2 - 1.5 * SD - INV_L
+INV_HOLD = REF_X + SD + SWITCH_L / 2 - 1.5 * SD - INV_L
+island = (INV_AZ - 0.7, ISLAND, INV_HOLD + INV_L + 2 * SD + 0.7, island_top)
+
+# sink: nmos inside a vss ring, the inverters' pmos in a vdd ring inside it
+ring(0.3, SINK + 8.8, 18.9, RING_TOP, "p",
+     hole=((island[0] + 0.525, island[1] + 0.525), (island[2] - 0.525, island[3] - 0.525)))
 y = SINK + 9.7
 regions, gates = mos(frame(1.9, y), 4, 4, 1)
 to_vss(1.9, y + regions[0])
@@ -354,15 +404,58 @@ to_vss(1.9, y + regions[0])
 to_vss(1.9, y + regions[2])
 via1(VBP, y + regions[1])
 bias_top = y + regions[1]
+bias_vss = y + regions[2]
 gate_stub(1.9, y + gates[0], IBIAS)
 bias_gate = y + gates[0]
 
-# unit row in common centroid, dummies at the ends
-UNITS = SINK + 22.2
+# Zero: local inverters, az on the left and azhold on the right
+ring(*island, "n")
+to_vdd(island[2] - 0.36, island[1] + 0.2, island[2] - 0.2)
+for x, line in ((INV_AZ, AZ_LINE), (INV_HOLD, AZHOLD_LINE)):
+    source, gate, out = upright(x, ZERO, INV_N_W, INV_L, spine="right")
+    upright(x, PFET, INV_P_W, INV_L)
+    # both gate contacts sit beside the gate, under the source column, to clear the output
+    for y in (ZERO + INV_N_W + 0.55, PFET - 0.55):
+        box("poly", source - 0.2, y - 0.2, gate + 0.2, y + 0.2)
+        poly_contact(source, y)
+        via1(source, y)
+    box("met2", source - 0.16, ZERO + INV_N_W + 0.39, source + 0.16, line)
+    via2(source, line)
+    box("met1", source - 0.145, bias_vss, source + 0.145, ZERO + 0.1)
+    box("met1", source - 0.145, PFET + INV_P_W - 0.1, source + 0.145, island_top - 0.05)
+    square("mcon", source, island_top - 0.2, 0.17)
+    box("met1", out - 0.145, ZERO, out + 0.145, SWITCHES - 0.55)
+
+# Zero: az with its half-size dummy beside it, then the reference switch on ibias.
+# Every gate contact is below its switch and ng leaves above, so that the
+# switching lines never run along ng.
+column, gate, held = upright(AZ_X, SWITCHES, AZ_W, SWITCH_L)
+poly_contact(gate, SWITCHES - 0.55)
+via1(gate, SWITCHES - 0.55)
+via2(gate, AZ_LINE)
+box("met1", COL - 0.16, SWITCHES + AZ_W / 2 - 0.145, column, SWITCHES + AZ_W / 2 + 0.145)
+via1(COL, SWITCHES + AZ_W / 2)
+ng_columns = [held]
+left, gate, right = upright(DUMMY_X, SWITCHES, DUMMY_W, SWITCH_L)
+poly_contact(gate, SWITCHES - 0.55)
+ng_columns += [left, right]
+left, gate, right = upright(REF_X, SWITCHES, REF_W, SWITCH_L)
+poly_contact(gate, SWITCHES - 0.55)
+via1(IBIAS, SWITCHES + REF_W / 2)
+ng_columns.append(left)
+for x in ng_columns:
+    box("met1", x - 0.145, SWITCHES + 0.1, x + 0.145, NG_RUN)
+box("met1", held - 0.145, NG_RUN - 0.145, NG + 0.16, NG_RUN + 0.145)
+via1(NG, NG_RUN)
+for y in (AZ_LINE, AZHOLD_LINE):
+    box("met3", 0.1, y - 0.2, 19.9, y + 0.2)
+
+# unit row in common centroid, dummies at the ends; output gates on ng at the
+# right end, reference gates on ibias at the left
 drains = {}
-for k, kind in enumerate("DOOROROOD"):
-    y0 = UNITS + k * 4.02
-    regions, gates = mos(frame(1.9, y0), 16, 2.5, 1)
+for k, kind in enumerate(UNIT_ROW):
+    y0 = UNITS + k * UNIT_PITCH
+    regions, gates = mos(frame(1.9, y0), UNIT_W, UNIT_L, 1)
     to_vss(1.9, y0 + regions[0])
     if kind == "D":
         to_vss(1.9, y0 + regions[1])
@@ -371,35 +464,39 @@ for k, kind in enumerate("DOOROROOD"):
     else:
         drains.setdefault(kind, []).append(y0 + regions[1])
         via1(NO if kind == "O" else NR1, y0 + regions[1])
-    if k == 4:
+    box("poly", 1.9 + UNIT_W, y0 + gates[0] - UNIT_L / 2, NG + 0.2, y0 + gates[0] + UNIT_L / 2)
+    if kind == "O":
+        slim_contact(NG, y0 + gates[0])
+        via1(NG, y0 + gates[0])
+        ng_top = y0 + gates[0]
+    if kind == "R":
         box("met1", 1.51, y0 + gates[0] - 0.16, IBIAS + 0.16, y0 + gates[0] + 0.16)
         poly_contact(1.35, y0 + gates[0])
         via1(IBIAS, y0 + gates[0])
-box("poly", 1.15, UNITS + 4.02 + SD, 1.55, UNITS + 7 * 4.02 + SD + 2.5)
 
-y = SINK + 58.38
-regions, gates = mos(frame(1.9, y), 16, 4, 2)
+y = REF_CASCODE
+regions, gates = mos(frame(1.9, y), 16, CASCODE_L, REF_CASCODE_FINGERS)
 for k, r in enumerate(regions):
-    via1(IBIAS if k == 1 else NR1, y + r)
+    via1(IBIAS if k % 2 else NR1, y + r)
 gate_stub(1.9, y + gates[0], VCN)
 cascode_gate = y + gates[0]
-reference_top = y + regions[2]
+reference_top = y + regions[-1]
 
-y = SINK + 68.36
-regions, gates = mos(frame(1.9, y), 16, 4, 5)
+y = OUT_CASCODE
+regions, gates = mos(frame(1.9, y), 16, CASCODE_L, OUT_CASCODE_FINGERS)
 for k, r in enumerate(regions):
     via1(COL if k % 2 else NO, y + r)
-box("poly", 1.15, SINK + 58.38 + SD, 1.55, y + SD + 4)
-output_top = y + regions[4]
+box("poly", 1.15, REF_CASCODE + SD, 1.55, y + SD + CASCODE_L)
+output_top = y + regions[-1]
 
 # tracks and rails
-TOP = SINK + 92.52
 track(COL, ROW + 6.2, TOP - 0.2)
 track(IBIAS, bias_gate, TOP - 0.2)
 track(NO, drains["O"][0], output_top)
 track(NR1, drains["R"][0], reference_top)
 track(VCN, cascode_diode, cascode_gate)
 track(VBP, source_gate, bias_top)
+track(NG, NG_RUN, ng_top)
 box("met2", 0.1, 0.0, 0.7, TOP)
 box("met2", 19.3, 0.0, 19.9, TOP)
 
@@ -413,6 +510,9 @@ label("vs_out", "met2", 15.0, 0.3)
 label("cr", "met4", 0.5, (CAP0 + cap_top) / 2)
 label("cs", "met4", WIDTH - 0.5, (CAP0 + cap_top) / 2)
 label("vbp", "met2", VBP, (CAP0 + cap_top) / 2)
+label("az", "met3", 1.0, AZ_LINE)
+label("azhold", "met3", 1.0, AZHOLD_LINE)
+label("ng", "met2", NG, NG_RUN)
 
 library = gdstk.Library()
 library.add(top)
