@@ -21,7 +21,8 @@ COL, NO, NR1, IBIAS, VBP, VCN, NG = 2.44, 5.0, 7.0, 9.0, 10.0, 11.0, 18.175
 # sink sizes
 UNIT_W, UNIT_L = 16, 2.5
 UNIT_ROW = "DOOROROOD"
-CASCODE_L, REF_CASCODE_FINGERS, OUT_CASCODE_FINGERS = 4, 2, 5
+REF_CASCODE = (16, 4, 2)  # finger width, length, fingers
+OUT_CASCODE = (16, 4, 5)
 AZ_W, DUMMY_W, REF_W, SWITCH_L = 0.84, 0.42, 0.84, 0.15
 INV_N_W, INV_P_W, INV_L = 0.42, 0.84, 0.15
 
@@ -96,17 +97,19 @@ def poly_contact(x, y, at=PLAIN, metal=True):
         square("met1", x, y, 0.32, at)
 
 
-def contacts(x1, x2, y, at):
+def contacts(x1, x2, y, at, metal=True):
     xs = spread(x1 + 0.12, x2 - 0.12, 0.17, 0.34)
     for x in xs:
         square("licon", x, y, 0.17, at)
     box("li", xs[0] - 0.165, y - 0.115, xs[-1] + 0.165, y + 0.115, at)
+    if not metal:
+        return
     for x in spread(xs[0] - 0.085, xs[-1] + 0.085, 0.17, 0.36):
         square("mcon", x, y, 0.17, at)
     box("met1", x1, y - 0.145, x2, y + 0.145, at)
 
 
-def mos(at, w, l, fingers, spine="left", stretch=0.13):
+def mos(at, w, l, fingers, spine="left", stretch=0.13, metal=True):
     """Fingers stacked upward from (0, 0), gates along x, contacted spine at one end."""
     box("diff", 0, 0, w, fingers * l + (fingers + 1) * SD, at)
     regions = [SD / 2 + k * (SD + l) for k in range(fingers + 1)]
@@ -120,13 +123,13 @@ def mos(at, w, l, fingers, spine="left", stretch=0.13):
         box("poly", x - 0.2, min(gates[0] - l / 2, gates[0] - 0.2),
             x + 0.2, max(gates[-1] + l / 2, gates[-1] + 0.2), at)
     for y in regions:
-        contacts(0, w, y, at)
+        contacts(0, w, y, at, metal)
     return regions, gates
 
 
-def upright(x, y, w, l, spine="left"):
+def upright(x, y, w, l, spine="left", metal=True):
     """One finger with its gate along y; gives the x of its left column, gate and right column."""
-    mos(frame(x, y, swap=True), w, l, 1, spine=spine)
+    mos(frame(x, y, swap=True), w, l, 1, spine=spine, metal=metal)
     return x + SD / 2, x + SD + l / 2, x + 1.5 * SD + l
 
 
@@ -372,13 +375,13 @@ ISLAND = ZERO + INV_N_W + 0.98
 PFET = ISLAND + 1.35
 island_top = PFET + INV_P_W + 0.76
 SWITCHES = island_top + 1.05
-AZ_LINE, AZHOLD_LINE = SWITCHES - 0.55, SWITCHES - 1.35
+AZHOLD_LINE, AZ_LINE = SWITCHES - 0.55, SWITCHES - 1.35
 NG_RUN = SWITCHES + max(AZ_W, REF_W) + 0.66
 UNITS = NG_RUN + 0.7
 UNIT_PITCH = UNIT_L + 2 * SD + 0.6
-REF_CASCODE = UNITS + len(UNIT_ROW) * UNIT_PITCH
-OUT_CASCODE = REF_CASCODE + REF_CASCODE_FINGERS * (CASCODE_L + SD) + SD + 0.6
-RING_TOP = OUT_CASCODE + OUT_CASCODE_FINGERS * (CASCODE_L + SD) + SD + 0.9
+REFERENCE_ROW = UNITS + len(UNIT_ROW) * UNIT_PITCH
+OUTPUT_ROW = REFERENCE_ROW + REF_CASCODE[2] * (REF_CASCODE[1] + SD) + SD + 0.6
+RING_TOP = OUTPUT_ROW + OUT_CASCODE[2] * (OUT_CASCODE[1] + SD) + SD + 0.9
 TOP = RING_TOP + 0.5
 
 AZ_X = 2.5
@@ -429,12 +432,18 @@ for x, line in ((INV_AZ, AZ_LINE), (INV_HOLD, AZHOLD_LINE)):
 # Zero: az with its half-size dummy beside it, then the reference switch on ibias.
 # Every gate contact is below its switch and ng leaves above, so that the
 # switching lines never run along ng.
-column, gate, held = upright(AZ_X, SWITCHES, AZ_W, SWITCH_L)
+column, gate, held = upright(AZ_X, SWITCHES, AZ_W, SWITCH_L, metal=False)
 poly_contact(gate, SWITCHES - 0.55)
 via1(gate, SWITCHES - 0.55)
+box("met2", gate - 0.16, AZ_LINE, gate + 0.16, SWITCHES - 0.55)
 via2(gate, AZ_LINE)
-box("met1", COL - 0.16, SWITCHES + AZ_W / 2 - 0.145, column, SWITCHES + AZ_W / 2 + 0.145)
+box("li", COL - 0.165, SWITCHES + AZ_W / 2 - 0.165, column, SWITCHES + AZ_W / 2 + 0.165)
+square("mcon", COL, SWITCHES + AZ_W / 2, 0.17)
 via1(COL, SWITCHES + AZ_W / 2)
+box("li", held - 0.115, SWITCHES + 0.1, held + 0.115, SWITCHES + AZ_W + 0.45)
+square("mcon", held, SWITCHES + AZ_W + 0.25, 0.17)
+# vss strip between the col track and the rising ng
+box("met1", column + 0.03, SWITCHES - 0.2, column + 0.32, UNITS + 0.3)
 ng_columns = [held]
 left, gate, right = upright(DUMMY_X, SWITCHES, DUMMY_W, SWITCH_L)
 poly_contact(gate, SWITCHES - 0.55)
@@ -443,12 +452,26 @@ left, gate, right = upright(REF_X, SWITCHES, REF_W, SWITCH_L)
 poly_contact(gate, SWITCHES - 0.55)
 via1(IBIAS, SWITCHES + REF_W / 2)
 ng_columns.append(left)
-for x in ng_columns:
+for x in ng_columns[1:]:
     box("met1", x - 0.145, SWITCHES + 0.1, x + 0.145, NG_RUN)
+box("met1", held - 0.145, SWITCHES + AZ_W + 0.1, held + 0.145, NG_RUN)
 box("met1", held - 0.145, NG_RUN - 0.145, NG + 0.16, NG_RUN + 0.145)
 via1(NG, NG_RUN)
 for y in (AZ_LINE, AZHOLD_LINE):
     box("met3", 0.1, y - 0.2, 19.9, y + 0.2)
+
+def plate(y, opening=None):
+    """vss met1 over a unit's gate, clear of its straps, with a slot for a gate line up to x = opening"""
+    half = UNIT_L / 2 + SD / 2 - 0.32
+    if opening is None:
+        box("met1", 0.1, y - half, 17.7, y + half)
+    else:
+        box("met1", 0.1, y - half, 17.7, y - 0.3)
+        box("met1", 0.1, y + 0.3, 17.7, y + half)
+        box("met1", opening + 0.3, y - 0.3, 17.7, y + 0.3)
+        via1(VSS, snap(y + (0.3 + half) / 2))
+    via1(VSS, snap(y - (0.3 + half) / 2))
+
 
 # unit row in common centroid, dummies at the ends; output gates on ng at the
 # right end, reference gates on ibias at the left
@@ -465,6 +488,7 @@ for k, kind in enumerate(UNIT_ROW):
         drains.setdefault(kind, []).append(y0 + regions[1])
         via1(NO if kind == "O" else NR1, y0 + regions[1])
     box("poly", 1.9 + UNIT_W, y0 + gates[0] - UNIT_L / 2, NG + 0.2, y0 + gates[0] + UNIT_L / 2)
+    plate(y0 + gates[0], IBIAS if kind == "R" else None)
     if kind == "O":
         slim_contact(NG, y0 + gates[0])
         via1(NG, y0 + gates[0])
@@ -474,19 +498,19 @@ for k, kind in enumerate(UNIT_ROW):
         poly_contact(1.35, y0 + gates[0])
         via1(IBIAS, y0 + gates[0])
 
-y = REF_CASCODE
-regions, gates = mos(frame(1.9, y), 16, CASCODE_L, REF_CASCODE_FINGERS)
+y = REFERENCE_ROW
+regions, gates = mos(frame(1.9, y), *REF_CASCODE)
 for k, r in enumerate(regions):
     via1(IBIAS if k % 2 else NR1, y + r)
 gate_stub(1.9, y + gates[0], VCN)
 cascode_gate = y + gates[0]
 reference_top = y + regions[-1]
 
-y = OUT_CASCODE
-regions, gates = mos(frame(1.9, y), 16, CASCODE_L, OUT_CASCODE_FINGERS)
+y = OUTPUT_ROW
+regions, gates = mos(frame(1.9, y), *OUT_CASCODE)
 for k, r in enumerate(regions):
     via1(COL if k % 2 else NO, y + r)
-box("poly", 1.15, REF_CASCODE + SD, 1.55, y + SD + CASCODE_L)
+box("poly", 1.15, REFERENCE_ROW + SD, 1.55, y + SD + OUT_CASCODE[1])
 output_top = y + regions[-1]
 
 # tracks and rails
