@@ -141,6 +141,23 @@ def slim_contact(x, y):
     square("met1", x, y, 0.32)
 
 
+def plate(y, slot=None):
+    """vss met1 over a unit's gate between its straps, slotted for a gate line out to x = slot.
+
+    The col track crosses every unit on its way to the output cascode, so the
+    output gates (ng) are covered, and the other units alike to keep the row even.
+    """
+    half = UNIT_L / 2 + SD / 2 - 0.32
+    if slot is None:
+        box("met1", 0.1, y - half, 17.7, y + half)
+    else:
+        box("met1", 0.1, y - half, 17.7, y - 0.3)
+        box("met1", 0.1, y + 0.3, 17.7, y + half)
+        box("met1", slot + 0.3, y - 0.3, 17.7, y + 0.3)
+        via1(VSS, snap(y + (0.3 + half) / 2))
+    via1(VSS, snap(y - (0.3 + half) / 2))
+
+
 def ring(x1, y1, x2, y2, kind, hole=None):
     implant = "psdm" if kind == "p" else "nsdm"
     for a, b, c, d in ((x1, y1, x2, y1 + 0.4), (x1, y2 - 0.4, x2, y2),
@@ -373,8 +390,8 @@ box("poly", 1.15, SINK + 0.9 + SD, 1.55, y + SD + 2)
 ZERO = SINK + 22.0
 ISLAND = ZERO + INV_N_W + 0.98
 PFET = ISLAND + 1.35
-island_top = PFET + INV_P_W + 0.76
-SWITCHES = island_top + 1.05
+ISLAND_TOP = PFET + INV_P_W + 0.76
+SWITCHES = ISLAND_TOP + 1.05
 AZHOLD_LINE, AZ_LINE = SWITCHES - 0.55, SWITCHES - 1.35
 NG_RUN = SWITCHES + max(AZ_W, REF_W) + 0.66
 UNITS = NG_RUN + 0.7
@@ -389,7 +406,7 @@ DUMMY_X = AZ_X + SWITCH_L + 2 * SD + 0.35
 REF_X = IBIAS - 1.5 * SD - SWITCH_L
 INV_AZ = DUMMY_X + SD + SWITCH_L / 2 - 1.5 * SD - INV_L
 INV_HOLD = REF_X + SD + SWITCH_L / 2 - 1.5 * SD - INV_L
-island = (INV_AZ - 0.7, ISLAND, INV_HOLD + INV_L + 2 * SD + 0.7, island_top)
+island = (INV_AZ - 0.7, ISLAND, INV_HOLD + INV_L + 2 * SD + 0.7, ISLAND_TOP)
 
 # sink: nmos inside a vss ring, the inverters' pmos in a vdd ring inside it
 ring(0.3, SINK + 8.8, 18.9, RING_TOP, "p",
@@ -425,53 +442,43 @@ for x, line in ((INV_AZ, AZ_LINE), (INV_HOLD, AZHOLD_LINE)):
     box("met2", source - 0.16, ZERO + INV_N_W + 0.39, source + 0.16, line)
     via2(source, line)
     box("met1", source - 0.145, bias_vss, source + 0.145, ZERO + 0.1)
-    box("met1", source - 0.145, PFET + INV_P_W - 0.1, source + 0.145, island_top - 0.05)
-    square("mcon", source, island_top - 0.2, 0.17)
+    box("met1", source - 0.145, PFET + INV_P_W - 0.1, source + 0.145, ISLAND_TOP - 0.05)
+    square("mcon", source, ISLAND_TOP - 0.2, 0.17)
     box("met1", out - 0.145, ZERO, out + 0.145, SWITCHES - 0.55)
 
 # Zero: az with its half-size dummy beside it, then the reference switch on ibias.
-# Every gate contact is below its switch and ng leaves above, so that the
+# Gate contacts sit below the switches and ng leaves above them, so the
 # switching lines never run along ng.
 column, gate, held = upright(AZ_X, SWITCHES, AZ_W, SWITCH_L, metal=False)
 poly_contact(gate, SWITCHES - 0.55)
 via1(gate, SWITCHES - 0.55)
 box("met2", gate - 0.16, AZ_LINE, gate + 0.16, SWITCHES - 0.55)
 via2(gate, AZ_LINE)
+
+# az's columns carry no metal, and col comes in on li, to keep col's metal away from ng
 box("li", COL - 0.165, SWITCHES + AZ_W / 2 - 0.165, column, SWITCHES + AZ_W / 2 + 0.165)
 square("mcon", COL, SWITCHES + AZ_W / 2, 0.17)
 via1(COL, SWITCHES + AZ_W / 2)
 box("li", held - 0.115, SWITCHES + 0.1, held + 0.115, SWITCHES + AZ_W + 0.45)
 square("mcon", held, SWITCHES + AZ_W + 0.25, 0.17)
-# vss strip between the col track and the rising ng
+box("met1", held - 0.145, SWITCHES + AZ_W + 0.1, held + 0.145, NG_RUN)
 box("met1", column + 0.03, SWITCHES - 0.2, column + 0.32, UNITS + 0.3)
-ng_columns = [held]
+
+risers = []
 left, gate, right = upright(DUMMY_X, SWITCHES, DUMMY_W, SWITCH_L)
 poly_contact(gate, SWITCHES - 0.55)
-ng_columns += [left, right]
+risers += [left, right]
 left, gate, right = upright(REF_X, SWITCHES, REF_W, SWITCH_L)
 poly_contact(gate, SWITCHES - 0.55)
 via1(IBIAS, SWITCHES + REF_W / 2)
-ng_columns.append(left)
-for x in ng_columns[1:]:
+risers.append(left)
+for x in risers:
     box("met1", x - 0.145, SWITCHES + 0.1, x + 0.145, NG_RUN)
-box("met1", held - 0.145, SWITCHES + AZ_W + 0.1, held + 0.145, NG_RUN)
 box("met1", held - 0.145, NG_RUN - 0.145, NG + 0.16, NG_RUN + 0.145)
 via1(NG, NG_RUN)
+
 for y in (AZ_LINE, AZHOLD_LINE):
     box("met3", 0.1, y - 0.2, 19.9, y + 0.2)
-
-def plate(y, opening=None):
-    """vss met1 over a unit's gate, clear of its straps, with a slot for a gate line up to x = opening"""
-    half = UNIT_L / 2 + SD / 2 - 0.32
-    if opening is None:
-        box("met1", 0.1, y - half, 17.7, y + half)
-    else:
-        box("met1", 0.1, y - half, 17.7, y - 0.3)
-        box("met1", 0.1, y + 0.3, 17.7, y + half)
-        box("met1", opening + 0.3, y - 0.3, 17.7, y + 0.3)
-        via1(VSS, snap(y + (0.3 + half) / 2))
-    via1(VSS, snap(y - (0.3 + half) / 2))
-
 
 # unit row in common centroid, dummies at the ends; output gates on ng at the
 # right end, reference gates on ibias at the left

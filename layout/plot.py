@@ -22,7 +22,7 @@ LAYERS = [
     ((89, 44), "capm", "#f0c040"),
     ((71, 20), "met4", "#707070"),
 ]
-REGIONS = [("sink", 275, 367.3), ("switches", 265, 275), ("Cr and Cs, R S S R R S S R\nwith a dummy at each end", 93.5, 265),
+REGIONS = [("sink with its Zero switches", 275, None), ("switches", 265, 275), ("Cr and Cs, R S S R R S S R\nwith a dummy at each end", 93.5, 265),
            ("buffers", 0, 93.5)]
 
 cell = gdstk.read_gds(source).top_level()[0]
@@ -37,6 +37,7 @@ for (layer, datatype), name, colour in LAYERS:
     axes.add_collection(PolyCollection(shapes, facecolors=colour, edgecolors="none",
                                        alpha=alpha, label=name))
 for text, low, high in REGIONS:
+    high = length if high is None else high
     axes.text(length - (low + high) / 2, -1.5, text, ha="center", va="top", fontsize=7)
 axes.set_xlim(-2, length + 2)
 axes.set_ylim(-7, 21)
