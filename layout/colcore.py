@@ -21,8 +21,8 @@ COL, NO, NR1, IBIAS, VBP, VCN, NG = 2.44, 5.0, 7.0, 9.0, 10.0, 11.0, 18.175
 # sink sizes
 UNIT_W, UNIT_L = 16, 2.5
 UNIT_ROW = "DOOROROOD"
-REF_CASCODE = (16, 4, 2)  # finger width, length, fingers
-OUT_CASCODE = (16, 4, 5)
+REF_CASCODE = (16, 1, 1)  # finger width, length, fingers
+OUT_CASCODE = (8, 1, 5)
 AZ_W, DUMMY_W, REF_W, SWITCH_L = 0.84, 0.42, 0.84, 0.15
 INV_N_W, INV_P_W, INV_L = 0.42, 0.84, 0.15
 
