@@ -300,10 +300,12 @@ def swing(folder):
     report("reach_mv", reach * 1e3)
     if reach < 0.9 * SWING:
         raise measure.MeasureError(f"the largest row inside the swing reaches only {reach * 1e3:.0f} mV")
-    half_gain = half.gain(dark)
-    top_gain = top.gain(dark)
+    half_gain = half.gain()
+    top_gain = top.gain()
     report("gain_half_swing", half_gain)
     report("gain_full_swing", top_gain)
+    report("gain_half_swing_dark", half.gain(dark))
+    report("gain_full_swing_dark", top.gain(dark))
     report("compression_pct", 100 * (1 - top_gain / half_gain))
 
 

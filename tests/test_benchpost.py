@@ -576,9 +576,14 @@ def test_swing_compression(tmp_path, capsys):
     large = [large_row(level, top_gain) for level in (0.20, 0.28, 0.33, 0.38)]
     swing_file(tmp_path, large)
     values = run_bench(benchpost.swing, tmp_path, capsys)
-    assert values["gain_half_swing"] == pytest.approx(SMALL_GAIN, rel=1e-5)
-    assert values["gain_full_swing"] == pytest.approx(top_gain, rel=1e-5)
-    assert values["compression_pct"] == pytest.approx(20.0, rel=1e-4)
+    half = (SWING_SMALL.vs - SWING_SMALL.vr) / SWING_SMALL.step
+    top = large[-1]
+    full = (top.vs - top.vr) / top.step
+    assert values["gain_half_swing"] == pytest.approx(half, rel=1e-5)
+    assert values["gain_full_swing"] == pytest.approx(full, rel=1e-5)
+    assert values["gain_half_swing_dark"] == pytest.approx(SMALL_GAIN, rel=1e-5)
+    assert values["gain_full_swing_dark"] == pytest.approx(top_gain, rel=1e-5)
+    assert values["compression_pct"] == pytest.approx(100 * (1 - full / half), rel=1e-4)
     assert values["reach_mv"] == pytest.approx(380.0, rel=1e-5)
     assert values["reset_offset_mv"] == pytest.approx(20.0, rel=1e-5)
 
@@ -590,9 +595,10 @@ def test_swing_picks_highest_row_inside(tmp_path, capsys):
     gains = (19.0, 17.0, 18.0, 14.0)
     swing_file(tmp_path, [large_row(level, gain) for level, gain in zip(levels, gains)])
     values = run_bench(benchpost.swing, tmp_path, capsys)
+    top = large_row(0.38, 17.0)
     assert values["reach_mv"] == pytest.approx(380.0, rel=1e-5)
-    assert values["gain_full_swing"] == pytest.approx(17.0, rel=1e-5)
-    assert values["compression_pct"] == pytest.approx(100 * (1 - 17.0 / SMALL_GAIN), rel=1e-4)
+    assert values["gain_full_swing_dark"] == pytest.approx(17.0, rel=1e-5)
+    assert values["gain_full_swing"] == pytest.approx((top.vs - top.vr) / top.step, rel=1e-5)
 
 
 def test_swing_every_row_above_swing(tmp_path, capsys):
