@@ -678,3 +678,102 @@ corners' 29.1 MOhm, and the open item quotes both. There the units' drain sits a
 0.25 V, so the cascode has 0.097 V (about 3 Ut at 85 C) and a gds of 3.0 uS
 against 61 uS of gm and gmbs. With 0.81 uS from the five units that gives
 about 26 MOhm.
+
+## Gain read before the transfer edge
+
+Since the first cut the column and ratio benches judged the lit row's CDS
+output over its fd step, each less a dark row's, and printed the
+specification's figure beside it. That figure was low, because the level
+before the transfer was read 2 ns before tg crossed half the supply. The tg
+line (buf_4 through the row line) starts to move some 3 ns before that
+crossing and had already lifted fd through the transfer gate's overlap. In a
+``column`` run at ss_cold (core extracted, before the Zero) fd read
+476.063 mV there against 475.517 mV before tg moved, so the dark row's step
+read +0.29 mV where fd in fact rises by 0.25 mV, and the 1 us gain on the
+specification's figure read 13.54 where it is 14.79. The dark reference
+cancelled the constant error, which is why it had hidden it.
+
+The level before the transfer is now read 2 ns before tg first leaves its
+level by 1 % of the supply, looking back from the half-supply crossing over
+20 ns of Clamp s (``benchpost.edge_start``), and the binding gain rows read
+the specification's figure. The same ss_cold run then gave 14.79, and the
+dark-referenced figure 14.69. A known-answer test puts a 10 ns tg edge and a
+feedthrough ramp ahead of the crossing, and a second one a dip of the line
+before it rises.
+
+## Zero loop margin
+
+The first Zero, on the sink as built (80 by 4 um cascode), rang. The
+``zloop`` bench, which breaks the loop at the output units' gates, read 35.6
+deg at 5.29 MHz at tt, 32.4 at ss_cold, 34.5 at ss_hot and 33.5 at ff_hot
+(schematic). The second pole is the cascode's source: 1.18 pF of Cgs against
+58 uS at tt. Sweeps on scratch copies of the sink, with the reference
+cascode kept at the same current density and length, gave these margins at
+tt and ss_cold and these sink resistances at col = 0.25 V:
+
+| Cascode | Margin (deg) | Sink resistance (MOhm) | Note |
+|---|---|---|---|
+| 40 by 4 um | 49.6 / 46.2 | 51 / 63 | |
+| 20 by 4 um | 59.5 / 56.3 | 29 / 35 | units' drain down to 0.08 V |
+| 10 by 4 um | 64.7 / 60.9 | 5 / 8 | cascode squeezed |
+| 40 by 2 um | 62.3 / 58.7 | 48 / 55 | |
+| 20 by 4 um, 15 by 15 um MIM on the gates | 65.9 / 63.4 | | crossing down to 4.7 MHz, slower Zero |
+| 80 by 1 um | 65.4 / 61.6 | 43 / 61 | |
+| 40 by 1 um | 68.7 / 65.1 | 47 / 55 | kept |
+| 20 by 1 um | 70.3 / 67.0 | 38 / 40 | units' drain 0.09 V |
+
+The cascode is 40 by 1 um and the reference cascode 16 by 1 um. The loop
+then has 68.7 deg at 6.04 MHz at tt, 65.1 at ss_cold, 68.1 at ss_hot and
+69.9 at ff_hot, with no hold capacitor, and a Zero of ten clocks leaves the
+dark Vr moving by -0.52 to -0.54 mV per mV of fd shift at tt and -0.70 to
+-0.83 at ss_cold (``dark``, schematic), where it moved by 61 to 64 without
+the Zero. With the old cascode the same Zero put the gain ratio at 13.13 at
+ss_cold.
+
+The first cut of the loop bench also read the margin 4 degrees high. Its
+return path, a second sink on col with az closed, had its unit drains at 0 V,
+so those units sat in triode with more gate capacitance and no Miller step. A
+controlled source now makes the return units' drains follow the forward
+units' drains. The return sink's own cascode drain adds about 20 fF on col,
+worth under 1 degree.
+
+## Held outputs when the gates rejoin the reference
+
+When azhold falls in Hold, the reference switch puts the held gates (about
+1 pF, a few mV away from ibias) back on the ibias node. Charge sharing and
+the switch's own charge lift ibias by about 1 mV for some 70 ns, and xp1
+carries that into vbp, which holds both followers' current-source gates and
+recovers in about 200 ns. Both held outputs move together, by 0.41 mV at tt
+and 0.25 mV at ss_cold about 130 ns after shs opens (``column``, schematic),
+and by about 0.7 mV on the extracted core, while Vs - Vr moves by a few uV.
+The first retiming of the sequenced benches failed on it, because the posts
+require the outputs to stay within 0.25 mV over the 200 ns before they are
+read: every sequenced bench now puts its rows 600 ns further apart than before
+the Zero.
+
+## Coupling onto the held gates in the drawn core
+
+The first drawing of the Zero put 0.71 fF of col on ng (Magic, capacitance
+only), because the col track crosses the five output gates on its way to the
+cascode. A vss met1 patch under the col track alone left 0.40 fF through the
+gaps, and col moved to met3 over a met2 shield was worse (0.80 fF), since
+met3's fringe reaches the wide gate poly beyond the shield. What was kept is a
+vss met1 plate over every unit gate (reference and dummies alike, so the row
+stays even), az drawn with li-only columns, col fed to az in li, the az line
+moved below the azhold line, and a vss strip between the col track and ng's
+riser. ng then carries 0.10 fF to col, 0.03 fF to az and 0.11 fF to azhold,
+of 27 fF of wiring.
+
+## Reset pair mismatch in the dark bench
+
+The dark bench measures every reserve at its own corner. The first way tried
+for the reset pair's mismatch was its sensitivity to each device's threshold
+(``delvto`` of 5 mV on Mrst and on the dummy in a transient of Mrst opening
+on the kit's drivers), scaled by the kit's threshold slope for nfet_01v8
+(3.356 mV um over the root of the area). It gave 125 uV on fd at tt, where
+the first cut's 30 darkmc samples had shown about 363 uV. The kit varies
+voff (7 mV um) and the oxide thickness as well as the threshold, and voff
+moves the charge that a switch leaves as it turns off. The bench now runs
+the same opening 30 times with the kit's mismatch on and fixed seeds, and
+takes the spread of fd's frozen step: 373 uV at tt (schematic), in line with
+the older samples.
