@@ -13,14 +13,19 @@ vhigh hi 0 {vdd}
 xdhi hi 0 0 vdd vdd on sky130_fd_sc_hd__buf_2
 xdlo 0 0 0 vdd vdd off sky130_fd_sc_hd__buf_2
 
-* integrating column: reset open, Cs on col, az open, gates held off the reference
+* integrating column: reset open, Cs on col, az open, gates held off the reference.
+* The column's parts are placed here, as in column.spice, so that the gates
+* inside the core are reached by a name that a drawn core also has.
 ibias vdd ibias 1u
-xcol col fd fd_off vcas off on off on off off on ibias vrst vr_out vs_out vdd 0 column
+xpix colp fd vcas off on vdd 0 gmcell
+ccoup colp fd 0.01f
+xrows colp col fd_off vdd 0 colwire
+xcore col ibias vrst off on off off on vr_out vs_out vdd 0 colcore
 vfd fd 0 dc 0.6 ac 1
 * col at vrst and the gates at the Zero level, for the operating point only
 lhold col vhold 1g
 vhold vhold 0 0.3
-lgates xcol.xcore.xsink.ng vgates 1g
+lgates xcore.xsink.ng vgates 1g
 vgates vgates 0 0.4
 rlr vr_out 0 1meg
 rls vs_out 0 1meg
@@ -36,7 +41,10 @@ rnin nin 0 1k
 
 * replica in Zero gives the gates' level
 ibzero vdd ibzero 1u
-xzero czero fdzero fd_off vcas off on off off off on on ibzero vrst vrzero vszero vdd 0 column
+xzpix czerop fdzero vcas off on vdd 0 gmcell
+czcoup czerop fdzero 0.01f
+xzrows czerop czero fd_off vdd 0 colwire
+xzcore czero ibzero vrst off off off on on vrzero vszero vdd 0 colcore
 vfdzero fdzero 0 0.6
 rlrz vrzero 0 1meg
 rlsz vszero 0 1meg
@@ -48,17 +56,17 @@ echo fd_level = $&level
 alter vfd dc = $&level
 alter vfdzero dc = $&level
 op
-let gates = v(xzero.xcore.xsink.ng)
+let gates = v(xzcore.xsink.ng)
 echo gate_level = $&gates
 alter vgates dc = $&gates
 op
 echo col_bias = $&v(col)
-echo gate_bias = $&v(xcol.xcore.xsink.ng)
+set wr_singlescale
+set wr_vecnames
+wrdata noise_gates.txt v(xzcore.xsink.ng) v(xcore.xsink.ng)
 
 * fd admittance, capacitive at 1 MHz
 ac lin 1 1meg 1meg
-set wr_singlescale
-set wr_vecnames
 wrdata noise_fd.txt i(vfd)
 
 * input-referred noise at fd with each device's share

@@ -15,9 +15,14 @@ xdhi hi 0 0 vdd vdd on sky130_fd_sc_hd__buf_2
 xdlo 0 0 0 vdd vdd off sky130_fd_sc_hd__buf_2
 
 * forward path: the column integrating, az open and the gates off the
-* reference, fd at the reset level of the replica
+* reference, fd at the reset level of the replica. The column's parts are placed
+* here, as in column.spice, so that the gates inside the core are reached by a
+* name that a drawn core also has.
 ibias vdd ibias 1u
-xcol col fd fd_off vcas off on off off off off on ibias vrst vr_out vs_out vdd 0 column
+xpix colp fd vcas off on vdd 0 gmcell
+ccoup colp fd 0.01f
+xrows colp col fd_off vdd 0 colwire
+xcore col ibias vrst off off off off on vr_out vs_out vdd 0 colcore
 vfd fd 0 0.6
 rlr vr_out 0 1meg
 rls vs_out 0 1meg
@@ -28,11 +33,11 @@ rls vs_out 0 1meg
 * left at 0 V the units sit in triode with a fifth more gate capacitance and no
 * Miller step, which read 4 degrees of margin too many.
 xret col 0 vbpret on on vdd 0 sink
-ereplica xret.no 0 xcol.xcore.xsink.no 0 1
+ereplica xret.no 0 xcore.xsink.no 0 1
 
 * The gates are reached by their name inside the core, since they are no port.
-lbreak xret.ng xcol.xcore.xsink.ng 1g
-cinj xcol.xcore.xsink.ng src 1
+lbreak xret.ng xcore.xsink.ng 1g
+cinj xcore.xsink.ng src 1
 vsrc src 0 dc 0 ac 1
 
 * replica in reset gives the fd level
@@ -48,10 +53,10 @@ echo fd_level = $&level
 alter vfd dc = $&level
 op
 echo col_zero = $&v(col)
-echo gates_zero = $&v(xcol.xcore.xsink.ng)
+echo gates_zero = $&v(xcore.xsink.ng)
 ac dec 40 1k 10g
 set wr_singlescale
 set wr_vecnames
-wrdata zloop.txt v(xret.ng) v(xcol.xcore.xsink.ng)
+wrdata zloop.txt v(xret.ng) v(xcore.xsink.ng)
 .endc
 .end

@@ -503,8 +503,8 @@ def loop(folder):
 # Zero loop
 
 def zloop(folder):
-    data = measure.read_wrdata(folder / "zloop.txt", ["v(xret.ng)", "v(xcol.xcore.xsink.ng)"])
-    gain = -data["v(xret.ng)"] / data["v(xcol.xcore.xsink.ng)"]
+    data = measure.read_wrdata(folder / "zloop.txt")
+    gain = -inner(data, "v(xret.ng)") / inner(data, "v(xcore.xsink.ng)")
     frequency = data["frequency"]
     report("unity_mhz", measure.unity_gain_frequency(frequency, gain) / 1e6)
     report("phase_margin_deg", measure.phase_margin(frequency, gain))
@@ -579,10 +579,10 @@ NOISE_PARTS = ("pixel", "sink_output", "sink_reference", "followers")
 
 def noise_part(name, core):
     """The part of the column that the transistor at instance path name belongs to."""
-    if name.startswith("xcol.xpix."):
+    if name.startswith("xpix."):
         return "pixel"
-    if name.startswith("xcol.xcore."):
-        nets = core.get(name[len("xcol.xcore."):])
+    if name.startswith("xcore."):
+        nets = core.get(name[len("xcore."):])
         if nets is None:
             raise measure.MeasureError(f"{name} is not a transistor of the core's netlist")
         drain, gate, source = nets[:3]
@@ -590,7 +590,26 @@ def noise_part(name, core):
     return "rest"
 
 
+# the held gates may sit this far from the Zero replica's gates
+GATE_HOLD = 1e-3
+
+
+def inner(data, path):
+    """A vector of a net inside the core, under its schematic name or the drawn core's."""
+    drawn = path.replace(".xsink.", ".xsink_")
+    names = [name for name in dict.fromkeys((path, drawn)) if name in data]
+    if len(names) != 1:
+        raise measure.MeasureError(f"no single vector of {path} or {drawn}")
+    return data[names[0]]
+
+
 def noise(folder):
+    gates = measure.read_wrdata(folder / "noise_gates.txt")
+    zero = inner(gates, "v(xzcore.xsink.ng)")[0]
+    held = inner(gates, "v(xcore.xsink.ng)")[0]
+    report("gate_level", zero)
+    if abs(held - zero) > GATE_HOLD or not 0.1 < zero < 1.0:
+        raise measure.MeasureError(f"the held gates sit at {held:.4f} V, the Zero replica's at {zero:.4f} V")
     spectra = measure.device_noise(folder / "noise.txt")
     library = subcircuits([folder / "run.sp", folder / "cells.spice"])
     core = dict(devices_of("colcore", library))

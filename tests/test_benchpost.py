@@ -983,12 +983,12 @@ xcs x fd vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=1
 """
 # white output noise power of each transistor, by instance path in each netlist
 NOISE_POWER = {"pixel": 1.0, "sink_output": 2.0, "sink_reference": 0.5, "followers": 0.25, "rest": 0.125}
-SCHEMATIC_DEVICES = {"xcol.xpix.xcs": "pixel", "xcol.xcore.xsink.xo1": "sink_output",
-                     "xcol.xcore.xsink.xoc": "sink_output", "xcol.xcore.xsink.xr1": "sink_reference",
-                     "xcol.xcore.xbufr.xf": "followers", "xcol.xcore.xsink.xcd": "rest"}
-EXTRACTED_DEVICES = {"xcol.xpix.xcs": "pixel", "xcol.xcore.x0": "sink_output",
-                     "xcol.xcore.x1": "sink_output", "xcol.xcore.x2": "sink_reference",
-                     "xcol.xcore.x4": "followers", "xcol.xcore.x3": "rest"}
+SCHEMATIC_DEVICES = {"xpix.xcs": "pixel", "xcore.xsink.xo1": "sink_output",
+                     "xcore.xsink.xoc": "sink_output", "xcore.xsink.xr1": "sink_reference",
+                     "xcore.xbufr.xf": "followers", "xcore.xsink.xcd": "rest", "xref.xpix.xcs": "rest"}
+EXTRACTED_DEVICES = {"xpix.xcs": "pixel", "xcore.x0": "sink_output",
+                     "xcore.x1": "sink_output", "xcore.x2": "sink_reference",
+                     "xcore.x4": "followers", "xcore.x3": "rest", "xref.xpix.xcs": "rest"}
 
 
 def noise_spectra_file(path, devices, resistors=0.125, referral=1e-4):
@@ -1016,8 +1016,14 @@ def noise_spectra_file(path, devices, resistors=0.125, referral=1e-4):
     return total * referral
 
 
+def gates_file(path, zero, held, extracted=False):
+    names = ["v(xzcore.xsink_ng)", "v(xcore.xsink_ng)"] if extracted else ["v(xzcore.xsink.ng)", "v(xcore.xsink.ng)"]
+    path.write_text(f"vdd {' '.join(names)}\n1.8 {zero} {held}\n")
+
+
 def noise_folder(folder, capacitance=50e-15, extracted=False):
     devices = EXTRACTED_DEVICES if extracted else SCHEMATIC_DEVICES
+    gates_file(folder / "noise_gates.txt", 0.5059, 0.5059, extracted)
     total = noise_spectra_file(folder / "noise.txt", devices)
     (folder / "cells.spice").write_text(EXTRACTED_CORE if extracted else SCHEMATIC_CORE)
     (folder / "run.sp").write_text(DECK)
@@ -1039,10 +1045,26 @@ def test_noise_shares(tmp_path, capsys, extracted):
     assert values["noise_sink_output_uv"] == pytest.approx(values["noise_uv"] * np.sqrt(2 / total), rel=1e-4)
 
 
+# gates left floating settle far from the Zero replica's, and the bench must not read on
+@pytest.mark.parametrize("held", [0.1, 0.5079])
+def test_noise_with_gates_off_the_zero_level(tmp_path, capsys, held):
+    noise_folder(tmp_path)
+    gates_file(tmp_path / "noise_gates.txt", 0.5059, held)
+    with pytest.raises(MeasureError, match="held gates"):
+        benchpost.noise(tmp_path)
+
+
+def test_noise_without_the_gates(tmp_path, capsys):
+    noise_folder(tmp_path)
+    (tmp_path / "noise_gates.txt").write_text("vdd v(xzcore.xsink.ng) v(xcore.xsink.gates)\n1.8 0.5 0.5\n")
+    with pytest.raises(MeasureError, match="no single vector"):
+        benchpost.noise(tmp_path)
+
+
 def test_noise_shares_swapped_between_parts(tmp_path, capsys):
     devices = dict(SCHEMATIC_DEVICES)
-    devices["xcol.xcore.xsink.xo1"], devices["xcol.xcore.xsink.xr1"] = "sink_reference", "sink_output"
-    devices["xcol.xcore.xsink.xoc"] = "sink_reference"
+    devices["xcore.xsink.xo1"], devices["xcore.xsink.xr1"] = "sink_reference", "sink_output"
+    devices["xcore.xsink.xoc"] = "sink_reference"
     noise_folder(tmp_path)
     noise_spectra_file(tmp_path / "noise.txt", devices)
     values = run_bench(benchpost.noise, tmp_path, capsys)
@@ -1053,7 +1075,7 @@ def test_noise_shares_swapped_between_parts(tmp_path, capsys):
 
 def test_noise_device_missing_from_the_netlist(tmp_path, capsys):
     noise_folder(tmp_path)
-    devices = dict(SCHEMATIC_DEVICES, **{"xcol.xcore.xsink.xo9": "sink_output"})
+    devices = dict(SCHEMATIC_DEVICES, **{"xcore.xsink.xo9": "sink_output"})
     noise_spectra_file(tmp_path / "noise.txt", devices)
     with pytest.raises(MeasureError, match="xo9"):
         benchpost.noise(tmp_path)
@@ -1116,18 +1138,19 @@ def test_noise_without_admittance(tmp_path, capsys):
 
 # Zero loop bench
 
-def zloop_file(path, unity_guess, second):
+def zloop_file(path, unity_guess, second, gates="v(xcore.xsink.ng)"):
     """A loop of an integrator and one more pole, written as the deck writes it."""
     frequency = np.logspace(3, 10, 281)
     loop = unity_guess / (1j * frequency) / (1 + 1j * frequency / second)
     rows = [f"{f:.10e} {-t.real:.10e} {-t.imag:.10e} 1.0 0.0" for f, t in zip(frequency, loop)]
-    header = "frequency v(xret.ng) v(xret.ng) v(xcol.xcore.xsink.ng) v(xcol.xcore.xsink.ng)"
+    header = f"frequency v(xret.ng) v(xret.ng) {gates} {gates}"
     path.write_text("\n".join([header] + rows) + "\n")
 
 
 @pytest.mark.parametrize("second", [4e6, 20e6])
-def test_zloop_margin_of_integrator_and_pole(tmp_path, capsys, second):
-    zloop_file(tmp_path / "zloop.txt", 5e6, second)
+@pytest.mark.parametrize("gates", ["v(xcore.xsink.ng)", "v(xcore.xsink_ng)"], ids=["schematic", "drawn"])
+def test_zloop_margin_of_integrator_and_pole(tmp_path, capsys, second, gates):
+    zloop_file(tmp_path / "zloop.txt", 5e6, second, gates)
     values = run_bench(benchpost.zloop, tmp_path, capsys)
     squared = second ** 2 / 2 * (np.sqrt(1 + 4 * 5e6 ** 2 / second ** 2) - 1)
     unity = np.sqrt(squared)
@@ -1136,5 +1159,5 @@ def test_zloop_margin_of_integrator_and_pole(tmp_path, capsys, second):
 
 
 def test_zloop_without_return_node(tmp_path, capsys):
-    (tmp_path / "zloop.txt").write_text("frequency v(xcol.xcore.xsink.ng) v(xcol.xcore.xsink.ng)\n1e3 1 0\n")
+    (tmp_path / "zloop.txt").write_text("frequency v(xcore.xsink.ng) v(xcore.xsink.ng)\n1e3 1 0\n")
     assert benchpost.main(["zloop", "--folder", str(tmp_path)]) != 0
