@@ -5,19 +5,39 @@ integrates on Ctot for the window Tch + d and the follower passes on with
 gain Asf. Two things bend the ramp: the column conductance G of the sink,
 the selected pixel and the unselected rows, and the col to fd coupling Cc,
 which moves fd by Cc / Cfd for every volt on col and so acts as a second
-conductance gm * Cc / Cfd. With both lumped in Gt the held output is
+conductance gm * Cc / Cfd. With both lumped in Gt the row's signal is
 
     Vout = Asf * gm * step / Gt * (1 - exp(-Gt * (Tch + d) / Ctot))
 
 which is Asf * gm * step * (Tch + d) / Ctot while Gt * Tch is small against
-Ctot. Over the whole swing the model integrates the same charge balance
+Ctot.
 
-    Ctot(V) dV/dt = I(fd drop - Cc / Cfd * (V - vrst)) + leak(V)
+After Reset the Zero ties col to the sink's gates, so the sink takes the
+pixel's current at the fd level frozen when Mrst opened (a drop dz below the
+reset level), and the gates hold that level through both windows. Each
+window starts from vrst after its clamp and integrates
 
-with the pixel current I against fd, the column's leak against col and Ctot
-against col taken as curves, for a lit and a dark row, and takes the
-difference. The pixel curve sets the nonlinearity. Noise is the
-input-referred spectrum at fd weighted by the sinc of each window and the
+    Ctot(V) dV/dt = i0 + I(drop(t) - Cc / Cfd * (V - vrst)) - I(dz)
+                    + leak(V) - s * t
+
+with t from the start of the reset window. I is the pixel's net current
+into col at vrst against the fd drop below its reset level, leak the change
+of the column's current as col rises from vrst, Ctot(V) the capacitance on
+col, i0 what the column leaves at vrst once the Zero has balanced the
+pixel, and s the drift of the held sink current as its gates droop. fd
+droops at the rate r, so drop(t) = dw + r * t in the reset window, with dw
+its drop when the window opens. The signal window opens T0 = Tch + 21
+clocks later. The row reads its fd step over the 16 clocks of Transfer and
+Settle, so fd sits lower there by the step and by the droop of the other
+T0 - 16 clocks: drop(t) = dw + step + r * (t - 16 clocks). Without the Zero
+the sink stays on its reference and the pixel current is integrated as it
+is, so a frozen fd error reaches both windows as gm * dz.
+
+The row's Vs - Vr is Asf times the difference of the two windows' ends,
+and its gain on the specification's definition is Vs - Vr over the step.
+A dark row (step 0) gives the black level, which the droops make. The
+pixel curve sets the nonlinearity. Noise is the input-referred spectrum at
+fd, with the sink's gates held, weighted by the sinc of each window and the
 CDS difference of two windows T0 apart.
 """
 
@@ -38,9 +58,12 @@ SWING = 0.4
 # clocks from the start of Integrate r to the start of Integrate s beyond Tch:
 # one of gap, four of Clamp s, twelve of Transfer and four of Settle
 CDS_CLOCKS = 21
+# clocks between the two fd reads of a row's step: Transfer and Settle
+READ_CLOCKS = 16
 
 REQUIRED = ("gm", "conductance", "ctot", "asf", "offset", "cc", "cfd")
-TABLES = (("fd_drop", "current"), ("col_level", "col_current"), ("cap_level", "capacitance"))
+TABLES = (("fd_drop", "current"), ("col_level", "col_current"), ("held_level", "held_current"),
+          ("cap_level", "capacitance"))
 
 
 class ModelError(ValueError):
@@ -76,24 +99,38 @@ class Column:
     offset: float             # effective window offset d
     cc: float                 # col to fd coupling
     cfd: float                # fd capacitance, Cc included
-    fd_offset: float = 0.0    # fd below its reset level when the windows start
+    fd_offset: float = 0.0    # fd below its reset level when the reset window opens
+    zero: bool = True         # the sink's gates hold the Zero's balance, else their reference
+    zero_offset: float = 0.0  # fd below its reset level while the Zero samples
+    zero_current: float = 0.0  # net current into col at vrst that the Zero leaves
+    fd_droop: float = 0.0     # fall of fd with Mrst off, V/s
+    held_conductance: float = 0.0  # what the held gates add to col, following it
+    sink_droop: float = 0.0   # rise of the held sink current, A/s
+    held_offset: float = 0.0  # step of each held level as its sample switch opens
     # net current into col at vrst against the fd drop below the reset level
     fd_drop: tuple = ()
     current: tuple = ()
     # net current into col against col, fd at its reset level
     col_level: tuple = ()
     col_current: tuple = ()
+    # change of the net current into col from the held gates as they follow col
+    held_level: tuple = ()
+    held_current: tuple = ()
     # integrated capacitance against col
     cap_level: tuple = ()
     capacitance: tuple = ()
 
     def __post_init__(self):
-        for name in ("gm", "conductance", "ctot", "asf", "offset", "cc", "cfd", "fd_offset"):
+        for name in ("gm", "conductance", "ctot", "asf", "offset", "cc", "cfd", "fd_offset",
+                     "zero_offset", "zero_current", "held_conductance", "fd_droop", "sink_droop",
+                     "held_offset"):
             object.__setattr__(self, name, _number(name, getattr(self, name)))
+        if not isinstance(self.zero, bool):
+            raise ModelError(f"parameter zero is not true or false: {self.zero!r}")
         for name in ("gm", "ctot", "asf", "cfd"):
             if getattr(self, name) <= 0:
                 raise ModelError(f"parameter {name} must be positive, got {getattr(self, name):.4g}")
-        for name in ("conductance", "cc"):
+        for name in ("conductance", "cc", "held_conductance"):
             if getattr(self, name) < 0:
                 raise ModelError(f"parameter {name} must not be negative, got {getattr(self, name):.4g}")
         for x_name, y_name in TABLES:
@@ -166,10 +203,34 @@ class Column:
         return float(np.interp(level, self.col_level, self.col_current)
                      - np.interp(VRST, self.col_level, self.col_current))
 
+    def held(self, level):
+        """Change of the net current into col from the held gates as col rises from vrst to level."""
+        if not self.held_level:
+            return -self.held_conductance * (level - VRST)
+        if level < self.held_level[0] or level > self.held_level[-1]:
+            raise ModelError(f"col at {level:.3g} V is outside the held gates' curve")
+        return float(np.interp(level, self.held_level, self.held_current)
+                     - np.interp(VRST, self.held_level, self.held_current))
+
     def capacitance_at(self, level):
         if not self.cap_level:
             return self.ctot
         return float(np.interp(level, self.cap_level, self.capacitance))
+
+    def balance(self):
+        """Current that the sink takes beyond the pixel curve's own at vrst."""
+        if not self.zero:
+            return 0.0
+        return self.pixel_current(self.zero_offset) - self.zero_current
+
+    def net_current(self, time, drop, level, balance=None):
+        """Net current into col at level, time after the reset window opens, fd dropped by drop."""
+        balance = self.balance() if balance is None else balance
+        coupled = drop - self.cc / self.cfd * (level - VRST)
+        current = self.pixel_current(coupled) - balance + self.leak(level)
+        if self.zero:
+            current += self.held(level) - self.sink_droop * time
+        return current
 
     def transconductance(self, step=0.0):
         """Secant gm of the pixel over an fd drop of step from the window's start."""
@@ -183,45 +244,79 @@ class Column:
 
     # transfer
 
-    def ramp(self, tch, step, points=100):
-        """col at the end of a window of tch, from vrst, with fd dropped by step.
+    def window(self, tch, start, drop, points=100):
+        """col at the end of a window of tch that opens at start from vrst, fd dropped by drop then.
 
-        Ctot(V) dV/dt = I(fd drop - Cc/Cfd (V - vrst)) + leak(V), by RK4.
+        Ctot(V) dV/dt = i0 + I(drop + r t - Cc/Cfd (V - vrst)) - I(dz) + leak(V) - s t, by RK4.
         """
-        window = tch + self.offset
-        if window <= 0:
+        length = tch + self.offset
+        if length <= 0:
             raise ModelError(f"window of {tch * 1e9:.4g} ns is shorter than the offset")
-        coupling = self.cc / self.cfd
-        drop = self.fd_offset + step
+        balance = self.balance()
 
-        def slope(level):
-            current = self.pixel_current(drop - coupling * (level - VRST)) + self.leak(level)
-            return current / self.capacitance_at(level)
+        def slope(time, level):
+            fd = drop + self.fd_droop * (time - start)
+            return self.net_current(time, fd, level, balance) / self.capacitance_at(level)
 
-        dt = window / points
-        level = VRST
+        dt = length / points
+        time, level = start, VRST
         for _ in range(points):
-            k1 = slope(level)
-            k2 = slope(level + 0.5 * dt * k1)
-            k3 = slope(level + 0.5 * dt * k2)
-            k4 = slope(level + dt * k3)
+            k1 = slope(time, level)
+            k2 = slope(time + 0.5 * dt, level + 0.5 * dt * k1)
+            k3 = slope(time + 0.5 * dt, level + 0.5 * dt * k2)
+            k4 = slope(time + dt, level + dt * k3)
             level += dt * (k1 + 2 * k2 + 2 * k3 + k4) / 6
+            time += dt
         return level
 
-    def output(self, tch, step):
-        """Held Vs - Vr at the ADC load of a row with fd step, less that of a dark row."""
-        return self.asf * (self.ramp(tch, step) - self.ramp(tch, 0.0))
+    def reset_level(self, tch):
+        """col at the end of the reset window."""
+        return self.window(tch, 0.0, self.fd_offset)
 
-    def gain(self, tch, step=1e-3):
-        """CDS gain (Vs - Vr) / step at the ADC load, the dark row's levels taken off."""
+    def signal_level(self, tch, step):
+        """col at the end of the signal window of a row whose fd step, as the row reads it, is step."""
+        spacing = tch + CDS_CLOCKS * CLOCK
+        unread = self.fd_droop * (spacing - READ_CLOCKS * CLOCK)
+        return self.window(tch, spacing, self.fd_offset + step + unread)
+
+    def held_levels(self, tch, step):
+        """Vr and Vs on Cr and Cs less vrst, of a row with fd step."""
+        return (self.reset_level(tch) - VRST + self.held_offset,
+                self.signal_level(tch, step) - VRST + self.held_offset)
+
+    def cds(self, tch, step):
+        """Vs - Vr at the ADC load of a row with fd step."""
+        return self.asf * (self.signal_level(tch, step) - self.reset_level(tch))
+
+    def black_level(self, tch):
+        """Vs - Vr at the ADC load of a row whose fd does not step."""
+        return self.cds(tch, 0.0)
+
+    def output(self, tch, step):
+        """The row's signal: Vs - Vr at the ADC load less the black level."""
+        return self.asf * (self.signal_level(tch, step) - self.signal_level(tch, 0.0))
+
+    def gain(self, tch, step):
+        """(Vs - Vr) / step at the ADC load, the specification's gain of a row with fd step."""
         if step <= 0:
             raise ModelError("the fd step must be positive")
-        return self.output(tch, step) / step
+        return self.cds(tch, step) / step
+
+    def dark_gain(self, tch, step=1e-3, dark_step=0.0):
+        """Gain with a dark row's Vs - Vr and fd step taken off those of the lit row."""
+        if step <= dark_step:
+            raise ModelError("the fd step must exceed the dark row's")
+        spacing = self.asf * (self.signal_level(tch, step) - self.signal_level(tch, dark_step))
+        return spacing / (step - dark_step)
+
+    def total_conductance(self):
+        """Gt: the column's conductance, the held gates' share and the coupling's."""
+        return self.conductance + (self.held_conductance if self.zero else 0.0) + self.feedback()
 
     def linear_gain(self, tch):
         """Asf gm / Gt (1 - exp(-Gt (Tch + d) / Ctot)), the small-signal transfer."""
         window = tch + self.offset
-        total = self.conductance + self.feedback()
+        total = self.total_conductance()
         if total * window < 1e-9 * self.ctot:
             return self.asf * self.gm * window / self.ctot
         return self.asf * self.gm / total * -math.expm1(-total * window / self.ctot)
@@ -231,7 +326,7 @@ class Column:
         return self.asf * self.gm * tch / self.ctot
 
     def full_scale_step(self, tch, swing=SWING):
-        """fd step that brings the held output to the swing."""
+        """fd step that brings the row's signal to the swing."""
         # grow the step from well below the small-signal estimate, since the
         # pixel current rises faster than linearly with a large fd drop
         low, high = 0.0, 0.25 * swing / self.linear_gain(tch)
@@ -241,7 +336,7 @@ class Column:
             low, high = high, 1.2 * high
         else:
             raise ModelError(f"no fd step reaches the swing at {tch * 1e9:.0f} ns")
-        for _ in range(50):
+        for _ in range(40):
             middle = 0.5 * (low + high)
             if self.output(tch, middle) < swing:
                 low = middle

@@ -7,7 +7,8 @@ import numpy as np
 import pytest
 
 from discas import modelbench
-from discas.model import CLOCK, ELECTRON, Column, ModelError, Noise, cds_transfer, photon_transfer
+from discas.model import (CDS_CLOCKS, CLOCK, ELECTRON, READ_CLOCKS, VRST, Column, ModelError, Noise,
+                          cds_transfer, photon_transfer)
 
 GM = 40e-6
 CTOT = 2e-12
@@ -41,7 +42,7 @@ def test_ideal_integrator_returns_gm_tch_over_cs():
 
 
 def test_follower_gain_scales_the_output():
-    assert ideal(asf=0.9).gain(1e-6) == pytest.approx(18.0, rel=1e-9)
+    assert ideal(asf=0.9).gain(1e-6, 1e-3) == pytest.approx(18.0, rel=1e-9)
 
 
 def test_tables_with_no_conductance_or_coupling_reduce_to_the_ideal():
@@ -55,9 +56,9 @@ def test_output_resistance_bends_the_ramp_as_the_closed_form():
     column = ideal(conductance=conductance)
     tch = 4e-6
     expected = GM / conductance * -math.expm1(-conductance * tch / CTOT)
-    assert column.gain(tch) == pytest.approx(expected, rel=1e-6)
+    assert column.gain(tch, 1e-3) == pytest.approx(expected, rel=1e-6)
     assert column.linear_gain(tch) == pytest.approx(expected, rel=1e-9)
-    assert column.gain(tch) < column.ideal_gain(tch)
+    assert column.gain(tch, 1e-3) < column.ideal_gain(tch)
 
 
 def test_col_to_fd_coupling_acts_as_a_conductance():
@@ -75,8 +76,9 @@ def test_col_to_fd_coupling_acts_as_a_conductance():
 
 def test_window_offset_lengthens_the_window():
     column = ideal(offset=10e-9)
-    assert column.gain(250e-9) == pytest.approx(ideal().gain(250e-9) * 260 / 250, rel=1e-9)
-    assert ideal(offset=-10e-9).gain(250e-9) == pytest.approx(ideal().gain(250e-9) * 240 / 250, rel=1e-9)
+    assert column.gain(250e-9, 1e-3) == pytest.approx(ideal().gain(250e-9, 1e-3) * 260 / 250, rel=1e-9)
+    assert ideal(offset=-10e-9).gain(250e-9, 1e-3) == pytest.approx(ideal().gain(250e-9, 1e-3) * 240 / 250,
+                                                                   rel=1e-9)
 
 
 def test_secant_transconductance_sets_the_nonlinearity():
@@ -92,6 +94,64 @@ def test_dark_current_cancels_in_the_cds_gain():
     drop = np.linspace(-0.01, 0.1, 111)
     column = linear_tables(fd_drop=tuple(drop), current=tuple(GM * drop + 20e-9))
     assert column.gain(1e-6, 2e-3) == pytest.approx(column.ideal_gain(1e-6), rel=1e-6)
+
+
+def test_held_gates_following_col_act_as_a_conductance_only_with_the_zero():
+    conductance = 30e-9
+    held = ideal(held_conductance=conductance)
+    assert held.gain(4e-6, 1e-3) == pytest.approx(ideal(conductance=conductance).gain(4e-6, 1e-3), rel=1e-9)
+    assert held.linear_gain(4e-6) == pytest.approx(ideal(conductance=conductance).linear_gain(4e-6), rel=1e-12)
+    assert held.replace(zero=False).gain(4e-6, 1e-3) == pytest.approx(ideal().gain(4e-6, 1e-3), rel=1e-9)
+
+
+# Zero and the dark row
+
+def test_zero_holds_the_dark_row_against_a_frozen_fd_error():
+    tch = 4e-6
+    frozen = 2e-3
+    # fd frozen 2 mV low when Mrst opens, and still there when the windows open
+    shifted = ideal(fd_offset=frozen, zero_offset=frozen)
+    assert shifted.held_levels(tch, 0.0) == pytest.approx((0.0, 0.0), abs=1e-12)
+    assert shifted.held_levels(tch, 0.0) == pytest.approx(ideal().held_levels(tch, 0.0), abs=1e-12)
+    # without the Zero the sink stays on its reference and both levels carry gm dz Tch / Ctot
+    unzeroed = shifted.replace(zero=False)
+    assert unzeroed.held_levels(tch, 0.0) == pytest.approx((0.16, 0.16), rel=1e-9)
+    # CDS takes it off the gain either way
+    assert unzeroed.gain(tch, 1e-3) == pytest.approx(shifted.gain(tch, 1e-3), rel=1e-9)
+
+
+def test_zero_current_raises_both_levels_and_cancels():
+    column = ideal(zero_current=5e-9, held_offset=-1e-3)
+    vr, vs = column.held_levels(1e-6, 0.0)
+    assert vr == pytest.approx(5e-9 * 1e-6 / CTOT - 1e-3, rel=1e-9)
+    assert vs == pytest.approx(vr, rel=1e-9)
+    assert column.black_level(1e-6) == pytest.approx(0.0, abs=1e-12)
+    assert column.gain(1e-6, 1e-3) == pytest.approx(20.0, rel=1e-9)
+
+
+def test_fd_droop_between_the_windows_is_the_black_level():
+    droop = 50.0    # V/s, 50 uV/us
+    tch = 4e-6
+    column = ideal(fd_droop=droop)
+    # the signal window sees fd lower by the droop of the T0 - 16 clocks that the step leaves out
+    unread = droop * (tch + (CDS_CLOCKS - READ_CLOCKS) * CLOCK)
+    black = GM * unread * tch / CTOT
+    assert column.black_level(tch) == pytest.approx(black, rel=1e-6)
+    assert column.black_level(tch) == pytest.approx(16.5e-3, rel=1e-6)
+    step = 4e-3
+    assert column.gain(tch, step) == pytest.approx(column.dark_gain(tch, step) + black / step, rel=1e-6)
+    assert column.dark_gain(tch, step) == pytest.approx(column.ideal_gain(tch), rel=1e-6)
+    # a dark row whose fd reads a step of its own is referred to it
+    assert column.dark_gain(tch, step, -0.3e-3) == pytest.approx(column.ideal_gain(tch), rel=1e-6)
+
+
+def test_sink_droop_lowers_the_signal_window():
+    droop = 0.2e-9 / 1e-6    # the held sink current rises by 0.2 nA/us
+    tch = 1e-6
+    column = ideal(sink_droop=droop)
+    spacing = tch + CDS_CLOCKS * CLOCK
+    assert column.black_level(tch) == pytest.approx(-droop * spacing * tch / CTOT, rel=1e-6)
+    assert column.replace(zero=False).black_level(tch) == pytest.approx(0.0, abs=1e-12)
 
 
 def test_step_outside_the_pixel_curve_fails():
@@ -154,7 +214,8 @@ def test_missing_parameter_fails_by_name():
 
 
 @pytest.mark.parametrize("name, value", [("gm", "40u"), ("ctot", float("nan")), ("ctot", -1e-12),
-                                         ("asf", None), ("cc", -1e-18)])
+                                         ("asf", None), ("cc", -1e-18), ("zero", "yes"),
+                                         ("fd_droop", "fast"), ("held_conductance", -1e-9)])
 def test_garbled_parameter_fails(name, value):
     values = dict(gm=GM, conductance=0.0, ctot=CTOT, asf=1.0, offset=0.0, cc=0.0, cfd=CFD)
     values[name] = value
@@ -200,6 +261,18 @@ def test_ramp_returns_ctot_and_offset(ctot, offset):
     found_ctot, found_offset = modelbench.ramp(*outputs, conductance)
     assert found_ctot == pytest.approx(ctot, rel=1e-6)
     assert found_offset == pytest.approx(offset, abs=1e-12)
+
+
+@pytest.mark.parametrize("current, held", [(12e-9, -0.9e-3), (-3e-9, 0.4e-3)])
+def test_zero_residual_returns_current_and_held_step(current, held):
+    column = linear_tables(fd_offset=1e-3, zero_offset=0.9e-3, fd_droop=50.0, sink_droop=-1e-4)
+    known = column.replace(zero_current=current)
+    starts = np.subtract(modelbench.WINDOW_OPEN, modelbench.WINDOW_OPEN[0])
+    dark = [known.window(length, start, known.fd_offset + known.fd_droop * start) - VRST + held
+            for length, start in zip(modelbench.WINDOWS, starts)]
+    found = modelbench.zero_residual(column, dark)
+    assert found.zero_current == pytest.approx(current, rel=1e-4)
+    assert found.held_offset == pytest.approx(held, rel=1e-4)
 
 
 def test_ramp_that_does_not_grow_fails():

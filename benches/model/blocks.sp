@@ -17,44 +17,72 @@ xdlo 0 0 0 vdd vdd off sky130_fd_sc_hd__buf_2
 ibref vdd ibref 1u
 xref cref fdref fd_off vcas on off off off off off off ibref vrst vrref vsref vdd 0 column
 
-* integrating on Cr, col and fd driven: pixel and sink currents, admittances,
-* follower transfer through the closed sample switch
+* replica in Zero gives the level at which the sink's gates hold the pixel's current
+ibzero vdd ibzero 1u
+xzero czero fdzero fd_off vcas off on off off off on on ibzero vrst vrzero vszero vdd 0 column
+vfdzero fdzero 0 0.6
+
+* integrating on Cr with the gates held off the reference, col and fd driven:
+* pixel and sink currents, admittances, follower transfer through the closed
+* sample switch. The inductor holds the gates at the Zero level in the sweeps
+* and leaves them free in .ac, as they are once az opens.
 ibg vdd ibg 1u
-xg colg fdg fd_off vcas off on on off off off off ibg vrst vrg vsg vdd 0 column
+xg colg fdg fd_off vcas off on on off off off on ibg vrst vrg vsg vdd 0 column
 vcol colg 0 dc 0.3 ac 0
 vfd fdg 0 dc 0.6 ac 0
+lgates xg.xcore.xsink.ng vgates 1g
+vgates vgates 0 0.4
 
-* integrating on Cr with col free, for the noise spectra; the inductor holds
-* col at vrst for the operating point only
+* the same with col free, for the noise spectra; the inductors hold col at
+* vrst and the gates at the Zero level for the operating point only
 ibn vdd ibn 1u
-xn coln fdn fd_off vcas off on on off off off off ibn vrst vrn vsn vdd 0 column
+xn coln fdn fd_off vcas off on on off off off on ibn vrst vrn vsn vdd 0 column
 vfdn fdn 0 dc 0.6 ac 1
 lhold coln vhold 1g
 vhold vhold 0 0.3
+lgatesn xn.xcore.xsink.ng vgates 1g
 
 .control
 op
 let fd_level = v(fdref)
 echo fd_level = $&fd_level
+let fd_low = fd_level - 0.16
+let fd_high = fd_level + 0.01
+set fd_sweep = ( $&fd_low $&fd_high )
 alter vfd dc = $&fd_level
 alter vfdn dc = $&fd_level
+alter vfdzero dc = $&fd_level
+op
+let gate_level = v(xzero.xcore.xsink.ng)
+echo gate_level = $&gate_level
+echo zero_level = $&v(czero)
+let gate_low = gate_level - 0.002
+let gate_high = gate_level + 0.002
+set gates = $&gate_level
+set gate_sweep = ( $&gate_low $&gate_high )
+alter vgates dc = $gates
 set wr_singlescale
 set wr_vecnames
 
+* sink current against its held gates, col at vrst
+dc vgates $gate_sweep[1] $gate_sweep[2] 0.001
+wrdata model_gates.txt i(vcol)
+alter vgates dc = $gates
+
 * pixel current against fd, col at vrst
-let fd_low = fd_level - 0.16
-let fd_high = fd_level + 0.01
-dc vfd $&fd_low $&fd_high 0.001
+dc vfd $fd_sweep[1] $fd_sweep[2] 0.001
 wrdata model_fd.txt i(vcol)
 
-* column current and follower output against col, fd at its reset level
+* column current, follower output and the sink units' drains against col, fd
+* at its reset level
 dc vcol 0.2 1.0 0.005
-wrdata model_col.txt i(vcol) v(vrg)
+wrdata model_col.txt i(vcol) v(vrg) v(xg.xcore.xsink.no)
 
-* col admittance and col to fd coupling, then fd admittance
+* col admittance, col to fd coupling and the held gates following the units'
+* drains, then fd admittance
 alter vcol acmag = 1
 ac lin 1 1meg 1meg
-wrdata model_col_ac.txt i(vcol) i(vfd)
+wrdata model_col_ac.txt i(vcol) i(vfd) v(xg.xcore.xsink.ng) v(xg.xcore.xsink.no)
 
 * col capacitance over the swing, since the junctions on col shrink as it rises
 foreach level 0.3 0.35 0.4 0.45 0.5 0.55 0.6 0.65 0.7 0.75 0.8

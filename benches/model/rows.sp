@@ -10,25 +10,26 @@
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
 vstart start_s 0 pwl(0 0 100n 0 101n {vdd} 125n {vdd} 126n 0
-+ 2700n 0 2701n {vdd} 2725n {vdd} 2726n 0 5300n 0 5301n {vdd} 5325n {vdd} 5326n 0
-+ 9400n 0 9401n {vdd} 9425n {vdd} 9426n 0 13500n 0 13501n {vdd} 13525n {vdd} 13526n 0
-+ 23600n 0 23601n {vdd} 23625n {vdd} 23626n 0)
++ 2300n 0 2301n {vdd} 2325n {vdd} 2326n 0 4900n 0 4901n {vdd} 4925n {vdd} 4926n 0
++ 7500n 0 7501n {vdd} 7525n {vdd} 7526n 0 11600n 0 11601n {vdd} 11625n {vdd} 11626n 0
++ 15700n 0 15701n {vdd} 15725n {vdd} 15726n 0 25800n 0 25801n {vdd} 25825n {vdd} 25826n 0)
 
-* tch = 10, 40, then 160
-vt7 t7 0 pwl(0 0 13300n 0 13301n {vdd})
+* tch = 4 for a first row that settles the column from its operating point,
+* then 10, 40 and 160
+vt7 t7 0 pwl(0 0 15500n 0 15501n {vdd})
 vt6 t6 0 0
-vt5 t5 0 pwl(0 0 5150n 0 5151n {vdd})
+vt5 t5 0 pwl(0 0 7350n 0 7351n {vdd})
 vt4 t4 0 0
-vt3 t3 0 pwl(0 {vdd} 13300n {vdd} 13301n 0)
-vt2 t2 0 0
-vt1 t1 0 pwl(0 {vdd} 5150n {vdd} 5151n 0)
+vt3 t3 0 pwl(0 0 2100n 0 2101n {vdd} 15500n {vdd} 15501n 0)
+vt2 t2 0 pwl(0 {vdd} 2100n {vdd} 2101n 0)
+vt1 t1 0 pwl(0 0 2100n 0 2101n {vdd} 7350n {vdd} 7351n 0)
 vt0 t0 0 0
 
 * each Tch a dark row, then a lit row well inside the swing
-vpkt pkt 0 pwl(0 0 2600n 0 2601n 1.05 5200n 1.05 5201n 0 9300n 0 9301n 0.4
-+ 13400n 0.4 13401n 0 23500n 0 23501n 0.25)
+vpkt pkt 0 pwl(0 0 4800n 0 4801n 1.05 7400n 1.05 7401n 0 11500n 0 11501n 0.4
++ 15600n 0.4 15601n 0 25700n 0 25701n 0.25)
 
-.tran 1n 33.7u
+.tran 1n 35.9u
 .control
 save v(rst) v(tg) v(caprst) v(shs) v(fd) v(xcol.xcore.cr) v(xcol.xcore.cs) v(xadcr.sample) v(xadcs.sample) i(vdd)
 run
