@@ -90,7 +90,10 @@ def table(corners):
         steps = {name: values[f"fd_step_{name}_mv"] * 1e-3 for _, name in ROWS}
         for name, value in (("gm_us", column.gm * 1e6), ("ctot_pf", column.ctot * 1e12),
                             ("asf", column.asf), ("offset_ns", column.offset * 1e9),
-                            ("conductance_ns", column.conductance * 1e9), ("cc_ff", column.cc * 1e15),
+                            ("conductance_ns", column.conductance * 1e9),
+                            ("held_conductance_ns", column.held_conductance * 1e9),
+                            ("fd_droop_uv_per_us", column.fd_droop),
+                            ("zero_current_na", column.zero_current * 1e9), ("cc_ff", column.cc * 1e15),
                             ("cfd_ff", column.cfd * 1e15),
                             ("conversion_uv_per_e", column.conversion * 1e6),
                             ("gain_error_pct", values["gain_error_pct"]),
@@ -100,9 +103,13 @@ def table(corners):
             lines.append((corner, name, "", value))
         for clocks, name in ROWS:
             lines.append((corner, "transistor_gain", name, values[f"gain_{name}"]))
+            lines.append((corner, "transistor_gain_dark", name, values[f"gain_{name}_dark"]))
+            lines.append((corner, "model_gain", name, column.gain(clocks * CLOCK, steps[name])))
         for tch in PERIODS:
             label = f"{tch * 1e9:.0f}ns"
-            lines.append((corner, "gain", label, column.gain(tch)))
+            lines.append((corner, "signal_gain", label, column.dark_gain(tch)))
+            lines.append((corner, "black_level_mv", label, column.black_level(tch) * 1e3))
+            lines.append((corner, "dark_vr_mv", label, column.held_levels(tch, 0.0)[0] * 1e3))
             lines.append((corner, "noise_uv", label, noise.rms(tch) * 1e6))
             lines.append((corner, "noise_e", label, noise.rms(tch) / column.conversion))
     return lines
@@ -124,17 +131,20 @@ def plots(corners, folder):
     size = (6.4, 4.0)
     microseconds = PERIODS * 1e6
 
-    # gain against Tch
+    # gain against Tch: the signal gain as a line, the rows' own figures as points
     figure, axes = pyplot.subplots(figsize=size)
     for corner, (column, _, values) in corners.items():
-        line, = axes.plot(microseconds, [column.gain(tch) for tch in PERIODS], label=corner)
-        axes.plot([clocks * CLOCK * 1e6 for clocks, _ in ROWS],
-                  [values[f"gain_{name}"] for _, name in ROWS], "o", color=line.get_color())
+        line, = axes.plot(microseconds, [column.dark_gain(tch) for tch in PERIODS], label=corner)
+        periods = [clocks * CLOCK * 1e6 for clocks, _ in ROWS]
+        axes.plot(periods, [values[f"gain_{name}"] for _, name in ROWS], "o", color=line.get_color())
+        axes.plot(periods, [values[f"model_gain_{name}"] for _, name in ROWS], "o", mfc="none",
+                  markersize=10, color=line.get_color())
     axes.set_xscale("log")
     axes.set_yscale("log")
     axes.set_xlabel("Tch (us)")
     axes.set_ylabel("gain (V/V)")
-    axes.set_title("Gain: model (lines), extracted column (dots)")
+    axes.set_title("Gain: model signal gain (lines); rows' (Vs - Vr) / step,\n"
+                   "transistors (dots) and model (rings)", fontsize="medium")
     axes.grid(True, which="both", alpha=0.3)
     axes.legend()
     save(figure, folder / "gain_vs_tch.png")

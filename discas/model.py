@@ -18,20 +18,21 @@ reset level), and the gates hold that level through both windows. Each
 window starts from vrst after its clamp and integrates
 
     Ctot(V) dV/dt = i0 + I(drop(t) - Cc / Cfd * (V - vrst)) - I(dz)
-                    + leak(V) - s * t
+                    + leak(V) + held(V) - s * t
 
 with t from the start of the reset window. I is the pixel's net current
 into col at vrst against the fd drop below its reset level, leak the change
-of the column's current as col rises from vrst, Ctot(V) the capacitance on
-col, i0 what the column leaves at vrst once the Zero has balanced the
-pixel, and s the drift of the held sink current as its gates droop. fd
-droops at the rate r, so drop(t) = dw + r * t in the reset window, with dw
-its drop when the window opens. The signal window opens T0 = Tch + 21
-clocks later. The row reads its fd step over the 16 clocks of Transfer and
-Settle, so fd sits lower there by the step and by the droop of the other
-T0 - 16 clocks: drop(t) = dw + step + r * (t - 16 clocks). Without the Zero
-the sink stays on its reference and the pixel current is integrated as it
-is, so a frozen fd error reaches both windows as gm * dz.
+of the column's current as col rises from vrst, held the change of the sink
+current as its floating gates follow col through the units' drains, Ctot(V)
+the capacitance on col, i0 what the column leaves at vrst once the Zero has
+balanced the pixel, and s the drift of the held sink current as its gates
+droop. fd droops at the rate r, so drop(t) = dw + r * t in the reset
+window, with dw its drop when the window opens. The signal window opens
+T0 = Tch + 21 clocks later. The row reads its fd step over the 16 clocks of
+Transfer and Settle, so fd sits lower there by the step and by the droop of
+the other T0 - 16 clocks: drop(t) = dw + step + r * (t - 16 clocks).
+Without the Zero the sink stays on its reference, I(drop) + leak(V) is
+integrated as it is, and a frozen fd error reaches both windows as gm * dz.
 
 The row's Vs - Vr is Asf times the difference of the two windows' ends,
 and its gain on the specification's definition is Vs - Vr over the step.
@@ -247,7 +248,8 @@ class Column:
     def window(self, tch, start, drop, points=100):
         """col at the end of a window of tch that opens at start from vrst, fd dropped by drop then.
 
-        Ctot(V) dV/dt = i0 + I(drop + r t - Cc/Cfd (V - vrst)) - I(dz) + leak(V) - s t, by RK4.
+        Ctot(V) dV/dt = i0 + I(drop + r t - Cc/Cfd (V - vrst)) - I(dz) + leak(V) + held(V) - s t,
+        by RK4.
         """
         length = tch + self.offset
         if length <= 0:

@@ -182,8 +182,7 @@ def characterise(folder, root):
                     cap_level=tuple(cap_level), capacitance=tuple(capacitance * scale))
     column = zero_residual(column, [value - VRST for value in dark])
     figures = {"fd_level": level, "zero_level": zero_level, "conductance_ns": conductance * 1e9,
-               "ctot_ac_pf": ctot_ac * 1e12, "conductance_ac_ns": 2e15 * np.pi * col.imag,
-               "capacitance_scale": scale,
+               "ctot_ac_pf": ctot_ac * 1e12, "capacitance_scale": scale,
                "sink_gm_us": sink_gm * 1e6, "gates_on_drains": following,
                "gate_droop_uv_per_us": gate_droop,
                "residual_dc_na": column.pixel_current(0.0) * 1e9,
