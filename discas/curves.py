@@ -210,7 +210,7 @@ def plots(corners, folder):
         transfer.plot(steps * 1e3, outputs, label=corner)
         residual.plot(steps * 1e3, 100 * (outputs - fit) / np.ptp(outputs), label=corner)
     transfer.set_xlabel("fd step (mV)")
-    transfer.set_ylabel("Vs - Vr (V)")
+    transfer.set_ylabel("Vs - Vr less the black level (V)")
     residual.set_xlabel("fd step (mV)")
     residual.set_ylabel("residual from best fit (% of full scale)")
     for axes in (transfer, residual):

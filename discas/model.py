@@ -148,6 +148,11 @@ class Column:
         if self.capacitance and min(self.capacitance) <= 0:
             raise ModelError("capacitance must be positive")
 
+        # arrays of the curves, since np.interp converts a tuple on every call
+        arrays = {x_name: (np.asarray(getattr(self, x_name)), np.asarray(getattr(self, y_name)))
+                  for x_name, y_name in TABLES}
+        object.__setattr__(self, "_arrays", arrays)
+
     # parameters
 
     @classmethod
@@ -191,32 +196,33 @@ class Column:
         """Net current into col at vrst with fd drop below its reset level."""
         if not self.fd_drop:
             return self.gm * drop
-        if drop < self.fd_drop[0] or drop > self.fd_drop[-1]:
+        x, y = self._arrays["fd_drop"]
+        if drop < x[0] or drop > x[-1]:
             raise ModelError(f"fd drop of {drop * 1e3:.3g} mV is outside the pixel curve")
-        return float(np.interp(drop, self.fd_drop, self.current))
+        return float(np.interp(drop, x, y))
 
     def leak(self, level):
         """Change of the net current into col as col rises from vrst to level."""
         if not self.col_level:
             return -self.conductance * (level - VRST)
-        if level < self.col_level[0] or level > self.col_level[-1]:
+        x, y = self._arrays["col_level"]
+        if level < x[0] or level > x[-1]:
             raise ModelError(f"col at {level:.3g} V is outside the column curve")
-        return float(np.interp(level, self.col_level, self.col_current)
-                     - np.interp(VRST, self.col_level, self.col_current))
+        return float(np.interp(level, x, y) - np.interp(VRST, x, y))
 
     def held(self, level):
         """Change of the net current into col from the held gates as col rises from vrst to level."""
         if not self.held_level:
             return -self.held_conductance * (level - VRST)
-        if level < self.held_level[0] or level > self.held_level[-1]:
+        x, y = self._arrays["held_level"]
+        if level < x[0] or level > x[-1]:
             raise ModelError(f"col at {level:.3g} V is outside the held gates' curve")
-        return float(np.interp(level, self.held_level, self.held_current)
-                     - np.interp(VRST, self.held_level, self.held_current))
+        return float(np.interp(level, x, y) - np.interp(VRST, x, y))
 
     def capacitance_at(self, level):
         if not self.cap_level:
             return self.ctot
-        return float(np.interp(level, self.cap_level, self.capacitance))
+        return float(np.interp(level, *self._arrays["cap_level"]))
 
     def balance(self):
         """Current that the sink takes beyond the pixel curve's own at vrst."""
