@@ -36,14 +36,6 @@ def row_position():
         raise BenchError(f"SIGNOFF_ROWPOS is not a number: {value!r}") from None
 
 
-def inner_names(netlist):
-    """Inner nets of the core as the netlist names them: a drawn core joins the sink's with _."""
-    text = Path(netlist).read_text()
-    if re.search(r"\bxsink_ng\b", text):
-        return {".xsink.ng": ".xsink_ng"}
-    return {}
-
-
 def sample_header(header, folder, seed):
     """A copy of the header with the kit's mismatch switched on and its own seed."""
     text = Path(header).read_text()
@@ -86,7 +78,7 @@ def pair_mismatch(folder, root, position, replace):
 
 def run(folder, root):
     position = row_position()
-    replace = inner_names(environment("SIGNOFF_NETLIST"))
+    replace = decks.inner_nets(environment("SIGNOFF_NETLIST"))
     values = reserve(folder, root, replace)
     step, mismatch = pair_mismatch(folder, root, position, replace)
     report("fd_frozen_step_mv", step * 1e3)

@@ -35,12 +35,29 @@ def prepare(folder, root):
     (folder / "sequencer.spice").write_text(text.replace(source, f"./{image.name}"))
 
 
+def inner_nets(netlist):
+    """How the netlist names the sink's nets inside the core, as a replacement for the schematic's.
+
+    A drawn core joins the sink's instance and net with an underscore
+    (xsink_ng), where the schematic reaches the net through the instance
+    (xsink.ng).
+    """
+    try:
+        text = Path(netlist).read_text()
+    except OSError as error:
+        raise BenchError(f"{netlist}: cannot read ({error.strerror})") from None
+    if re.search(r"\bxsink_ng\b", text):
+        return {".xsink.": ".xsink_"}
+    return {}
+
+
 def simulate(folder, root, deck, outputs, params=None, replace=None, variables=None):
     """Run one deck in the folder.
 
-    params replace the deck's .param lines of the same name, replace maps
-    strings of the deck's text to others (an inner net's name in an extracted
-    cell), and variables are set in ngspice's environment.
+    params replace the deck's .param lines of the same name, and variables
+    are set in ngspice's environment. replace maps strings of the deck's text
+    to others (the inner nets of a drawn core), and is undone in the header
+    lines of the outputs, so that they are read under the schematic's names.
     """
     deck = Path(deck)
     text = (root / deck).read_text()
@@ -65,8 +82,14 @@ def simulate(folder, root, deck, outputs, params=None, replace=None, variables=N
         raise BenchError(f"{deck.name}: ngspice exited with {result.returncode}"
                          + (f", first error: {errors[0]}" if errors else ""))
     for name in outputs:
-        if not (folder / name).is_file():
+        path = folder / name
+        if not path.is_file():
             raise BenchError(f"{deck.name} wrote no {name}")
+        if replace:
+            header, _, rest = path.read_text().partition("\n")
+            for old, new in replace.items():
+                header = header.replace(new, old)
+            path.write_text(header + "\n" + rest)
     return text
 
 

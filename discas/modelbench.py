@@ -42,7 +42,8 @@ NOISE_PARTS = {"pixel": ".xn.xpix.", "unselected_rows": ".xn.xrows.", "core": ".
 
 
 def simulate(folder, root, deck, outputs):
-    return decks.simulate(folder, root, DECKS / deck, outputs)
+    nets = decks.inner_nets(environment("SIGNOFF_NETLIST"))
+    return decks.simulate(folder, root, DECKS / deck, outputs, replace=nets)
 
 
 # Parameters
