@@ -6,8 +6,11 @@ had no part in it. Each fault below was shown with a failing case and fixed
 in the plan before the cells were written. A second reading of the plan added
 the cases S1 to S3. After the first cut had run at every corner, its figures
 and the plan of the drawn core were read again, which added V1 to V7. The
-crossed corners, run once outside CI, added X1 and X2. No limit of the
-specification was eased.
+crossed corners, run once outside CI, added X1 and X2. With every locked row
+met, the built column and the plan of its auto-zero were read once more,
+which added D1 to D5 on the built column and A1 to A4 on the plan, and a
+trial of the Zero on a scratch copy of the column added T1. H1 and B1 were
+met while the Zero was built. No limit of the specification was eased.
 
 Severity is *fatal* (the column cannot do its job), *serious* (a limit is
 missed at some corner) or *minor*.
@@ -256,3 +259,116 @@ missed at some corner) or *minor*.
        raises its mismatch. Listed in signoff/pending.
      - ``make crossed``; ``headroom`` (``review_reset_overdrive``) at the
        locked corners.
+   * - D1
+     - The benches judged the lit row's CDS output over its fd step, each
+       less a dark row's, and the specification's figure they printed was
+       low: the level before the transfer was read 2 ns before tg crossed
+       half the supply, after the tg line had already lifted fd by 0.55 mV
+       (``column``, ss_cold). The 1 us gain read 13.54 where it is 14.79,
+       and the gain ratio 13.50 against 13.6.
+     - serious
+     - fd before the transfer is read before tg leaves its level by 1 % of
+       the supply. Every binding gain row reads (Vs - Vr) over the lit
+       row's own fd step, and the dark-referenced gain is printed beside
+       it. The difference is the black level, which the datasheet states.
+     - Known-answer tests with a slow tg edge and with a dip before it
+       (tests/test_benchpost.py); ``column`` and ``ratio`` print ``gain``
+       and ``gain_dark``, ``ratio`` and ``ratio_dark``, and the black level.
+   * - D2
+     - The sink's two reference units gave 42 to 63 % of the 4 us noise
+       power through an unfiltered mirror, and the noise bench printed only
+       the total.
+     - serious for the product, no limit missed
+     - The Zero holds the output units' gates off the reference while the
+       windows integrate. The noise bench holds them at the Zero level and
+       prints each block's share.
+     - ``noise`` at every corner: ``noise_sink_reference_pct`` and the other
+       shares.
+   * - D3
+     - The dark bench took the reset noise and the mismatch sigma from
+       tables typed in from other runs, which follow no change of the pixel
+       or the sink.
+     - serious
+     - The dark bench is a command that measures its reserves at its own
+       corner: the reset noise and the Zero's sampled gate noise from
+       ``.noise``, and the reset pair's mismatch as the spread of fd's
+       frozen step over 30 fixed-seed samples of Mrst opening.
+     - ``dark`` at every corner and both row ends.
+   * - D4
+     - The row time was read where the outputs entered the 1 mV band, which
+       was 3.4 ns before shs opened, during the ramp.
+     - minor
+     - The row time is the opening of the last sample switch plus the
+       followers' settling after it.
+     - Known-answer test of an output that ends its ramp inside the band;
+       ``column`` and ``ratio``.
+   * - D5
+     - Four of the seven linearity rows inside the swing lay in its top
+       quarter, so the fit weighted the top.
+     - minor
+     - Packets in even steps of fd over the swing.
+     - ``linearity`` at every corner.
+   * - A1
+     - On a small fd the 3 sigma frozen error moves the pixel's gm by 5 to
+       7 %, against review_dark_gain_shift's 4 %; the Zero removes it from
+       the dark level, not from the bias.
+     - serious
+     - fd stays at 57 fF in this version. A smaller fd is sized from this
+       row, with one of the two reopened trades (a smaller fd or the lvt
+       reset pair) taken at a time.
+     - ``dark`` (``review_dark_gain_shift``) at every corner and both row
+       ends.
+   * - A2
+     - No bench would see the held gates' noise: transients are silent, the
+       fd shifts come before the Zero and cancel, and a ``.noise`` with the
+       gates open leaves them near 0.1 V, which reads about half the noise.
+     - serious
+     - The noise bench holds the gates at a Zero replica's level through
+       1 GH and checks that they sit there. The dark bench adds 3 sigma of
+       the Zero loop's noise on the gates after az opens.
+     - ``noise`` (``gate_level``) and ``dark`` (the gate row).
+   * - A3
+     - The plan's Zero budget had az's injection at a third of its value,
+       took the settling from the wrong step and left out the Clamp r step
+       that the col to fd coupling carries onto fd.
+     - minor
+     - az has a half-size dummy on the gates, and the Zero runs ten clocks.
+     - ``dark`` at every corner.
+   * - A4
+     - On a 15 fF fd the reset noise moves the gain from row to row by about
+       1 % rms, as much as shot noise for a full-scale 250 ns row.
+     - minor
+     - Not built in this version, whose fd is 57 fF (about 0.25 % rms). It
+       goes with the smaller fd.
+     - None yet.
+   * - T1
+     - The first Zero loop had 32 to 36 degrees of margin, crossing near
+       5.5 MHz with the sink cascode's source as the second pole, and rang
+       with a 150 ns period, so a Zero of ten clocks left the dark Vr moving
+       by 23 mV per mV on fd.
+     - serious
+     - The cascode is 40 by 1 um (was 80 by 4). The loop has 63 to 70
+       degrees.
+     - ``zloop`` at every corner (``review_zero_phase_margin``, at least
+       60 degrees).
+   * - H1
+     - When the gates rejoin the reference in Hold, charge sharing lifts
+       ibias, xp1 carries it into vbp, and both held outputs move together
+       by 0.25 to 0.7 mV for some 300 ns.
+     - minor
+     - See the design notes, Held outputs when the gates rejoin the
+       reference.
+     - ``column`` and every sequenced bench, whose posts require the
+       outputs to stay within 0.25 mV over the 200 ns before they are read.
+   * - B1
+     - A bench that reaches the gates inside a core placed within the
+       column (xcol.xcore.xsink.ng) finds no such net in the drawn core,
+       whose sink nets are named xsink_ng. ngspice then makes a new,
+       unconnected node: the noise bench read 11.3 uV, the gates unheld, and
+       the run went on.
+     - serious
+     - The noise and Zero loop benches place the column's parts themselves,
+       so the core's nets are reached as signoff names them; the command
+       benches rename the nets for a drawn core; the noise post checks the
+       held gates against the Zero replica.
+     - ``noise`` and ``zloop`` with the core extracted; tests/test_decks.py.
