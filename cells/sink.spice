@@ -21,9 +21,9 @@ xoc col vcn no vss sky130_fd_pr__nfet_01v8 w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=
 
 * pmos bias branch, ibias into the vbp diode, long for the buffers' output resistance
 xp1 vbp ibias_filtered vss vss sky130_fd_pr__nfet_01v8 w=32 l=2.5 ad=9.28 as=9.28 pd=64.58 ps=64.58
-* Its gate is filtered from ibias by two triode nfets in series (0.46 to 0.99 MOhm over
-* the corners), so that the charge the held gates bring back to ibias in Hold reaches vbp
-* over some microseconds and the held outputs stay within 0.1 mV. Each is 16 um long,
+* Its gate sits behind two triode nfets in series (0.46 to 0.99 MOhm over the corners),
+* so that the charge the held gates bring back to ibias in Hold reaches vbp spread over
+* some hundreds of ns and the held outputs move by less than 0.1 mV. Each is 16 um long,
 * since the kit's model fails its parameter check at ss from about 19 um.
 xfilter1 ibias vdd ibias_mid vss sky130_fd_pr__nfet_01v8 w=0.42 l=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xfilter2 ibias_mid vdd ibias_filtered vss sky130_fd_pr__nfet_01v8 w=0.42 l=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -44,8 +44,9 @@ xaz col az ng vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2
 * half-size dummy takes back the channel charge that az leaves on the gates
 xazd ng az_b ng vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xref ibias azhold_b ng vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-* Full-size dummy on ibias, opposite in phase. When xref closes in Hold it takes its
-* channel and overlap charge from the gates and ibias, which end up joined, and this
-* gives all of it back at the same edge.
-xrefd ibias azhold ibias vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+* Full-size dummy on the gates, opposite in phase. When xref closes in Hold it takes
+* its channel and overlap charge from the gates and ibias, which end up joined, and
+* this gives all of it back at the same edge. On ibias instead, its charge at the Gap
+* after Reset reached the Zero and raised both held levels by 0.2 mV at 1 us.
+xrefd ng azhold ng vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 .ends sink
