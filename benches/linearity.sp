@@ -7,13 +7,13 @@
 .include $ROOT/benches/parts/row_bench.spice
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
-* a row every 4.4 us, so that the held levels recover from the clamp of a large
+* a row every 4.1 us, so that the held levels recover from the clamp of a large
 * row before they are read
 vstart start_s 0 pwl(0 0 100n 0 101n {vdd} 125n {vdd} 126n 0
-+ 4500n 0 4501n {vdd} 4525n {vdd} 4526n 0 8900n 0 8901n {vdd} 8925n {vdd} 8926n 0
-+ 13300n 0 13301n {vdd} 13325n {vdd} 13326n 0 17700n 0 17701n {vdd} 17725n {vdd} 17726n 0
-+ 22100n 0 22101n {vdd} 22125n {vdd} 22126n 0 26500n 0 26501n {vdd} 26525n {vdd} 26526n 0
-+ 30900n 0 30901n {vdd} 30925n {vdd} 30926n 0 35300n 0 35301n {vdd} 35325n {vdd} 35326n 0)
++ 4200n 0 4201n {vdd} 4225n {vdd} 4226n 0 8300n 0 8301n {vdd} 8325n {vdd} 8326n 0
++ 12400n 0 12401n {vdd} 12425n {vdd} 12426n 0 16500n 0 16501n {vdd} 16525n {vdd} 16526n 0
++ 20600n 0 20601n {vdd} 20625n {vdd} 20626n 0 24700n 0 24701n {vdd} 24725n {vdd} 24726n 0
++ 28800n 0 28801n {vdd} 28825n {vdd} 28826n 0 32900n 0 32901n {vdd} 32925n {vdd} 32926n 0)
 
 * tch = 40
 vt7 t7 0 0
@@ -27,13 +27,13 @@ vt0 t0 0 0
 
 * even steps to 1.05 fC, then steps of about 9 % so that every corner has a row
 * just under vrst + 0.4 V and four below it, with room for the dark level to move
-vpkt pkt 0 pwl(0 0 4400n 0 4401n 0.4
-+ 8800n 0.4 8801n 0.8 13200n 0.8 13201n 1.05
-+ 17600n 1.05 17601n 1.17 22000n 1.17 22001n 1.28
-+ 26400n 1.28 26401n 1.4 30800n 1.4 30801n 1.53
-+ 35200n 1.53 35201n 1.67)
+vpkt pkt 0 pwl(0 0 4100n 0 4101n 0.4
++ 8200n 0.4 8201n 0.8 12300n 0.8 12301n 1.05
++ 16400n 1.05 16401n 1.17 20500n 1.17 20501n 1.28
++ 24600n 1.28 24601n 1.4 28700n 1.4 28701n 1.53
++ 32800n 1.53 32801n 1.67)
 
-.tran 1n 39.6u
+.tran 1n 36.9u
 .control
 save v(rst) v(tg) v(caprst) v(shs) v(fd) v(xcol.xcore.cr) v(xcol.xcore.cs) v(xadcr.sample) v(xadcs.sample) i(vdd)
 run

@@ -10,25 +10,25 @@
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
 vstart start_s 0 pwl(0 0 100n 0 101n {vdd} 125n {vdd} 126n 0
-+ 2700n 0 2701n {vdd} 2725n {vdd} 2726n 0 5300n 0 5301n {vdd} 5325n {vdd} 5326n 0
-+ 9400n 0 9401n {vdd} 9425n {vdd} 9426n 0 13500n 0 13501n {vdd} 13525n {vdd} 13526n 0
-+ 23600n 0 23601n {vdd} 23625n {vdd} 23626n 0)
++ 2400n 0 2401n {vdd} 2425n {vdd} 2426n 0 4700n 0 4701n {vdd} 4725n {vdd} 4726n 0
++ 8500n 0 8501n {vdd} 8525n {vdd} 8526n 0 12300n 0 12301n {vdd} 12325n {vdd} 12326n 0
++ 22100n 0 22101n {vdd} 22125n {vdd} 22126n 0)
 
 * tch = 10, 40, then 160
-vt7 t7 0 pwl(0 0 13300n 0 13301n {vdd})
+vt7 t7 0 pwl(0 0 12100n 0 12101n {vdd})
 vt6 t6 0 0
-vt5 t5 0 pwl(0 0 5150n 0 5151n {vdd})
+vt5 t5 0 pwl(0 0 4550n 0 4551n {vdd})
 vt4 t4 0 0
-vt3 t3 0 pwl(0 {vdd} 13300n {vdd} 13301n 0)
+vt3 t3 0 pwl(0 {vdd} 12100n {vdd} 12101n 0)
 vt2 t2 0 0
-vt1 t1 0 pwl(0 {vdd} 5150n {vdd} 5151n 0)
+vt1 t1 0 pwl(0 {vdd} 4550n {vdd} 4551n 0)
 vt0 t0 0 0
 
 * each Tch a dark row, then a lit row well inside the swing
-vpkt pkt 0 pwl(0 0 2600n 0 2601n 1.05 5200n 1.05 5201n 0 9300n 0 9301n 0.4
-+ 13400n 0.4 13401n 0 23500n 0 23501n 0.25)
+vpkt pkt 0 pwl(0 0 2300n 0 2301n 1.05 4600n 1.05 4601n 0 8400n 0 8401n 0.4
++ 12200n 0.4 12201n 0 22000n 0 22001n 0.25)
 
-.tran 1n 33.7u
+.tran 1n 31.9u
 .control
 save v(rst) v(tg) v(caprst) v(shs) v(fd) v(xcol.xcore.cr) v(xcol.xcore.cs) v(xadcr.sample) v(xadcs.sample) i(vdd)
 run
