@@ -20,13 +20,7 @@ xo5 no ng vss vss sky130_fd_pr__nfet_01v8 w=16 l=2.5 ad=4.64 as=4.64 pd=32.58 ps
 xoc col vcn no vss sky130_fd_pr__nfet_01v8 w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
 
 * pmos bias branch, ibias into the vbp diode, long for the buffers' output resistance
-xp1 vbp ibias_filtered vss vss sky130_fd_pr__nfet_01v8 w=32 l=2.5 ad=9.28 as=9.28 pd=64.58 ps=64.58
-* Its gate sits behind two triode nfets in series (0.46 to 0.99 MOhm over the corners),
-* so that the charge the held gates bring back to ibias in Hold reaches vbp spread over
-* some hundreds of ns and the held outputs move by less than 0.1 mV. Each is 16 um long,
-* since the kit's model fails its parameter check at ss from about 19 um.
-xfilter1 ibias vdd ibias_mid vss sky130_fd_pr__nfet_01v8 w=0.42 l=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xfilter2 ibias_mid vdd ibias_filtered vss sky130_fd_pr__nfet_01v8 w=0.42 l=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xp1 vbp ibias vss vss sky130_fd_pr__nfet_01v8 w=32 l=2.5 ad=9.28 as=9.28 pd=64.58 ps=64.58
 * diode at 1 uA, so the buffers get twenty times ibias and the cascode branch twice
 xpd vbp vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
