@@ -1,4 +1,4 @@
-* discas linearity: nine rows at Tch = 1 us, packets from empty to beyond the swing
+* discas linearity: thirteen rows at Tch = 1 us, packets from empty to beyond the swing
 .include $ROOT/cells/gmcell.spice
 .include $ROOT/cells/colcore.spice
 .include $ROOT/cells/column.spice
@@ -13,7 +13,9 @@ vstart start_s 0 pwl(0 0 100n 0 101n {vdd} 125n {vdd} 126n 0
 + 4200n 0 4201n {vdd} 4225n {vdd} 4226n 0 8300n 0 8301n {vdd} 8325n {vdd} 8326n 0
 + 12400n 0 12401n {vdd} 12425n {vdd} 12426n 0 16500n 0 16501n {vdd} 16525n {vdd} 16526n 0
 + 20600n 0 20601n {vdd} 20625n {vdd} 20626n 0 24700n 0 24701n {vdd} 24725n {vdd} 24726n 0
-+ 28800n 0 28801n {vdd} 28825n {vdd} 28826n 0 32900n 0 32901n {vdd} 32925n {vdd} 32926n 0)
++ 28800n 0 28801n {vdd} 28825n {vdd} 28826n 0 32900n 0 32901n {vdd} 32925n {vdd} 32926n 0
++ 37000n 0 37001n {vdd} 37025n {vdd} 37026n 0 41100n 0 41101n {vdd} 41125n {vdd} 41126n 0
++ 45200n 0 45201n {vdd} 45225n {vdd} 45226n 0 49300n 0 49301n {vdd} 49325n {vdd} 49326n 0)
 
 * tch = 40
 vt7 t7 0 0
@@ -25,15 +27,18 @@ vt2 t2 0 0
 vt1 t1 0 0
 vt0 t0 0 0
 
-* even steps to 1.05 fC, then steps of about 9 % so that every corner has a row
-* just under vrst + 0.4 V and four below it, with room for the dark level to move
-vpkt pkt 0 pwl(0 0 4100n 0 4101n 0.4
-+ 8200n 0.4 8201n 0.8 12300n 0.8 12301n 1.05
-+ 16400n 1.05 16401n 1.17 20500n 1.17 20501n 1.28
-+ 24600n 1.28 24601n 1.4 28700n 1.4 28701n 1.53
-+ 32800n 1.53 32801n 1.67)
+* Even steps of 0.14 fC, so that the rows inside the swing are evenly spaced in fd
+* step at every corner and the top one lies within 10 % of vrst + 0.4 V wherever
+* the swing ends above 1.4 fC (1.43 to 1.77 fC over the corners)
+vpkt pkt 0 pwl(0 0 4100n 0 4101n 0.14
++ 8200n 0.14 8201n 0.28 12300n 0.28 12301n 0.42
++ 16400n 0.42 16401n 0.56 20500n 0.56 20501n 0.7
++ 24600n 0.7 24601n 0.84 28700n 0.84 28701n 0.98
++ 32800n 0.98 32801n 1.12 36900n 1.12 36901n 1.26
++ 41000n 1.26 41001n 1.4 45100n 1.4 45101n 1.54
++ 49200n 1.54 49201n 1.68)
 
-.tran 1n 36.9u
+.tran 1n 53.4u
 .control
 save v(rst) v(tg) v(caprst) v(shs) v(fd) v(xcol.xcore.cr) v(xcol.xcore.cs) v(xadcr.sample) v(xadcs.sample) i(vdd)
 run

@@ -262,7 +262,7 @@ def ratio(folder):
 
 
 # Rows whose held signal level passes vrst + 0.4 V are left out of the fit
-LINEARITY_ROWS = 9
+LINEARITY_ROWS = 13
 
 
 def linearity(folder):

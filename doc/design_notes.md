@@ -748,8 +748,37 @@ and 0.25 mV at ss_cold about 130 ns after shs opens (``column``, schematic),
 and by about 0.7 mV on the extracted core, while Vs - Vr moves by a few uV.
 The first retiming of the sequenced benches failed on it, because the posts
 require the outputs to stay within 0.25 mV over the 200 ns before they are
-read: every sequenced bench now puts its rows 600 ns further apart than before
-the Zero.
+read, and the rows were first put 300 ns further apart for it.
+
+Most of the charge is the switch's own. Just before Hold the gates sit only
+0.1 to 0.9 mV above ibias, and both nets jump up together when xref closes
+(about 0.7 and 1.0 mV at tt). Schematic ``column`` runs, largest move of the
+held outputs from 100 ns after shs opens (mV at tt, ss_cold, ss_hot, ff_hot):
+
+| Variant | tt | ss_cold | ss_hot | ff_hot |
+|---|---|---|---|---|
+| as first built | 0.42 | 0.25 | 0.40 | 0.55 |
+| full-size dummy of xref on ibias, gate on azhold | 0.11 | 0.02 | 0.17 | 0.19 |
+| a quarter of the vbp current | 0.37 | 0.08 | 0.57 | 0.67 |
+| ideal 1 MOhm between ibias and xp1's gate | 0.08 | | | |
+| 10 pF more on ibias (ideal) | 0.07 | | | |
+| dummy and 200 kOhm in series with xref | 0.05 | | | 0.06 |
+| dummy and two 0.42 by 16 um nfets from ibias to xp1's gate | 0.04 | 0.01 | 0.05 | 0.07 |
+| dummy on the gates, gate on azhold (kept) | 0.09 | 0.01 | 0.12 | 0.06 |
+
+A quarter of the vbp current made vbp four times slower, and the first row
+after the operating point, whose outputs fall by 1 V, then kicked vbp for
+microseconds. A slow reconnection left the gates up to 0.17 mV off the
+reference at the end of the next Reset. The two filter nfets (one alone
+missed at ff_hot, and an nfet_01v8 of 0.42 um fails the kit's parameter check
+at ss from about 19 um long) held the outputs best but added 6.8 uV each to
+the 4 us noise at tt, through vbp, xcp and the cascode's gate, which took it
+from 20.1 to 22.3 uV. A dummy on ibias put its own charge into the Zero at
+the Gap after Reset and raised both held levels by 0.2 mV at 1 us. The dummy
+kept sits on the gates: when xref closes the gates and ibias are joined, so
+it gives back what xref takes, and at the Gap after Reset the Zero then
+absorbs its charge. The outputs move by at most 0.12 mV, both together, and
+the rows are back at the spacing they had before this was found.
 
 ## Coupling onto the held gates in the drawn core
 
@@ -777,3 +806,16 @@ moves the charge that a switch leaves as it turns off. The bench now runs
 the same opening 30 times with the kit's mismatch on and fixed seeds, and
 takes the spread of fd's frozen step: 373 uV at tt (schematic), in line with
 the older samples.
+
+## Linearity rows spread over the swing
+
+The linearity bench had its packets in even steps to 1.05 fC and then in
+steps of about 9 %, so that every corner had a row just under vrst + 0.4 V
+and four below it. Four of the seven rows inside the swing then lay in its
+top quarter, and the best-fit line weighted the top: the same tt rows,
+resampled evenly, gave 2.2 to 2.6 % against the 1.97 % reported. The swing
+ends between 1.43 fC (ff_hot) and 1.77 fC (ss_hot) in the first whole run with
+the Zero (core extracted). The packets now rise in 13 even steps of 0.14 fC
+to 1.68 fC. The rows inside the swing are then evenly spaced in fd step at
+every corner, and the highest one lies within 10 % of the top wherever the
+swing ends above 1.4 fC, which the post still requires.
