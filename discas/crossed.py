@@ -121,7 +121,17 @@ def select_rows(rows, benches=BENCHES):
     return kept, notes
 
 
-def build(config, limits, crossings=CROSSINGS, benches=BENCHES):
+def schematic_cells(cells):
+    """The cell entries without their layouts, so that signoff simulates the schematics."""
+    kept = []
+    for cell in cells:
+        entry = {key: value for key, value in cell.items() if key != "layout"}
+        if set(entry) != {"name"}:
+            kept.append(entry)
+    return kept
+
+
+def build(config, limits, crossings=CROSSINGS, benches=BENCHES, schematic=False):
     document = {}
     for key in ("kind", "kit"):
         if key not in limits:
@@ -133,7 +143,9 @@ def build(config, limits, crossings=CROSSINGS, benches=BENCHES):
         if key in config:
             document[key] = config[key]
     if "cell" in config:
-        document["cell"] = config["cell"]
+        cells = schematic_cells(config["cell"]) if schematic else config["cell"]
+        if cells:
+            document["cell"] = cells
 
     stanzas = {bench["name"]: bench for bench in config.get("bench", [])}
     missing = [name for name in benches if name not in stanzas]
@@ -176,8 +188,8 @@ def toml_lines(table):
     return [f"{toml_key(key)} = {toml_value(value)}" for key, value in table.items()]
 
 
-def dump(document, crossings=CROSSINGS, notes=()):
-    lines = [f"# written by {COMMAND} from {CONFIG} and the limits file it includes", ""]
+def dump(document, crossings=CROSSINGS, notes=(), command=COMMAND):
+    lines = [f"# written by {command} from {CONFIG} and the limits file it includes", ""]
     reasons = {crossing.name: crossing.reason for crossing in crossings}
     scalars = {key: value for key, value in document.items() if not isinstance(value, (dict, list))}
     lines += toml_lines(scalars)
@@ -198,10 +210,11 @@ def dump(document, crossings=CROSSINGS, notes=()):
     return "\n".join(lines) + "\n"
 
 
-def write_config(out, config_path=CONFIG, root=REPO):
+def write_config(out, config_path=CONFIG, root=REPO, schematic=False):
     config, limits = load(config_path, root)
-    document, notes = build(config, limits)
-    text = dump(document, notes=notes)
+    document, notes = build(config, limits, schematic=schematic)
+    command = f"{COMMAND} --schematic" if schematic else COMMAND
+    text = dump(document, notes=notes, command=command)
     tomllib.loads(text)
     path = root / out / "crossed.toml"
     path.parent.mkdir(parents=True, exist_ok=True)
@@ -266,7 +279,7 @@ def verdicts(report):
 def results(document, values, statuses):
     rows = {row["name"]: row for row in document["spec"]}
     corners = [corner["name"] for corner in document["corner"]]
-    found = {}
+    found, netlists = {}, {}
     for entry in values:
         name, where = entry["row"], entry["where"]
         if name not in rows:
@@ -281,6 +294,7 @@ def results(document, values, statuses):
         except ValueError:
             raise CrossedError(f"row {name} at {where}: value {entry['value']!r}") from None
         found[(corner, name)] = value
+        netlists[(corner, name)] = entry.get("netlist") or "not stated"
 
     table = []
     for corner in corners:
@@ -289,8 +303,9 @@ def results(document, values, statuses):
                 raise CrossedError(f"no figure of row {name} at {corner}")
             value = found[(corner, name)]
             table.append({"crossing": corner, "bench": bench_of(row["figure"]),
-                          "figure": row["figure"], "value": f"{value:.6g}", "row": name,
-                          "limit": limit_text(row), "status": "met" if met(row, value) else "missed"})
+                          "figure": row["figure"], "value": f"{value:.6g}", "netlist": netlists[(corner, name)],
+                          "row": name, "limit": limit_text(row),
+                          "status": "met" if met(row, value) else "missed"})
 
     # signoff's own verdict on each row must agree with the values it wrote
     for name, row in rows.items():
@@ -304,7 +319,7 @@ def results(document, values, statuses):
     return table
 
 
-FIELDS = ("crossing", "bench", "figure", "value", "row", "limit", "status")
+FIELDS = ("crossing", "bench", "figure", "value", "netlist", "row", "limit", "status")
 
 
 def write_table(path, table, command):
@@ -333,11 +348,14 @@ def main(argv=None):
                         help="write the configuration and validate it, run nothing")
     parser.add_argument("--table-only", action="store_true",
                         help="write the table from the last run, run nothing")
+    parser.add_argument("--schematic", action="store_true",
+                        help="simulate every drawn cell from its schematic, for a layout that lags it")
     parser.add_argument("-j", "--jobs", type=int, default=JOBS)
     args = parser.parse_args(argv)
+    command = f"{COMMAND} --schematic" if args.schematic else COMMAND
 
     try:
-        config_path, document = write_config(OUT)
+        config_path, document = write_config(OUT, schematic=args.schematic)
         relative = config_path.relative_to(REPO)
         run = OUT / "run"
         if not args.table_only:
@@ -354,7 +372,7 @@ def main(argv=None):
         print(f"crossed: {error}", file=sys.stderr)
         return 2
 
-    write_table(REPO / TABLE, table, f"{COMMAND} (signoff run {relative} -j {args.jobs} --out {run})")
+    write_table(REPO / TABLE, table, f"{command} (signoff run {relative} -j {args.jobs} --out {run})")
     missed = [line for line in table if line["status"] == "missed"]
     for line in missed:
         print(f"missed: {line['row']} at {line['crossing']}: {line['value']} against {line['limit']}")

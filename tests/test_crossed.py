@@ -59,6 +59,28 @@ def test_settings_carried_over(config):
     assert "include" not in document and "fault" not in document
 
 
+def test_command_benches_left_out(config):
+    document, _ = config
+    names = [bench["name"] for bench in document["bench"]]
+    assert "dark" not in names and "zloop" not in names
+    assert all("command" not in bench for bench in document["bench"])
+
+
+def test_schematic_drops_layouts():
+    config, limits = crossed.load("config.toml", CASES)
+    document, _ = crossed.build(config, limits, schematic=True)
+    text = crossed.dump(document, command="python3 -m discas.crossed --schematic")
+    written = tomllib.loads(text)
+    assert "cell" not in written
+    assert text.startswith("# written by python3 -m discas.crossed --schematic")
+    assert written["library"]["cells"] == ["gmcell", "colcore"]
+
+
+def test_schematic_keeps_other_cell_settings():
+    cells = [{"name": "colcore", "layout": "a.gds"}, {"name": "sink", "layout": "b.gds", "extra": 1}]
+    assert crossed.schematic_cells(cells) == [{"name": "sink", "extra": 1}]
+
+
 # Missing or garbled input
 
 def test_missing_config_fails():
@@ -95,7 +117,7 @@ def test_table_marks_each_figure(two_crossings):
     lines = {(line["crossing"], line["row"]): line for line in table}
     assert lines[("ss_cold_hv", "gain_1us")] == {
         "crossing": "ss_cold_hv", "bench": "column", "figure": "column.gain", "value": "9.5",
-        "row": "gain_1us", "limit": ">= 10 V/V", "status": "missed"}
+        "netlist": "schematic", "row": "gain_1us", "limit": ">= 10 V/V", "status": "missed"}
     assert lines[("ss_cold_low", "gain_1us")]["status"] == "met"
     assert lines[("ss_cold_low", "review_sink_resistance")]["status"] == "missed"
 
@@ -133,5 +155,5 @@ def test_written_table(tmp_path, two_crossings):
     crossed.write_table(path, table, "python3 -m discas.crossed")
     lines = path.read_text().splitlines()
     assert lines[0].startswith("# written by discas/crossed.py") and lines[0].endswith("python3 -m discas.crossed")
-    assert lines[1] == "crossing,bench,figure,value,row,limit,status"
+    assert lines[1] == "crossing,bench,figure,value,netlist,row,limit,status"
     assert len(lines) == 10

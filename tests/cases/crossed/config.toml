@@ -32,6 +32,15 @@ deck = "benches/column.sp"
 name = "noise"
 deck = "benches/noise.sp"
 
+[[bench]]
+name = "zloop"
+deck = "benches/zloop.sp"
+
+[[bench]]
+name = "dark"
+command = "python3 -m discas.darkbench"
+cell = ["gmcell", "colcore"]
+
 [[spec]]
 name = "review_sink_resistance"
 figure = "headroom.sink_ro_mohm"
