@@ -42,7 +42,7 @@ vcold cold_core 0 0.3
 .control
 op
 let fd = v(fda)
-let vov = @m.xa.xpix.xrst.msky130_fd_pr__nfet_01v8[vgs] - @m.xa.xpix.xrst.msky130_fd_pr__nfet_01v8[vth]
+let vov = @m.xa.xpix.xrst.msky130_fd_pr__nfet_01v8_lvt[vgs] - @m.xa.xpix.xrst.msky130_fd_pr__nfet_01v8_lvt[vth]
 let xr = v(xa.xpix.x)
 let mrs_r = v(xa.xpix.x) - v(cola) - abs(@m.xa.xpix.xrs.msky130_fd_pr__pfet_01v8[vdsat])
 echo fd_reset = $&fd
