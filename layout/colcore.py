@@ -404,6 +404,7 @@ TOP = RING_TOP + 0.5
 AZ_X = 2.5
 DUMMY_X = AZ_X + SWITCH_L + 2 * SD + 0.35
 REF_X = IBIAS - 1.5 * SD - SWITCH_L
+REF_DUMMY_X = REF_X - SWITCH_L - 2 * SD - 0.35
 INV_AZ = DUMMY_X + SD + SWITCH_L / 2 - 1.5 * SD - INV_L
 INV_HOLD = REF_X + SD + SWITCH_L / 2 - 1.5 * SD - INV_L
 island = (INV_AZ - 0.7, ISLAND, INV_HOLD + INV_L + 2 * SD + 0.7, ISLAND_TOP)
@@ -446,7 +447,8 @@ for x, line in ((INV_AZ, AZ_LINE), (INV_HOLD, AZHOLD_LINE)):
     square("mcon", source, ISLAND_TOP - 0.2, 0.17)
     box("met1", out - 0.145, ZERO, out + 0.145, SWITCHES - 0.55)
 
-# Zero: az with its half-size dummy beside it, then the reference switch on ibias.
+# Zero: az with its half-size dummy beside it, then the reference switch on ibias
+# with its full-size dummy on its ng side.
 # Gate contacts sit below the switches and ng leaves above them, so the
 # switching lines never run along ng.
 column, gate, held = upright(AZ_X, SWITCHES, AZ_W, SWITCH_L, metal=False)
@@ -472,6 +474,11 @@ left, gate, right = upright(REF_X, SWITCHES, REF_W, SWITCH_L)
 poly_contact(gate, SWITCHES - 0.55)
 via1(IBIAS, SWITCHES + REF_W / 2)
 risers.append(left)
+left, gate, right = upright(REF_DUMMY_X, SWITCHES, REF_W, SWITCH_L)
+poly_contact(gate, SWITCHES - 0.55)
+via1(gate, SWITCHES - 0.55)
+via2(gate, AZHOLD_LINE)
+risers += [left, right]
 for x in risers:
     box("met1", x - 0.145, SWITCHES + 0.1, x + 0.145, NG_RUN)
 box("met1", held - 0.145, NG_RUN - 0.145, NG + 0.16, NG_RUN + 0.145)
