@@ -23,15 +23,16 @@ Gain* (IEEE Trans. Electron Devices, 2017), Sections II and III.
   fd ─┤ Mcs  pfet_01v8 12/1                            │
   rs ─┤ Mrs  pfet_01v8 4/0.5 cascode (vcas)            │
        │                                               │
- col ──┴──┬── Mrst nfet_01v8 0.6/0.5 (rst) ── fd, dummy nfet_01v8 on rst_b
+ col ──┴──┬── Mrst nfet_01v8_lvt 0.6/0.5 (rst) ── fd, dummy nfet_01v8_lvt on rst_b
           │ ─────────────────── colcore (drawn) ──────────────────────
           ├── sink: weak-inversion nfet cascode, 2.5 uA from ibias = 1 uA
+          │         az ── output gates (held) ── azhold ── reference
           ├── shbank: TG(shr) ── Cr 2 pF    TG(shs) ── Cs 2 pF
           │           TG(caprst) ── vrst
           cr ── buffer (pfet_01v8_lvt follower) ── vr_out ── ADC
           cs ── buffer (pfet_01v8_lvt follower) ── vs_out ── ADC
 
- clk 40 MHz, start, tch[7:0] ── row_sequencer ── rst, tg, caprst, shr, shs, busy
+ clk 40 MHz, start, tch[7:0] ── row_sequencer ── rst, tg, caprst, shr, shs, az, azhold, busy
 ```
 
 The IP has three parts. The pixel (gmcell) is one per row and stays a
@@ -63,6 +64,8 @@ the column line and the core):
 | rst, rst_b | in, row line | 0 / vdd | reset of the selected row and its complement for the injection dummy |
 | tg | in, row line | 0 / vdd | transfer gate of the selected row |
 | caprst, shr, shs | in | 0 / vdd | clamp of col to vrst, sample switches of Cr and Cs |
+| az | in | 0 / vdd | Zero: ties col to the sink's output gates |
+| azhold | in | 0 / vdd | takes the sink's output gates off their reference, high from the Gap after Reset until Hold |
 | fd | analog | about 0.48 to 1.04 V after reset | floating diffusion of the selected pixel |
 | col | analog | vrst to vrst + 0.4 V while integrating | column line |
 | vr_out, vs_out | out | vrst + 0.26 to 0.62 V at a dark row | buffered reset and signal levels |
@@ -75,7 +78,7 @@ Row sequencer (rtl/row_sequencer.sv):
 | rst_n | in | asynchronous reset, active low; all outputs known from the first clock |
 | start | in | starts a row when taken in Hold, ignored elsewhere |
 | tch[7:0] | in | charging period in clocks, 4 to 255; a count below 4 is taken as 4 |
-| rst, tg, caprst, shr, shs | out | switch controls, each straight from a flop |
+| rst, tg, caprst, shr, shs, az, azhold | out | switch controls, each straight from a flop |
 | busy | out | high from Reset to the last gap of a row |
 
 ## Operating conditions
@@ -98,30 +101,44 @@ Mrs saturated in Reset at every corner (headroom bench). The corners are tt
 
 ## Row timing
 
-One clock is 25 ns and a row is 46 + 2·tch clocks from Reset to the last
-gap: 3.15 us at Tch = 1 us and 9.15 us at 4 us. Integration starts when
+One clock is 25 ns and a row is 55 + 2·tch clocks from Reset to the last
+gap: 3.375 us at Tch = 1 us and 9.375 us at 4 us. Integration starts when
 caprst falls and ends when the sample switch opens, so both windows are tch
 clocks long, and they start tch + 21 clocks apart.
 
 ![row timing](row_timing.png)
 
-| Phase | Clocks | rst | tg | caprst | shr | shs | What happens |
-|---|---|---|---|---|---|---|---|
-| Reset | 16 | 1 | 0 | 0 | 0 | 0 | Mrst closes the loop and fd settles where the pixel current equals the sink's |
-| Gap | 2 | 0 | 0 | 0 | 0 | 0 | Mrst turns fully off |
-| Clamp r | 6 | 0 | 0 | 1 | 1 | 0 | col and Cr go to vrst |
-| Integrate r | tch | 0 | 0 | 0 | 1 | 0 | reset level integrates on Cr |
-| Gap | 1 | 0 | 0 | 0 | 0 | 0 | Cr holds |
-| Clamp s | 4 | 0 | 0 | 1 | 0 | 1 | col and Cs at vrst |
-| Transfer | 12 | 0 | 1 | 1 | 0 | 1 | the packet moves to fd while col is held |
-| Settle | 4 | 0 | 0 | 1 | 0 | 1 | fd settles after tg falls |
-| Integrate s | tch | 0 | 0 | 0 | 0 | 1 | signal level integrates on Cs |
-| Gap | 1 | 0 | 0 | 0 | 0 | 0 | Cs holds |
-| Hold | 1 or more | 0 | 0 | 1 | 0 | 0 | both levels held for the ADC |
+| Phase | Clocks | rst | az | azhold | tg | caprst | shr | shs | What happens |
+|---|---|---|---|---|---|---|---|---|---|
+| Reset | 16 | 1 | 0 | 0 | 0 | 0 | 0 | 0 | Mrst closes the loop and fd settles where the pixel current equals the sink's |
+| Gap | 2 | 0 | 0 | 1 | 0 | 0 | 0 | 0 | Mrst turns fully off; the sink's output gates leave their reference |
+| Zero | 10 | 0 | 1 | 1 | 0 | 0 | 0 | 0 | col drives the output gates until the sink carries exactly the pixel's current |
+| Gap | 1 | 0 | 0 | 1 | 0 | 0 | 0 | 0 | the gates hold the Zero level |
+| Clamp r | 4 | 0 | 0 | 1 | 0 | 1 | 1 | 0 | col and Cr go to vrst |
+| Integrate r | tch | 0 | 0 | 1 | 0 | 0 | 1 | 0 | reset level integrates on Cr |
+| Gap | 1 | 0 | 0 | 1 | 0 | 0 | 0 | 0 | Cr holds |
+| Clamp s | 4 | 0 | 0 | 1 | 0 | 1 | 0 | 1 | col and Cs at vrst |
+| Transfer | 12 | 0 | 0 | 1 | 1 | 1 | 0 | 1 | the packet moves to fd while col is held |
+| Settle | 4 | 0 | 0 | 1 | 0 | 1 | 0 | 1 | fd settles after tg falls |
+| Integrate s | tch | 0 | 0 | 1 | 0 | 0 | 0 | 1 | signal level integrates on Cs |
+| Gap | 1 | 0 | 0 | 1 | 0 | 0 | 0 | 0 | Cs holds |
+| Hold | 1 or more | 0 | 0 | 0 | 0 | 1 | 0 | 0 | both levels held for the ADC; the gates rejoin their reference |
 
-A start is taken only in Hold after at least one Hold clock. Both held
-levels are within 1 mV of their final value before the row's last gap ends,
-3.11 us after Reset starts at Tch = 1 us and 9.11 us at 4 us.
+A start is taken only in Hold after at least one Hold clock. The row time
+below is the opening of shs plus the followers' settling within 1 mV.
+
+The Zero is what sets the dark level. When Mrst opens it leaves an error on
+fd (its injection less the dummy's, their threshold mismatch and the reset
+noise), and the pixel's current then differs from the sink's by gm times that
+error. Without the Zero both windows integrate that difference, and at
+4 us it reaches the held levels about 60 times over. During Zero, az ties col
+to the gates of the sink's five output units, so col settles where the sink
+carries exactly what the pixel carries at the frozen fd, and the gates hold
+that level through both windows. What is left on the dark levels is the
+column's own error: the charge that az leaves on the gates (a half-size dummy
+takes most of it back), the noise sampled on the gates when az opens, and fd
+drifting between the windows. The gates stay off their reference while the
+windows integrate, so the reference's noise does not reach the held levels.
 
 ## Electrical characteristics
 
