@@ -7,11 +7,11 @@
 .include $ROOT/benches/parts/row_bench.spice
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
-* a row every 9.8 us
+* a row every 10.1 us
 vstart start_s 0 pwl(0 0 100n 0 101n {vdd} 125n {vdd} 126n 0
-+ 9900n 0 9901n {vdd} 9925n {vdd} 9926n 0 19700n 0 19701n {vdd} 19725n {vdd} 19726n 0
-+ 29500n 0 29501n {vdd} 29525n {vdd} 29526n 0 39300n 0 39301n {vdd} 39325n {vdd} 39326n 0
-+ 49100n 0 49101n {vdd} 49125n {vdd} 49126n 0)
++ 10200n 0 10201n {vdd} 10225n {vdd} 10226n 0 20300n 0 20301n {vdd} 20325n {vdd} 20326n 0
++ 30400n 0 30401n {vdd} 30425n {vdd} 30426n 0 40500n 0 40501n {vdd} 40525n {vdd} 40526n 0
++ 50600n 0 50601n {vdd} 50625n {vdd} 50626n 0)
 
 * tch = 160
 vt7 t7 0 {vdd}
@@ -26,11 +26,11 @@ vt0 t0 0 0
 * empty, 0.2 fC near half the swing, then 0.285 to 0.385 fC in steps of about
 * 10 %, so that one row at every corner ends between vrst + 0.36 V and
 * vrst + 0.4 V even if the dark level moves by 30 mV
-vpkt pkt 0 pwl(0 0 9800n 0 9801n 0.2
-+ 19600n 0.2 19601n 0.285 29400n 0.285 29401n 0.315
-+ 39200n 0.315 39201n 0.348 49000n 0.348 49001n 0.385)
+vpkt pkt 0 pwl(0 0 10100n 0 10101n 0.2
++ 20200n 0.2 20201n 0.285 30300n 0.285 30301n 0.315
++ 40400n 0.315 40401n 0.348 50500n 0.348 50501n 0.385)
 
-.tran 1n 58.9u
+.tran 1n 60.7u
 .control
 save v(rst) v(tg) v(caprst) v(shs) v(fd) v(xcol.xcore.cr) v(xcol.xcore.cs) v(xadcr.sample) v(xadcs.sample) i(vdd)
 run
