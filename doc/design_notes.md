@@ -777,8 +777,19 @@ from 20.1 to 22.3 uV. A dummy on ibias put its own charge into the Zero at
 the Gap after Reset and raised both held levels by 0.2 mV at 1 us. The dummy
 kept sits on the gates: when xref closes the gates and ibias are joined, so
 it gives back what xref takes, and at the Gap after Reset the Zero then
-absorbs its charge. The outputs move by at most 0.12 mV, both together, and
-the rows are back at the spacing they had before this was found.
+absorbs its charge. On the schematic the outputs move by at most 0.12 mV, both together.
+
+The drawn core showed more of it: 0.06 to 0.34 mV, worst at ss_cold
+(``column`` of signoff/colcore.toml, core extracted), with the opposite sign.
+The azhold line couples 0.165 fF onto ng in the drawing (0.039 fF of it the
+dummy's own gate) and azhold_b only 0.024 fF, so the falling azhold pulls the
+gates down as they rejoin the reference. With the rows brought back to their
+first spacing, the first row after the operating point still moved by
+0.32 mV in the 200 ns before it was read, so every sequenced bench keeps its
+rows 300 ns further apart than before the Zero. The moves are common to both
+outputs, so Vs - Vr moves by a few uV, and they stay inside the 1 mV
+settling band. Balancing the two lines' coupling onto ng in the drawing is
+the next step here.
 
 ## Coupling onto the held gates in the drawn core
 
@@ -819,3 +830,82 @@ the Zero (core extracted). The packets now rise in 13 even steps of 0.14 fC
 to 1.68 fC. The rows inside the swing are then evenly spaced in fd step at
 every corner, and the highest one lies within 10 % of the top wherever the
 swing ends above 1.4 fC, which the post still requires.
+
+## Model with the Zero
+
+The first model of the Zero read the 4 us gain 2.9 % high at tt (``model``,
+schematic). With az open, the sink's gates float, and they follow col
+through the output units' gate-drain capacitance, since the units' drains
+follow col through the cascode: the gates rise by 0.17 mV over a 256 mV ramp
+in the sequenced rows, and the sink then takes more current as col rises. A
+DC sweep of col with the gates held does not see it. The model bench now
+takes the ratio of the gates to the drains from an ``.ac`` (0.10 at tt) and
+the drains against col from the sweep, which makes a held-gate current
+against col (68 nS near vrst at tt). A single conductance gave -1.0 % at
+4 us, the curve +0.08 %.
+
+The black level is mostly fd drooping between the windows. The fd step is
+read over 16 clocks, but the windows start Tch + 21 clocks apart, so the
+signal window sees fd lower by the droop over Tch + 5 clocks: at ff_hot and
+4 us, 98 uV/us gives 25 mV, 8 % of the lit row's output. Without the droop
+the model read the 4 us gain 5.5 % low at tt and 9.7 % low at ff_hot against
+the specification's figure. The window deck first missed half the droop,
+because it had no bench photodiode, whose transfer gate leaks from fd; it
+carries one now. It also first clamped Cr from the operating point's 1.69 V,
+which disturbed the held gates for 500 ns, and now clamps Cr to vrst before
+Reset. A slip in the fit of the current that the Zero leaves (the droop's
+start taken twice from the window's absolute time) put the model's 4 us dark
+Vr at 31 mV against 25.5 mV, and 25.3 mV once fixed.
+
+## Reset pair in nfet_01v8_lvt
+
+The crossed corner fs, 1.98 V, 85 C left Mrst with 0.084 V of overdrive
+against R1's 0.1 V (attempt 1 under Crossed corners, a 1 um long Mrst). With
+the Zero holding the dark level, the pair's threshold mismatch no longer sets
+the dark window, so the nfet_01v8_lvt pair was tried again (attempt 2). Mrst
+stays 0.6 by 0.5 um, and the dummy is the same device, 0.42 um wide. Its
+length was swept with the dark bench's opening deck (fd's frozen step as
+Mrst opens, no mismatch, schematic, mV near and far on the row line):
+
+| Pair | tt | ss_cold | ss_hot | ff_hot |
+|---|---|---|---|---|
+| nfet_01v8, dummy 0.42 by 0.205 um | -1.04 / -0.85 | -0.69 / -0.64 | -1.41 / -1.34 | -0.60 / -0.43 |
+| lvt, dummy 0.42 by 0.23 um | -0.45 / -0.33 | +0.22 / +0.21 | -0.95 / -0.91 | -0.89 / -0.60 |
+| lvt, dummy 0.42 by 0.24 um (kept) | -0.16 / -0.04 | +0.53 / +0.52 | -0.67 / -0.63 | -0.64 / -0.35 |
+| lvt, dummy 0.42 by 0.25 um | +0.13 / +0.25 | +0.83 / +0.82 | -0.40 / -0.36 | -0.40 / -0.12 |
+
+The lvt pair has less mismatch on fd, not more. The dark bench's 30 samples
+read 174 to 217 uV over the corners, against 376 uV for the nfet_01v8 pair
+at ff_hot near the driver. The kit varies voff for nfet_01v8 (slope 0.007)
+and not for the lvt device, and the narrow dummy is where that weighs most.
+The 3 sigma gain shift fell from 1.63 % to 1.29 % there. The overdrive at the
+crossed corner is 0.231 V (headroom, schematic), 0.342 V at worst over the
+locked corners, and every row of the crossed corners but the sink resistance
+is met (``make crossed`` with ``--schematic``, doc/crossed_corners.csv).
+
+## Dark level at 4 us with the Zero
+
+With the Zero the dark level no longer carries the frozen error on fd. The
+dark bench moves fd by 3 sigma of reset noise and pair mismatch before the
+Zero and the held gates by 3 sigma of the Zero loop's sampled noise after
+it, and adds the two terms as a root sum on each side. The dark Vr moves by
+-0.5 to -0.8 mV per mV of fd shift (61 to 64 without the Zero) and by about
+-85 mV per mV on the gates, so the gates' noise (86 to 96 uV rms) is now the
+larger term, about 25 mV at 3 sigma. The whole spread over the corners and
+both row ends is in the README's results (``dark``, core extracted), inside
+the -10 to +110 mV that leaves 40 mV to spare at each end of the window.
+
+## Inner nets of a drawn core
+
+The first whole run with the Zero read 11.3 uV of noise at tt with the core
+extracted, half of what the schematic gave. The noise bench held the gates
+through ``xcol.xcore.xsink.ng``, but the drawn core names the sink's nets
+``xsink_ng``, and signoff maps a schematic's inner name to the drawn one only
+where the core is instantiated at the top of the deck. ngspice made a new,
+unconnected node under the old name, the gates floated to 0.1 V, and the
+``.control`` errors that followed did not stop the run. The Zero loop bench
+had the same fault. Both benches now place the column's parts themselves
+(pixel, coupling, unselected rows and core), the noise post checks that the
+held gates sit within 1 mV of a Zero replica's, and the command benches
+(``dark``, ``model``) rename the sink's nets when the netlist is a drawn core
+and read their outputs back under the schematic's names (tests/test_decks.py).
