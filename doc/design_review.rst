@@ -338,9 +338,12 @@ missed at some corner) or *minor*.
      - On a 15 fF fd the reset noise moves the gain from row to row by about
        1 % rms, as much as shot noise for a full-scale 250 ns row.
      - minor
-     - Not built in this version, whose fd is 57 fF (about 0.25 % rms). It
-       goes with the smaller fd.
-     - None yet.
+     - On this version's 57 fF fd it is about 0.36 % rms (the dark bench's
+       gain change per mV of fd at tt times the reset noise), 0.6 of the
+       shot noise of a full-scale row at 250 ns, which the datasheet states.
+       The model's curves leave it out until fd shrinks.
+     - ``dark`` (``plus_gain_change_pct``) and ``noise``
+       (``fd_reset_noise_uv``) at every corner.
    * - T1
      - The first Zero loop had 32 to 36 degrees of margin, crossing near
        5.5 MHz with the sink cascode's source as the second pole, and rang

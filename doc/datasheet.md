@@ -195,25 +195,47 @@ with the kit's ss 100 C 1.60 V and ff -40 C 1.95 V libraries.
 
 ## Curves
 
+The curves come from `make curves`: the model bench at every corner with the
+core extracted, then the model's sweeps (doc/model_curves.csv holds their
+figures). The model agrees with the extracted column's sequenced rows
+within 0.31 % at 250 ns, 1 us and 4 us at every corner of that run.
+
 ### Gain against Tch
 
 ![gain against Tch](gain_vs_tch.png)
 
-The lines are the model at each corner, the dots the extracted column's
-sequenced rows at 250 ns, 1 us and 4 us from the same model bench run. The
-gain follows gm·(Tch + d)·Asf/Ctot at short Tch and bends below it as the
-column conductance and the col to fd coupling take their share at long Tch.
+The lines are the model's signal gain at each corner, the dots the extracted
+column's rows at 250 ns, 1 us and 4 us (Vs - Vr over the row's own fd step)
+and the rings the model's prediction of the same figure. The gain follows
+gm·(Tch + d)·Asf/Ctot at short Tch and bends below it as the column
+conductance and the col to fd coupling take their share at long Tch.
 
-| Corner | gm | Ctot | Asf | d | Column conductance | Cc | Cfd |
-|---|---|---|---|---|---|---|---|
-| tt | 39.0 uS | 2.80 pF | 0.966 | -1.4 ns | 5.7 nS | 0.015 fF | 57.4 fF |
-| ss_cold | 44.3 uS | 3.05 pF | 0.967 | +0.5 ns | 7.5 nS | 0.021 fF | 62.0 fF |
-| ss_hot | 34.0 uS | 3.09 pF | 0.966 | -2.9 ns | 6.0 nS | 0.014 fF | 55.5 fF |
-| ff_hot | 34.6 uS | 2.58 pF | 0.964 | -5.2 ns | 5.5 nS | 0.013 fF | 54.7 fF |
+| Corner | gm | Ctot | Asf | d | Column conductance | Held gates | Cc | Cfd | fd droop |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | 39.0 uS | 2.71 pF | 0.966 | +0.5 ns | 9.2 nS | 78 nS | 0.013 fF | 57.2 fF | 52 uV/us |
+| ss_cold | 44.2 uS | 2.97 pF | 0.967 | +0.9 ns | 11.7 nS | 81 nS | 0.020 fF | 61.8 fF | 31 uV/us |
+| ss_hot | 34.0 uS | 2.97 pF | 0.966 | +1.0 ns | 9.2 nS | 85 nS | 0.011 fF | 55.3 fF | 69 uV/us |
+| ff_hot | 34.6 uS | 2.48 pF | 0.964 | +0.3 ns | 8.5 nS | 86 nS | 0.007 fF | 54.6 fF | 98 uV/us |
 
-Parameters of the model at each corner (model bench). Ctot is the charge
-integrated per volt of col, from a ramp of a known current, and falls by
-about 4 % from col at vrst to vrst + 0.3 V.
+Parameters of the model at each corner (model bench, core extracted). Ctot
+is the charge integrated per volt of col, from a ramp of a known current.
+The held gates follow col through the output units' gate-drain capacitance
+while az is open, which the model carries as a current against col (the
+conductance near vrst is given). fd droops between the windows, mostly
+through the bench transfer gate's leakage, and that droop is most of the
+black level.
+
+| Corner | Black level at 250 ns | at 1 us | at 4 us | Dark Vr less vrst at 4 us |
+|---|---|---|---|---|
+| tt | 0.1 mV | 0.8 mV | 11 mV | 25 mV |
+| ss_cold | 0.1 mV | 0.6 mV | 7 mV | 30 mV |
+| ss_hot | 0.1 mV | 1.0 mV | 13 mV | 25 mV |
+| ff_hot | 0.2 mV | 1.6 mV | 21 mV | 26 mV |
+
+The black level is a dark row's CDS output less what its own fd step gives,
+near Tch = 250 ns, 1 us and 3.8 us on the model's grid. The gain on the
+specification's definition, (Vs - Vr) over a row's own fd step, carries it,
+so a small packet reads a higher gain at 4 us than the signal gain above.
 
 ### Sinc and CDS transfer
 
@@ -231,18 +253,20 @@ level and its low-frequency noise.
 The noise falls as Tch grows, since each window averages the pixel's and
 the sink's current noise over a longer time. It falls a little slower than
 1/sqrt(Tch) at long Tch, where flicker noise, which the CDS difference only
-partly removes, has a larger share. In
-electrons it is the noise at fd divided by the conversion gain on fd.
+partly removes, has a larger share. In electrons it is the noise at fd
+divided by the conversion gain on fd.
 
 | Corner | Tch = 250 ns | Tch = 1 us | Tch = 4 us |
 |---|---|---|---|
-| tt | 113.2 uV, 40.6 e- | 59.6 uV, 21.3 e- | 32.6 uV, 11.7 e- |
-| ss_cold | 98.5 uV, 38.1 e- | 51.7 uV, 20.0 e- | 28.6 uV, 11.1 e- |
-| ss_hot | 130.4 uV, 45.1 e- | 68.8 uV, 23.8 e- | 37.2 uV, 12.9 e- |
-| ff_hot | 128.3 uV, 43.8 e- | 68.1 uV, 23.2 e- | 36.9 uV, 12.6 e- |
+| tt | 72.7 uV, 26.0 e- | 36.7 uV, 13.1 e- | 20.2 uV, 7.2 e- |
+| ss_cold | 62.8 uV, 24.2 e- | 32.0 uV, 12.4 e- | 17.8 uV, 6.9 e- |
+| ss_hot | 85.4 uV, 29.5 e- | 42.4 uV, 14.6 e- | 22.9 uV, 7.9 e- |
+| ff_hot | 83.7 uV, 28.5 e- | 41.9 uV, 14.3 e- | 22.7 uV, 7.7 e- |
 
-Input-referred rms noise at fd (model, estimate from .noise spectra; the
-4 us column equals the noise bench's figures within 0.1 %).
+Input-referred rms noise at fd (model, estimate from .noise spectra of the
+column with the sink's gates held at the Zero level). At 4 us and tt the
+pixel gives 11.2 uV and the core 16.7 uV of the 20.2 uV, and the noise
+bench's shares split the core further (Electrical characteristics).
 
 ### Photon transfer
 
@@ -255,24 +279,26 @@ electrons.
 
 | Tch | Small-signal gain | At the output | Read noise | Full well | Dynamic range |
 |---|---|---|---|---|---|
-| 250 ns | 3.37 | 9.4 uV/e- | 40.6 e- | 26,300 e- | 56.2 dB |
-| 1 us | 13.6 | 38.0 uV/e- | 21.3 e- | 8,800 e- | 52.3 dB |
-| 4 us | 55.1 | 153.7 uV/e- | 11.7 e- | 2,480 e- | 46.5 dB |
+| 250 ns | 3.47 | 9.7 uV/e- | 26.0 e- | 26,100 e- | 60.0 dB |
+| 1 us | 13.7 | 38.3 uV/e- | 13.1 e- | 8,800 e- | 56.6 dB |
+| 4 us | 51.9 | 145.2 uV/e- | 7.2 e- | 2,560 e- | 51.0 dB |
 
 Photon-transfer figures at tt (model). The full well counts the electrons
 that bring the held signal to the swing, with the pixel's gm against fd.
+The reset noise on fd also moves the pixel's gain from row to row: the dark
+bench at tt moves the 4 us gain by 2.05 % for a 1.72 mV shift of fd, so the
+0.30 mV of reset noise gives about 0.36 % rms. At full scale that is 0.6 of
+the shot noise at 250 ns and 0.2 of it at 4 us. The model's curves leave it
+out.
 
 ### Linearity
 
 ![linearity](linearity.png)
 
-The model's transfer at 1 us over the swing bends by 2.6 to 3.3 % of full
+The model's transfer at 1 us over the swing bends by 2.4 to 3.3 % of full
 scale from its best-fit line, from the pixel's gm against fd, which grows as
-fd falls. The extracted column reads 1.57 to 2.40 % (linearity bench, seven
-to nine rows inside the swing), so the model overstates the bend by about a
-third. Its curves of the pixel current and of the column current are taken
-at col = vrst and at the fd reset level, and the two effects partly cancel
-in the transistors as col rises.
+fd falls. The extracted column's linearity bench, with its rows evenly spaced
+in fd step over the swing, is given under Electrical characteristics.
 
 ## Requirements on the pixel array
 
