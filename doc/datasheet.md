@@ -7,7 +7,7 @@ pixel's current, less the column sink's, is integrated on a 2 pF capacitor
 for a charging period Tch, first for the reset level on Cr and then, after
 the charge transfer, for the signal level on Cs. The correlated double sample
 Vs - Vr therefore grows as gm·Tch/C, and the pixel's gain is set by Tch
-alone: about 3.8 at 250 ns, 14 at 1 us and 56 at 4 us at the typical corner.
+alone: about 3.9 at 250 ns, 14 at 1 us and 58 at 4 us at the typical corner.
 There is no trim, so every gain below is raw. Two PMOS followers drive the
 held levels into the ADC.
 
@@ -36,19 +36,22 @@ Gain* (IEEE Trans. Electron Devices, 2017), Sections II and III.
 ```
 
 The IP has three parts. The pixel (gmcell) is one per row and stays a
-schematic here. The column core (colcore) holds the sink, the
-sample-and-hold bank and both followers and is drawn as a strip of 19.8 by
-367.3 um, two pixel pitches wide. The row sequencer is synthesisable
-SystemVerilog and goes through the kit's stock OpenROAD flow.
+schematic here. The column core (colcore) holds the sink with its Zero
+switches, the sample-and-hold bank and both followers and is drawn as a strip
+of 19.8 by 352.2 um, two pixel pitches wide. The row sequencer is
+synthesisable SystemVerilog and goes through the kit's stock OpenROAD flow.
 
 ![colcore layout](colcore_layout.png)
 
 From the array end the strip holds the sink (seven 16 by 2.5 um units in one
-row between dummies), the switches (shr and shs drawn as mirror images), Cr
-and Cs as four 0.5 pF MIM units each in the order R S S R R S S R with a
-dummy unit at each end and a shield between units, and the two followers,
-mirrored, each in its own n-well. The core passes DRC in KLayout and Magic
-with zero errors and matches its schematic in netgen.
+row between dummies, under a vss plate, with az and its half-size dummy, the
+reference switch and its dummy and two inverters beside it), the switches
+(shr and shs drawn as mirror images), Cr and Cs as four 0.5 pF MIM units each
+in the order R S S R R S S R with a dummy unit at each end and a shield
+between units, and the two followers, mirrored, each in its own n-well. The
+core passes DRC in KLayout and Magic with zero errors and matches its
+schematic in netgen. The held gates (ng) carry 27 fF of wiring, of which
+0.10 fF to col, 0.03 fF to az and 0.17 fF to azhold.
 
 ## Pins
 
@@ -142,56 +145,73 @@ windows integrate, so the reference's noise does not reach the held levels.
 
 ## Electrical characteristics
 
-Over the four corners, with the conditions above. The gain is Vs - Vr at
-the ADC loads divided by the fd step, both taken relative to a dark row at
-the same Tch. "Extracted" means the core extracted from its layout by Magic
-(capacitance only), with the pixel, the unselected rows and the column line
-as schematics with estimated wire loads. "Model" means discas/model.py with
-its parameters from the model bench's block simulations at that corner. All
-extracted figures come from one whole sign-off run (`make signoff`) of the
-design at commit 4afe3a6, and the model curves from `make curves` of the same
-design (doc/model_curves.csv holds their figures). Later commits do not change
-the circuits, the layout or the benches.
+Over the four corners, with the conditions above. The gain is the
+specification's figure, Vs - Vr at the ADC loads divided by the row's own fd
+step; the dark-referenced gain takes a dark row's output and step off first.
+"Extracted" means the core extracted from its layout by Magic (capacitance
+only), with the pixel, the unselected rows and the column line as schematics
+with estimated wire loads. "Model" means discas/model.py with its parameters
+from the model bench's block simulations at that corner. All extracted
+figures come from one whole sign-off run (`make signoff`) of the design at
+commit ⟨RUN⟩, the swing figures from the swing bench run again at the four
+corners with its packets as committed after it, and the model curves from
+`make curves` of the same design (doc/model_curves.csv).
 
 | Parameter | Min | Typ (tt) | Max | Unit | Source, bench |
 |---|---|---|---|---|---|
-| Gain at Tch = 250 ns | 2.95 | 3.80 | 3.96 | V/V | extracted, ratio |
-| Gain at Tch = 1 us | 11.16 | 14.18 | 14.69 | V/V | extracted, column |
-| Gain at Tch = 4 us | 44.7 | 56.0 | 57.5 | V/V | extracted, ratio |
-| Gain ratio, 4 us against 250 ns | 14.52 | 14.75 | 15.18 | V/V | extracted, ratio |
-| Gain sigma over mean at 1 us, 30 mismatch samples | | 0.98 | | % | extracted, column |
-| Nonlinearity at 1 us over 0.4 V, best-fit line | 1.57 | 1.97 | 2.40 | % of full scale | extracted, linearity |
-| Gain change from half to full swing at 4 us | -2.10 | -1.92 | +2.78 | % | extracted, swing |
+| Gain at Tch = 250 ns | 3.08 | 3.88 | 3.99 | V/V | extracted, ratio |
+| Gain at Tch = 1 us | 11.56 | 14.41 | 14.73 | V/V | extracted, column |
+| Gain at Tch = 1 us, dark-referenced | 10.99 | 13.83 | 14.51 | V/V | extracted, column |
+| Gain at Tch = 4 us | 47.4 | 57.6 | 58.8 | V/V | extracted, ratio |
+| Gain ratio, 4 us against 250 ns | 14.46 | 14.82 | 15.72 | V/V | extracted, ratio |
+| Black level at Tch = 1 us | -1.6 | 3.9 | 3.9 | mV | extracted, column |
+| Black level at Tch = 4 us | 8.9 | 13.7 | 25.6 | mV | extracted, ratio |
+| Gain sigma over mean at 1 us, 30 mismatch samples | | 1.79 | | % | extracted, column |
+| Nonlinearity at 1 us over 0.4 V, best-fit line | 2.02 | 2.78 | 2.93 | % of full scale | extracted, linearity |
+| Gain change from half to full swing at 4 us | ⟨SWMIN⟩ | ⟨SWTT⟩ | ⟨SWMAX⟩ | % | extracted, swing |
 | Output swing above vrst | 0.4 | | | V | extracted, swing |
-| Full CDS row at Tch = 1 us, settled within 1 mV | 3.104 | 3.112 | 3.113 | us | extracted, column |
-| Full CDS row at Tch = 4 us, settled within 1 mV | 9.097 | 9.107 | 9.108 | us | extracted, ratio |
-| Input-referred noise at Tch = 4 us | 28.6 | 32.6 | 37.2 | uV rms at fd | extracted, noise (estimate from .noise) |
-| Input-referred noise at Tch = 4 us | 11.1 | 11.7 | 12.9 | e- rms | extracted, noise (estimate from .noise) |
-| fd capacitance | 54.7 | 57.4 | 62.0 | fF | extracted, noise (.ac admittance) |
-| Conversion gain on fd | 2.58 | 2.79 | 2.93 | uV/e- | extracted, noise |
-| fd reset noise of the closed loop | 278 | 312 | 347 | uV rms | extracted, noise |
-| Dark Vr less vrst at 4 us, pixel near or far on the row line | 30.1 | 57.5 | 71.5 | mV | extracted, dark |
-| Dark Vr less vrst at 4 us, 3 sigma about the mean of 30 samples | 6.2 | 66.4 | 126.6 | mV | extracted, darkmc |
-| Dark Vr less vrst at 1 us | 6.5 | 12.5 | 14.1 | mV | extracted, column |
-| Supply power over a sequenced 1 us row | 0.088 | 0.105 | 0.121 | mW | extracted, column |
-| Reset loop phase margin | 84.0 | 85.4 | 85.9 | deg | extracted, loop |
-| Reset loop unity-gain frequency | 7.98 | 9.25 | 10.24 | MHz | extracted, loop |
-| Reset start-up from the worst fd and col states | 310 | 332 | 349 | ns | extracted, startup |
-| Model against transistors, worst of 250 ns, 1 us, 4 us | 0.77 | 1.15 | 3.05 | % | model and extracted, model |
-| Core area (19.8 by 367.3 um) | | 7272 | | um2 | layout |
-| Sequencer worst setup slack, slow and fast corners, 5 % derate | | 6.55 | | ns | flow |
-| Sequencer worst hold slack, slow and fast corners, 5 % derate | | 0.252 | | ns | flow |
+| Full CDS row at Tch = 1 us, settled within 1 mV | 3.334 | 3.341 | 3.343 | us | extracted, column |
+| Full CDS row at Tch = 4 us, settled within 1 mV | 9.334 | 9.341 | 9.343 | us | extracted, ratio |
+| Input-referred noise at Tch = 4 us | 17.8 | 20.2 | 22.9 | uV rms at fd | extracted, noise (estimate from .noise) |
+| Input-referred noise at Tch = 4 us | 6.9 | 7.2 | 7.9 | e- rms | extracted, noise (estimate from .noise) |
+| fd capacitance | 54.6 | 57.2 | 61.8 | fF | extracted, noise (.ac admittance) |
+| Conversion gain on fd | 2.59 | 2.80 | 2.93 | uV/e- | extracted, noise |
+| fd reset noise of the closed loop | 267 | 299 | 333 | uV rms | extracted, noise |
+| Noise sampled on the held gates | 86 | 95 | 107 | uV rms | extracted, dark |
+| Dark Vr less vrst at 4 us, pixel near or far on the row line | 22.9 | 26.6 | 31.4 | mV | extracted, dark |
+| Dark Vr and Vs less vrst at 4 us with 3 sigma of fd and gate shifts | -7.8 | | 59.7 | mV | extracted, dark |
+| Dark Vr less vrst at 4 us, 3 sigma about the mean of 30 samples | 20.4 | | 32.9 | mV | extracted, darkmc |
+| Dark Vr less vrst at 1 us | -6.2 | 1.9 | 6.4 | mV | extracted, column |
+| Dark Vr per mV of fd shift before the Zero, 4 us | -0.75 | -0.53 | -0.39 | mV/mV | extracted, dark |
+| Lit gain change at 4 us with fd moved by 3 sigma | 1.23 | 1.30 | 1.30 | % | extracted, dark |
+| Supply power over a sequenced 1 us row | 0.088 | 0.104 | 0.121 | mW | extracted, column |
+| Reset loop phase margin | 84.8 | 85.6 | 85.6 | deg | extracted, loop |
+| Reset loop unity-gain frequency | 8.45 | 9.73 | 10.85 | MHz | extracted, loop |
+| Zero loop phase margin | 63.8 | 67.4 | 68.7 | deg | extracted, zloop |
+| Zero loop unity-gain frequency | 5.09 | 5.93 | 6.61 | MHz | extracted, zloop |
+| Reset start-up from the worst fd and col states | 310 | 316 | 330 | ns | extracted, startup |
+| Mrst overdrive in Reset | 0.34 | 0.41 | 0.47 | V | extracted, headroom |
+| Model against transistors, worst of 250 ns, 1 us, 4 us | 0.24 | 0.30 | 0.30 | % | model and extracted, model |
+| Core area (19.8 by 352.2 um) | | 6974 | | um2 | layout |
+| Sequencer worst setup slack, slow and fast corners, 5 % derate | | 7.91 | | ns | flow |
+| Sequencer worst hold slack, slow and fast corners, 5 % derate | | 0.232 | | ns | flow |
 
 The specification's limits on these figures, and where each is checked, are
 in the README's results table. The noise is an estimate from .noise, since
 ngspice has no periodic noise analysis: the input-referred spectrum at fd at
-the integration bias is weighted by the sinc and CDS transfer below. Most of
-it comes from the core, mostly its sink (30.6 uV of the 32.6 uV at tt,
-model bench), and the pixel gives 11.2 uV.
+the integration bias, with the sink's gates held at the Zero level, is
+weighted by the sinc and CDS transfer below. At tt the sink's output units
+give 57 % of its power, the pixel 31 %, the sink's reference 7 % (through the
+open reference switch's capacitance onto the held gates) and the rest 5 %.
 
-The sequencer has 145 cells (26 flops) on a die of 73.6 by 73.6 um after the
-stock flow on sky130hd, with no routing or antenna violation. It is timed
-with the kit's ss 100 C 1.60 V and ff -40 C 1.95 V libraries.
+The black level is the dark row's CDS output that its own fd step does not
+explain. It is mostly fd drooping between the two windows, and the gain on
+the specification's definition carries it, so at 4 us that gain reads 4 to
+11 % above the dark-referenced one for the ratio bench's packets.
+
+The sequencer has 156 cells after synthesis (28 flops) on a die of 5652 um2
+after the stock flow on sky130hd, with no routing or antenna violation. It is
+timed with the kit's ss 100 C 1.60 V and ff -40 C 1.95 V libraries.
 
 ## Curves
 
@@ -306,24 +326,21 @@ The figures above hold with the parts of the array that the benches model.
 
 | Item | Requirement |
 |---|---|
-| col to fd coupling Cc | at most 0.17 fF; the gain ratio reaches its lower limit of 13.6 at 0.176 fF at ss_cold (model, 0.20 fF at tt, 0.27 and 0.32 fF at the hot corners); the benches carry 0.01 fF plus the pixel's own 0.003 to 0.011 fF. A larger Cc also moves the dark level, since the clamp pulls col about 0.45 V down after Reset and drags fd with it |
+| col to fd coupling Cc | at most 0.15 fF; the gain ratio reaches its lower limit of 13.6 at 0.149 fF at ss_cold (model, 0.19 fF at tt, 0.33 and 0.31 fF at the hot corners); the benches carry 0.01 fF plus the pixel's own. A larger Cc also carries the step of Clamp r, which moves col from the Zero level to vrst, onto fd |
 | Column line | 800 Ohm and 500 fF for 256 rows at 10 um; the 1 us gain falls as 1/Ctot, so every 0.1 pF above this costs about 3.5 % of it, and ss_hot has 11.6 % to spare |
 | rst and rst_b row lines | driven by cells like sky130_fd_sc_hd__buf_1 and inv_1, an edge of about 10 ns, through at most 1 kOhm and 1 pF; the reset injection and the dark level were set with these edges at both ends of the line |
 | tg row line | driven like sky130_fd_sc_hd__buf_4 through 1 kOhm and 1 pF |
 | vcas | within 0.061 to 0.404 V at every corner, 0.25 V nominal |
-| fd capacitance | 55 to 62 fF, as gmcell's Mcs of 12 by 1 um gives; a smaller fd raises the conversion gain but also the reset injection and reset noise that the dark level must absorb |
-| Unselected rows | rs at vdd, rst low and fd at a reset level; together they add 0.0034 nS or less to col |
+| fd capacitance | 55 to 62 fF, as gmcell's Mcs of 12 by 1 um gives; with the Zero holding the dark level, a smaller fd raises the conversion gain at the cost of the gain shift that the frozen error on fd causes (review_dark_gain_shift) |
+| Unselected rows | rs at vdd, rst low and fd at a reset level; together they add 0.0036 nS or less to col |
 
 ## Known limits
 
-The dark level at 4 us with its 3 sigma reserve spans -56.9 to +153.5 mV
-against a window of -50 to +150 mV, and the lit gain moves by -5.4 % with fd
-3 sigma high at ff_hot against 4 %. Each sample of 30 under mismatch holds
-inside the window (3 sigma about their mean), but the reserve for reset noise
-and mismatch added at every corner does not. The sink's output resistance at
-col = 0.25 V is 29 to 80 MOhm against the design review's 200 MOhm; the model
-carries it as the column conductance. At one crossing of the specification's
-ranges (fast pfet with slow nfet, 1.98 V, 85 C) Mrst's overdrive in Reset is
-0.084 V against the design review's 0.1 V, although the loop settles. These
-items are listed with their figures in signoff/pending, and the design notes
-give the attempts and the analysis behind each.
+The sink's output resistance at col = 0.25 V is 29 to 55 MOhm against the
+design review's 200 MOhm; the model carries it as the column conductance, and
+the row stands in signoff/pending with the attempts and the analysis in the
+design notes. When the sink's gates rejoin their reference in Hold, both held
+outputs move together by 0.06 to 0.34 mV for about 300 ns on the drawn core
+(worst at ss_cold), while Vs - Vr moves by a few uV; an ADC that samples the
+two outputs at once does not see it. The model leaves out the row-to-row gain
+noise that the reset noise on fd causes (about 0.36 % rms, above).
