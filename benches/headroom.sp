@@ -71,7 +71,7 @@ let mcs_w = v(vdd) - v(xb.xpix.x) - abs(@m.xb.xpix.xcs.msky130_fd_pr__pfet_01v8[
 meas dc vcas_min when mrs_w=0 rise=1
 meas dc vcas_max when mcs_w=0 fall=1
 
-dc vcolb 0.2 0.8 0.005
+dc vcolb 0.2 0.8 0.01
 let icolb = i(vcolb)
 let gcol = deriv(icolb)
 meas dc gcol_low find gcol at=0.3
@@ -81,7 +81,7 @@ let gh = 1e9 * gcol_high
 echo column_ns_0p3 = $&gl
 echo column_ns_0p7 = $&gh
 
-dc vcolc 0.1 1.2 0.005
+dc vcolc 0.1 1.2 0.01
 let isink = -i(vcolc)
 let gout = deriv(isink)
 meas dc g_sink find gout at=0.25
@@ -92,7 +92,7 @@ let di = 1e9 * (i_fd - i_rst)
 echo sink_ro_mohm = $&ro
 echo sink_di_na = $&di
 
-dc vcold 0.25 1.2 0.005
+dc vcold 0.25 1.2 0.01
 let ioff = -i(vcold)
 let goff = deriv(ioff)
 let gmax = 1e9 * maximum(abs(goff))

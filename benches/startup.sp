@@ -43,7 +43,7 @@ rs4 vs4 0 1meg
 rs5 vs5 0 1meg
 rs6 vs6 0 1meg
 
-.tran 0.2n 3u
+.tran 1n 3u
 .control
 run
 set wr_singlescale

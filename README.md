@@ -67,8 +67,11 @@ step does not explain, mostly fd drooping between the two windows.
 
 Worst value over the corners tt, ss_cold, ss_hot and ff_hot, from one whole
 `make signoff` of this design (`signoff run` of signoff/colcore.toml, then of
-signoff/discas.toml, at commit ⟨RUN⟩, with the swing bench's packets as
-committed after it run again at the four corners). In both configurations the
+signoff/discas.toml, at commit c4b72eb). Three benches changed after that run
+and were run again at the four corners, and their rows below come from those
+runs: swing (its packets reach the top of the swing at every corner), startup
+(steps of up to 1 ns, settling times within 0.2 ns of the whole run's) and
+headroom (col swept in 10 mV steps). In both configurations the
 core is simulated as extracted from its layout by Magic (capacitance only),
 and the pixel, the unselected rows and the column line are schematics with
 estimated wire loads. signoff's tables call such a row "met on the
@@ -100,11 +103,11 @@ typical and max of every figure.
 | R2: dark Vr at 4 us, near and far on the row line | -50 to +150 mV | +22.9 to +31.4 mV | ss_hot, ss_cold | dark | extracted |
 | R3: Mcs margin while integrating | at least 0 V | 0.12 V | ss_cold | headroom | extracted |
 | R3: vcas window around 0.25 V | low edge at most 0.25 V, high edge at least 0.25 V | 0.061 to 0.404 V | ff_hot, ss_cold | headroom | extracted |
-| R4: sink output resistance at col = 0.25 V | at least 200 MOhm | 29.2 MOhm, missed | ff_hot | headroom | schematic |
+| R4: sink output resistance at col = 0.25 V | at least 200 MOhm | 28.8 MOhm, missed | ff_hot | headroom | schematic |
 | R5: held Vs with two more buffers on shs | at most 0.1 % | 0.035 % | ss_cold | skew | extracted |
 | R6: conductance of the 255 unselected rows | at most 2 nS | 0.0036 nS | ff_hot | headroom | not in the bench |
 | R8: follower gain change over the swing | at most 0.5 % | 0.40 % | ff_hot | follower | schematic |
-| S1: gain change from half to full swing at 4 us | within 4 % | ⟨SWING⟩ | ⟨SWINGC⟩ | swing | extracted |
+| S1: gain change from half to full swing at 4 us | within 4 % | 3.66 % | ff_hot | swing | extracted |
 | T1: Zero loop phase margin, broken at the sink's gates | at least 60 deg | 63.8 deg | ss_cold | zloop | extracted |
 | V1: dark Vr at 4 us, 3 sigma about the mean, 30 samples | -50 to +150 mV | +20.4 to +32.9 mV | tt | darkmc | extracted |
 | V1: dark Vr and Vs at 4 us with fd and the held gates moved by 3 sigma | -50 to +150 mV | -7.8 to +59.7 mV | tt near, ff_hot far | dark | extracted |
@@ -161,10 +164,12 @@ Ctot grows and gain_1us fails at ss_hot, 8.90), Integrate s one clock short
 and az still high on the clock that caprst rises (logic bench, 46990 and 1267
 failures), and the sink dummies' drains left open in the layout (LVS).
 
-CI takes about ⟨CI⟩ minutes on this 8-core machine, over the 30 minutes that
-the specification aims at: the spec group of discas alone took 2423 s in the
-run above, and its faults 81 s. The design notes (CI time with the Zero) give
-where the time goes.
+CI takes over 40 minutes on this 8-core machine, past the 30 minutes that
+the specification aims at: in the whole run above the core's configuration
+took 60 s, the whole column's specification check 2423 s and its faults 81 s,
+and the coarser startup and headroom steps save about 4 minutes of that. The
+design notes (CI time of the sequenced benches) give where the time goes, and
+signoff/pending lists it.
 
 ## Conditions on the array
 

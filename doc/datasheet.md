@@ -153,9 +153,10 @@ only), with the pixel, the unselected rows and the column line as schematics
 with estimated wire loads. "Model" means discas/model.py with its parameters
 from the model bench's block simulations at that corner. All extracted
 figures come from one whole sign-off run (`make signoff`) of the design at
-commit ⟨RUN⟩, the swing figures from the swing bench run again at the four
-corners with its packets as committed after it, and the model curves from
-`make curves` of the same design (doc/model_curves.csv).
+commit c4b72eb, except those of the swing, startup and headroom benches,
+which were run again at the four corners after their packets, time step and
+sweep steps changed, and the model curves come from `make curves` of the same
+design (doc/model_curves.csv).
 
 | Parameter | Min | Typ (tt) | Max | Unit | Source, bench |
 |---|---|---|---|---|---|
@@ -168,7 +169,7 @@ corners with its packets as committed after it, and the model curves from
 | Black level at Tch = 4 us | 8.9 | 13.7 | 25.6 | mV | extracted, ratio |
 | Gain sigma over mean at 1 us, 30 mismatch samples | | 1.79 | | % | extracted, column |
 | Nonlinearity at 1 us over 0.4 V, best-fit line | 2.02 | 2.78 | 2.93 | % of full scale | extracted, linearity |
-| Gain change from half to full swing at 4 us | ⟨SWMIN⟩ | ⟨SWTT⟩ | ⟨SWMAX⟩ | % | extracted, swing |
+| Gain change from half to full swing at 4 us | 0.21 | 1.13 | 3.66 | % | extracted, swing |
 | Output swing above vrst | 0.4 | | | V | extracted, swing |
 | Full CDS row at Tch = 1 us, settled within 1 mV | 3.334 | 3.341 | 3.343 | us | extracted, column |
 | Full CDS row at Tch = 4 us, settled within 1 mV | 9.334 | 9.341 | 9.343 | us | extracted, ratio |
@@ -190,6 +191,7 @@ corners with its packets as committed after it, and the model curves from
 | Zero loop phase margin | 63.8 | 67.4 | 68.7 | deg | extracted, zloop |
 | Zero loop unity-gain frequency | 5.09 | 5.93 | 6.61 | MHz | extracted, zloop |
 | Reset start-up from the worst fd and col states | 310 | 316 | 330 | ns | extracted, startup |
+| Sink output resistance at col = 0.25 V | 28.8 | 46.3 | 54.8 | MOhm | schematic sink, headroom |
 | Mrst overdrive in Reset | 0.34 | 0.41 | 0.47 | V | extracted, headroom |
 | Model against transistors, worst of 250 ns, 1 us, 4 us | 0.24 | 0.30 | 0.30 | % | model and extracted, model |
 | Core area (19.8 by 352.2 um) | | 6974 | | um2 | layout |
@@ -336,8 +338,8 @@ The figures above hold with the parts of the array that the benches model.
 
 ## Known limits
 
-The sink's output resistance at col = 0.25 V is 29 to 55 MOhm against the
-design review's 200 MOhm; the model carries it as the column conductance, and
+The sink's output resistance at col = 0.25 V is 28.8 to 54.8 MOhm against the
+design review's 200 MOhm (headroom, schematic sink); the model carries it as the column conductance, and
 the row stands in signoff/pending with the attempts and the analysis in the
 design notes. When the sink's gates rejoin their reference in Hold, both held
 outputs move together by 0.06 to 0.34 mV for about 300 ns on the drawn core

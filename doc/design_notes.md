@@ -233,6 +233,25 @@ the headroom runs at the slow corners now the longest single runs. The
 planted faults rerun only their rows: four column runs for the wire-load
 fault, one logic run and four headroom runs for the follower's body.
 
+With the Zero the whole column grew past the 30 minutes that the
+specification aims at. In one ``make signoff`` on 8 cores (the run the README
+quotes) the core's configuration took 60 s, the whole column's specification
+check 2423 s and its five faults 81 s. The runs added up to about 310
+minutes, of which: dark 70 (eight runs of a command that now measures its
+own reserves, with 31 openings of Mrst and eight 4 us rows each), headroom 37,
+darkmc 36 and column 36 (30 mismatch samples each, which their rows require),
+startup 30, linearity 30 (13 rows where there were 9, so that the rows are
+even over the swing), swing 21, model 20 and ratio 18. The follower's fault
+now reruns the follower bench, 5 s in all, where it reran headroom for some
+13 minutes. The startup bench then took steps of up to 1 ns instead of 0.2 ns
+(its figure moved by under a ns, see the README), and the headroom bench's
+col sweeps steps of 10 mV instead of 5 mV, which together should save about
+35 of the 310 minutes. What is left is mostly the sequenced 4 us rows of the
+dark, darkmc, swing and ratio benches and the 30 samples of column and
+darkmc. Three levers remain: fewer rows in the dark bench (its gate row and
+its two fd rows each run a whole 4 us row), a shorter warm-up of the
+sequenced decks, and running pytest beside the sign-off.
+
 ## Held outputs after a large row
 
 In the first whole run with the core extracted, ``linearity`` failed at tt
