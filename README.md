@@ -152,9 +152,11 @@ and splits the 4 us noise by block from the netlist that it ran.
 | ff_hot | 54.6 fF | 2.93 uV/e- | 22.7 uV, 7.7 e- | 32 % | 59 % | 5 % | 4 % | 333 uV |
 
 The shares are of the noise power. Before the Zero the 4 us noise was 32.6
-to 37.2 uV (11.1 to 12.9 e-), 42 % of it from the sink's reference; what is
-left of the reference reaches the held gates through the open reference
-switch's capacitance. The followers give under 0.03 %. A smaller fd is now
+to 37.2 uV (11.1 to 12.9 e-), 42 % of it from the sink's reference. The
+share left to the reference (its units and cascode, and xp1, which sets vbp
+and through it the cascode's gate) comes through those biases and through the
+open reference switch, which the bench does not separate. The followers give
+under 0.03 %. A smaller fd is now
 the lever for electron noise, since the Zero holds the dark level.
 
 Five planted faults, each a patch under tests/faults/ applied to a copy, are

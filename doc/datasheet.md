@@ -204,7 +204,7 @@ ngspice has no periodic noise analysis: the input-referred spectrum at fd at
 the integration bias, with the sink's gates held at the Zero level, is
 weighted by the sinc and CDS transfer below. At tt the sink's output units
 give 57 % of its power, the pixel 31 %, the sink's reference 7 % (through the
-open reference switch's capacitance onto the held gates) and the rest 5 %.
+cascode's bias and the open reference switch) and the rest 5 %.
 
 The black level is the dark row's CDS output that its own fd step does not
 explain. It is mostly fd drooping between the two windows, and the gain on
