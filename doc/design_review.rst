@@ -254,9 +254,10 @@ missed at some corner) or *minor*.
        overdrive is 0.084 V against R1's 0.1 V. The loop still settles
        (78.6 deg, 284 ns).
      - serious
-     - Open. A 1 um long Mrst gives 0.114 V but widens the dark spread of
-       V1 from 210 to 246 mV, and an nfet_01v8_lvt pair (about 0.23 V)
-       raises its mismatch. Listed in signoff/pending.
+     - A 1 um long Mrst gave 0.114 V but widened the dark spread of V1 from
+       210 to 246 mV. With the Zero holding the dark level, Mrst and its
+       dummy are an nfet_01v8_lvt pair: 0.231 V there, and less mismatch on
+       fd than the nfet_01v8 pair.
      - ``make crossed``; ``headroom`` (``review_reset_overdrive``) at the
        locked corners.
    * - D1
@@ -359,8 +360,14 @@ missed at some corner) or *minor*.
        ibias, xp1 carries it into vbp, and both held outputs move together
        by 0.25 to 0.7 mV for some 300 ns.
      - minor
-     - See the design notes, Held outputs when the gates rejoin the
-       reference.
+     - A full-size dummy of the reference switch on the gates gives back the
+       switch's charge: 0.01 to 0.12 mV on the schematic. The drawn azhold
+       line still couples 0.17 fF onto the gates, which leaves 0.06 to
+       0.34 mV on the drawn core, common to both outputs, so the sequenced
+       benches keep their rows 300 ns further apart. A filter on xp1's gate
+       held the outputs better but added 2.2 uV of noise at 4 us and was not
+       kept (design notes, Held outputs when the gates rejoin the
+       reference).
      - ``column`` and every sequenced bench, whose posts require the
        outputs to stay within 0.25 mV over the 200 ns before they are read.
    * - B1

@@ -634,8 +634,8 @@ against 2 nS). Mrst in an isolated p-well with its bulk on fd would remove
 the 0.2 V of body effect but put a well junction on fd in every pixel, which
 costs conversion gain and leakage. A larger VSG of Mcs would cost gm/ID,
 and the 1 us gain has only 12 % of room at sf_hot_lv. We would try the lvt
-pair first, with the next change of the reset pair, and until then the
-crossing is listed in signoff/pending.
+pair first, with the next change of the reset pair. It was taken with the
+Zero, as attempt 2 (Reset pair in nfet_01v8_lvt, below): 0.231 V here.
 
 Attempt 1 took the other lever, Mrst's length. In this kit the nfet_01v8
 threshold falls as the channel grows longer: at fs_hot_hv with the source at
@@ -842,8 +842,9 @@ the older samples.
 The linearity bench had its packets in even steps to 1.05 fC and then in
 steps of about 9 %, so that every corner had a row just under vrst + 0.4 V
 and four below it. Four of the seven rows inside the swing then lay in its
-top quarter, and the best-fit line weighted the top: the same tt rows,
-resampled evenly, gave 2.2 to 2.6 % against the 1.97 % reported. The swing
+top quarter, and the best-fit line weighted the top (the design review's
+finding D5 resampled the same tt rows evenly and read 2.2 to 2.6 % against
+the 1.97 % reported). The swing
 ends between 1.43 fC (ff_hot) and 1.77 fC (ss_hot) in the first whole run with
 the Zero (core extracted). The packets now rise in 13 even steps of 0.14 fC
 to 1.68 fC. The rows inside the swing are then evenly spaced in fd step at
