@@ -440,7 +440,9 @@ needs a reset edge slow enough for the loop to filter its own noise (a
 transient with noise, which ngspice cannot run), and a lower 4 us gain,
 which the 1 us gain's margin (11.1 at ss_hot, extracted) cannot give. The
 rows ``review_dark_high_4us``, ``review_dark_low_4us`` and
-``review_dark_gain_shift`` stay pending with these figures.
+``review_dark_gain_shift`` stayed pending with these figures until the
+column's Zero took the frozen error off the dark level (Dark level at 4 us
+with the Zero, below), which is the lever that this column had after all.
 
 ## One analysis a run with the Icarus runtime
 
