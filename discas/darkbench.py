@@ -1,6 +1,5 @@
 """Dark bench: held levels of dark rows at 4 us, with the random reserve measured at the same corner."""
 
-import argparse
 import os
 import re
 import sys
@@ -8,7 +7,7 @@ from pathlib import Path
 
 import numpy as np
 
-from discas import benchpost, decks, measure
+from discas import benchpost, decks
 from discas.benchpost import report
 from discas.decks import BenchError, echoed, environment
 
@@ -101,18 +100,7 @@ def run(folder, root):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--folder", type=Path, help="run folder (default: $SIGNOFF_DIR)")
-    args = parser.parse_args(argv)
-    try:
-        for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD"):
-            environment(name)
-        folder = (args.folder or Path(environment("SIGNOFF_DIR"))).resolve()
-        run(folder, Path.cwd().resolve())
-    except (BenchError, measure.MeasureError) as error:
-        print(f"error: {error}", file=sys.stderr)
-        return 1
-    return 0
+    return decks.main(run, __doc__, argv=argv)
 
 
 if __name__ == "__main__":

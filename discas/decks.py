@@ -1,10 +1,14 @@
 """ngspice runs of a command bench's own decks, each in its own process, in the run folder."""
 
+import argparse
 import os
 import re
 import shutil
 import subprocess
+import sys
 from pathlib import Path
+
+from discas import measure
 
 IMAGE = Path("build") / "rtl" / "row_sequencer_cosim.vvp"
 SEQUENCER = Path("benches") / "parts" / "sequencer.spice"
@@ -101,3 +105,19 @@ def echoed(text, name, deck):
         return float(values[0])
     except ValueError:
         raise BenchError(f"{deck}: {name} is not a number: {values[0]}") from None
+
+
+def main(run, description, errors=(), argv=None):
+    """Entry of a command bench: run(folder, root) in its run folder, any failure as a message and exit 1."""
+    parser = argparse.ArgumentParser(description=description)
+    parser.add_argument("--folder", type=Path, help="run folder (default: $SIGNOFF_DIR)")
+    args = parser.parse_args(argv)
+    try:
+        for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD"):
+            environment(name)
+        folder = (args.folder or Path(environment("SIGNOFF_DIR"))).resolve()
+        run(folder, Path.cwd().resolve())
+    except (BenchError, measure.MeasureError, *errors) as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    return 0

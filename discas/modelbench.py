@@ -1,6 +1,5 @@
 """Model bench: block characterisation at one corner, the model, and its error against sequenced rows."""
 
-import argparse
 import re
 import sys
 from pathlib import Path
@@ -309,18 +308,7 @@ def run(folder, root):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--folder", type=Path, help="run folder (default: $SIGNOFF_DIR)")
-    args = parser.parse_args(argv)
-    try:
-        for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD"):
-            environment(name)
-        folder = (args.folder or Path(environment("SIGNOFF_DIR"))).resolve()
-        run(folder, Path.cwd().resolve())
-    except (BenchError, ModelError, measure.MeasureError) as error:
-        print(f"error: {error}", file=sys.stderr)
-        return 1
-    return 0
+    return decks.main(run, __doc__, (ModelError,), argv=argv)
 
 
 if __name__ == "__main__":
