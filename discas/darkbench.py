@@ -22,8 +22,6 @@ SEEDS = range(101, 101 + SAMPLES)
 # injected shifts lie this far above 3 sigma, and the post scales them back
 MARGIN = 1.2
 
-GATES = "xcol.xcore.xsink.ng"
-
 
 def row_position():
     value = os.environ.get("SIGNOFF_ROWPOS")
