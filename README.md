@@ -166,12 +166,13 @@ Ctot grows and gain_1us fails at ss_hot, 8.90), Integrate s one clock short
 and az still high on the clock that caprst rises (logic bench, 46990 and 1267
 failures), and the sink dummies' drains left open in the layout (LVS).
 
-CI takes over 40 minutes on this 8-core machine, past the 30 minutes that
-the specification aims at: in the whole run above the core's configuration
-took 60 s, the whole column's specification check 2423 s and its faults 81 s,
-and the coarser startup and headroom steps save about 4 minutes of that. The
-design notes (CI time of the sequenced benches) give where the time goes, and
-signoff/pending lists it.
+CI takes 51 minutes on this 8-core machine, past the 30 minutes that the
+specification aims at: `bash .ci/run` on a clean clone of commit aeb521f with
+an empty HOME ran pytest (287 passed) in 145 s, the core's configuration in
+71 s and the whole column in 2756 s (303 CPU-minutes, of which the
+specification check 2596 s and the faults 158 s). The design notes (CI time
+of the sequenced benches) give where the time goes, and signoff/pending
+lists it.
 
 ## Conditions on the array
 

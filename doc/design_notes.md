@@ -248,7 +248,10 @@ now reruns the follower bench, 5 s in all, where it reran headroom for some
 col sweeps steps of 10 mV instead of 5 mV, which together should save about
 35 of the 310 minutes. What is left is mostly the sequenced 4 us rows of the
 dark, darkmc, swing and ratio benches and the 30 samples of column and
-darkmc. Three levers remain: fewer rows in the dark bench (its gate row and
+darkmc. The clean-clone ``.ci/run`` of commit aeb521f then took 51 minutes on
+8 cores: pytest 145 s, the core's configuration 71 s, and the whole column
+2756 s and 303 CPU-minutes (specification check 2596 s, faults 158 s).
+Three levers remain: fewer rows in the dark bench (its gate row and
 its two fd rows each run a whole 4 us row), a shorter warm-up of the
 sequenced decks, and running pytest beside the sign-off.
 
