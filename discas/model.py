@@ -201,23 +201,22 @@ class Column:
             raise ModelError(f"fd drop of {drop * 1e3:.3g} mV is outside the pixel curve")
         return float(np.interp(drop, x, y))
 
+    def _from_vrst(self, curve, conductance, level, label):
+        """Change of a current curve from col at vrst to level, or a conductance where there is no curve."""
+        if not getattr(self, curve):
+            return -conductance * (level - VRST)
+        x, y = self._arrays[curve]
+        if level < x[0] or level > x[-1]:
+            raise ModelError(f"col at {level:.3g} V is outside the {label}")
+        return float(np.interp(level, x, y) - np.interp(VRST, x, y))
+
     def leak(self, level):
         """Change of the net current into col as col rises from vrst to level."""
-        if not self.col_level:
-            return -self.conductance * (level - VRST)
-        x, y = self._arrays["col_level"]
-        if level < x[0] or level > x[-1]:
-            raise ModelError(f"col at {level:.3g} V is outside the column curve")
-        return float(np.interp(level, x, y) - np.interp(VRST, x, y))
+        return self._from_vrst("col_level", self.conductance, level, "column curve")
 
     def held(self, level):
         """Change of the net current into col from the held gates as col rises from vrst to level."""
-        if not self.held_level:
-            return -self.held_conductance * (level - VRST)
-        x, y = self._arrays["held_level"]
-        if level < x[0] or level > x[-1]:
-            raise ModelError(f"col at {level:.3g} V is outside the held gates' curve")
-        return float(np.interp(level, x, y) - np.interp(VRST, x, y))
+        return self._from_vrst("held_level", self.held_conductance, level, "held gates' curve")
 
     def capacitance_at(self, level):
         if not self.cap_level:
