@@ -20,7 +20,7 @@ vt1 t1 0 0
 vt0 t0 0 0
 
 * empty packet in the first row, 0.4 fC in the second
-vpkt pkt 0 pwl(0 0 4000n 0 4001n 0.4)
+vpkt pkt 0 pwl(0 0 4000n 0 4001n 0.116)
 
 .tran 1n 8.2u
 .control

@@ -27,16 +27,16 @@ vt2 t2 0 0
 vt1 t1 0 0
 vt0 t0 0 0
 
-* Even steps of 0.14 fC, so that the rows inside the swing are evenly spaced in fd
+* Even steps of 0.04 fC, so that the rows inside the swing are evenly spaced in fd
 * step at every corner and the top one lies within 10 % of vrst + 0.4 V wherever
-* the swing ends above 1.4 fC (1.43 to 1.77 fC over the corners)
-vpkt pkt 0 pwl(0 0 4400n 0 4401n 0.14
-+ 8800n 0.14 8801n 0.28 13200n 0.28 13201n 0.42
-+ 17600n 0.42 17601n 0.56 22000n 0.56 22001n 0.7
-+ 26400n 0.7 26401n 0.84 30800n 0.84 30801n 0.98
-+ 35200n 0.98 35201n 1.12 39600n 1.12 39601n 1.26
-+ 44000n 1.26 44001n 1.4 48400n 1.4 48401n 1.54
-+ 52800n 1.54 52801n 1.68)
+* the swing ends above 0.4 fC
+vpkt pkt 0 pwl(0 0 4400n 0 4401n 0.04
++ 8800n 0.04 8801n 0.08 13200n 0.08 13201n 0.12
++ 17600n 0.12 17601n 0.16 22000n 0.16 22001n 0.2
++ 26400n 0.2 26401n 0.24 30800n 0.24 30801n 0.28
++ 35200n 0.28 35201n 0.32 39600n 0.32 39601n 0.36
++ 44000n 0.36 44001n 0.4 48400n 0.4 48401n 0.44
++ 52800n 0.44 52801n 0.48)
 
 .tran 1n 57.3u
 .control

@@ -20,7 +20,7 @@ vt1 t1 0 0
 vt0 t0 0 0
 
 * about half the swing
-vpkt pkt 0 0.8
+vpkt pkt 0 0.232
 
 * second column on the same row and sequencer, shs delayed by two kit buffers
 xlate1 shs 0 0 vdd vdd shs_mid sky130_fd_sc_hd__buf_2

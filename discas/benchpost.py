@@ -204,7 +204,7 @@ def black_level(dark, gain):
 
 
 # charge of the lit row's packet in column.sp
-COLUMN_PACKET = 0.4e-15
+COLUMN_PACKET = 0.116e-15
 
 
 def column(folder):

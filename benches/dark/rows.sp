@@ -29,8 +29,8 @@ vt1 t1 0 0
 vt0 t0 0 0
 
 * 0.15 fC in the lit rows, inside the swing with the fd shifts
-vpkt pkt 0 pwl(0 0 12300n 0 12301n 0.15 22400n 0.15 22401n 0 32500n 0 32501n 0.15
-+ 42600n 0.15 42601n 0 52700n 0 52701n 0.15 62800n 0.15 62801n 0)
+vpkt pkt 0 pwl(0 0 12300n 0 12301n 0.0435 22400n 0.0435 22401n 0 32500n 0 32501n 0.0435
++ 42600n 0.0435 42601n 0 52700n 0 52701n 0.0435 62800n 0.0435 62801n 0)
 
 * fd shift injector
 * A 25 ns current pulse lands on fd in the Gap after Reset, 10 ns after rst falls,

@@ -26,8 +26,8 @@ vt1 t1 0 pwl(0 0 2100n 0 2101n {vdd} 7350n {vdd} 7351n 0)
 vt0 t0 0 0
 
 * each Tch a dark row, then a lit row well inside the swing
-vpkt pkt 0 pwl(0 0 4800n 0 4801n 1.05 7400n 1.05 7401n 0 11500n 0 11501n 0.4
-+ 15600n 0.4 15601n 0 25700n 0 25701n 0.25)
+vpkt pkt 0 pwl(0 0 4800n 0 4801n 0.305 7400n 0.305 7401n 0 11500n 0 11501n 0.116
++ 15600n 0.116 15601n 0 25700n 0 25701n 0.0725)
 
 .tran 1n 35.9u
 .control
