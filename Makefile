@@ -4,9 +4,17 @@ PYTHON ?= python3
 CONFIG := signoff/discas.toml
 CORNER ?= tt
 
-.PHONY: all rtl tables layout plot timing curves crossed column test pytest signoff pending clean
+.PHONY: all packages rtl tables layout plot timing curves crossed column test pytest signoff pending clean
 
-all: rtl tables layout
+all: packages rtl tables layout
+
+# the Python packages that the scripts import, installed once per requirements.txt
+packages: build/packages.stamp
+
+build/packages.stamp: requirements.txt
+	mkdir -p build
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
+	touch $@
 
 rtl: build/rtl/row_sequencer_cosim.vvp
 
@@ -16,12 +24,12 @@ build/rtl/row_sequencer_cosim.vvp: rtl/row_sequencer.sv rtl/row_sequencer_cosim.
 
 tables: build/tables/summary.txt
 
-build/tables/summary.txt: discas/tables.py signoff/discas.limits.toml
+build/tables/summary.txt: discas/tables.py signoff/discas.limits.toml build/packages.stamp
 	$(PYTHON) -m discas.tables --out build/tables
 
 layout: build/gds/colcore.gds
 
-build/gds/colcore.gds: layout/colcore.py
+build/gds/colcore.gds: layout/colcore.py build/packages.stamp
 	mkdir -p build/gds
 	$(PYTHON) layout/colcore.py $@
 
@@ -30,7 +38,7 @@ plot: build/gds/colcore.gds
 	$(PYTHON) layout/plot.py build/gds/colcore.gds doc/colcore_layout.png
 
 # row timing picture for the datasheet, from one simulated row
-timing:
+timing: packages
 	$(PYTHON) -m discas.timing_plot doc/row_timing.png --tch 8
 
 # model curves and their figures for the datasheet: the model bench at every
@@ -50,7 +58,7 @@ column: rtl layout
 
 test: all pytest signoff
 
-pytest:
+pytest: packages
 	$(PYTHON) -m pytest -q tests
 
 # the drawn core first, then the whole column; each prints its wall and CPU time

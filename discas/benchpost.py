@@ -568,13 +568,22 @@ def devices_of(cell, library, nets=None, path=""):
     return result
 
 
-# the core's noise parts by the nets a transistor touches, in this order
+# The core's noise parts by the nets a transistor touches, in this order. The
+# sink's reference reaches the held levels by three paths: through the cascode's
+# gate bias (vcn), through vbp (the reference units, the vbp diode and, by way of
+# vbp, the vcn branch's current), and through the open reference switch and its
+# dummy on the held gates.
 CORE_PARTS = (
     ("followers", lambda d, g, s: {d, s} & {"vr_out", "vs_out"}),
     ("sink_output", lambda d, g, s: g == "xsink_ng" or {d, s} & {"xsink_no"}),
-    ("sink_reference", lambda d, g, s: "ibias" in (d, g, s)),
+    ("sink_zero_switch", lambda d, g, s: "xsink_ng" in (d, s) and ("col" in (d, s) or g == "xsink_az_b")),
+    ("sink_reference_switch", lambda d, g, s: "xsink_ng" in (d, s)),
+    ("sink_reference_vcn", lambda d, g, s: "xsink_vcn" in (d, s)),
+    ("sink_reference_vbp", lambda d, g, s: "ibias" in (d, g, s) or "vbp" in (d, s)),
 )
-NOISE_PARTS = ("pixel", "sink_output", "sink_reference", "followers")
+NOISE_PARTS = ("pixel", "sink_output", "sink_reference_vbp", "sink_reference_vcn",
+               "sink_reference_switch", "sink_zero_switch", "followers")
+REFERENCE_PATHS = ("sink_reference_vbp", "sink_reference_vcn", "sink_reference_switch")
 
 
 def noise_part(name, core):
@@ -627,6 +636,7 @@ def noise(folder):
         if part in parts:
             parts[part] = parts[part] + spectrum
     parts["rest"] = np.maximum(spectra.onoise ** 2 - sum(parts.values()), 0.0)
+    parts["sink_reference"] = sum(parts[path] for path in REFERENCE_PATHS)
     for part, spectrum in parts.items():
         share = measure.input_referred_noise(spectra.frequency, spectrum * referral, tch, t0)
         report(f"noise_{part}_uv", share * 1e6)

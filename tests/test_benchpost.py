@@ -950,45 +950,66 @@ def admittance_file(path, capacitance, frequency=1e6, name="i(vfd)"):
 
 # A core as its schematic gives it, and the same core as an extraction names it
 SCHEMATIC_CORE = """\
-.subckt sink col ibias az vss
+.subckt sink col ibias vbp az azhold vdd vss
 xo1 no ng vss vss sky130_fd_pr__nfet_01v8 w=16 l=2.5
 xoc col vcn no vss sky130_fd_pr__nfet_01v8 w=40
 + l=1
 xr1 nr ibias vss vss sky130_fd_pr__nfet_01v8 w=16 l=2.5
-xcd vcn vcn vss vss sky130_fd_pr__nfet_01v8 w=4 l=4
+xp1 vbp ibias vss vss sky130_fd_pr__nfet_01v8 w=32 l=2.5
+xcp vcn vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=2
+xcd vcn vcn vss vss sky130_fd_pr__nfet_01v8 w=2 l=4
+xaz col az ng vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15
+xazd ng az_b ng vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+xref ibias azhold_b ng vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15
+xih azhold_b azhold vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 .ends sink
-.subckt buffer in out vdd vss
+.subckt buffer in out vbp vdd vss
 xf vss in out out sky130_fd_pr__pfet_01v8_lvt w=160 l=0.7
 .ends buffer
-.subckt colcore col ibias az vr_out vdd vss
-xsink col ibias az vss sink
-xbufr cr vr_out vdd vss buffer
+.subckt colcore col ibias az azhold vr_out vdd vss
+xsink col ibias vbp az azhold vdd vss sink
+xbufr cr vr_out vbp vdd vss buffer
 .ends colcore
 """
 EXTRACTED_CORE = """\
-.subckt colcore col ibias az vr_out vdd vss
+.subckt colcore col ibias az azhold vr_out vdd vss
 X0 xsink_no xsink_ng vss vss sky130_fd_pr__nfet_01v8 ad=1 w=16 l=2.5
 X1 col xsink_vcn xsink_no vss sky130_fd_pr__nfet_01v8 w=40 l=1
 X2 xsink_nr ibias vss vss sky130_fd_pr__nfet_01v8 w=16 l=2.5
-X3 xsink_vcn xsink_vcn vss vss sky130_fd_pr__nfet_01v8 w=4 l=4
+X3 xsink_vcn xsink_vcn vss vss sky130_fd_pr__nfet_01v8 w=2 l=4
 X4 vss cr vr_out vr_out sky130_fd_pr__pfet_01v8_lvt w=160 l=0.7
+X5 vbp ibias vss vss sky130_fd_pr__nfet_01v8 w=32 l=2.5
+X6 vdd vbp xsink_vcn vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=2
+X7 xsink_ng az col vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15
+X8 xsink_ng xsink_az_b xsink_ng vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+X9 ibias xsink_azhold_b xsink_ng vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15
+X10 xsink_azhold_b azhold vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 .ends colcore
 """
 DECK = """\
 * noise deck
 .include cells.spice
 .subckt gmcell col fd vdd vss
-xcs x fd vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=1
+xcs x fd vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.5
 .ends gmcell
 """
-# white output noise power of each transistor, by instance path in each netlist
-NOISE_POWER = {"pixel": 1.0, "sink_output": 2.0, "sink_reference": 0.5, "followers": 0.25, "rest": 0.125}
+# white output noise power of each part, shared evenly by its transistors in each netlist
+NOISE_POWER = {"pixel": 1.0, "sink_output": 2.0, "sink_reference_vbp": 0.5, "sink_reference_vcn": 0.375,
+               "sink_reference_switch": 0.0625, "sink_zero_switch": 0.03125, "followers": 0.25,
+               "rest": 0.125}
+REFERENCE_PATHS = ("sink_reference_vbp", "sink_reference_vcn", "sink_reference_switch")
 SCHEMATIC_DEVICES = {"xpix.xcs": "pixel", "xcore.xsink.xo1": "sink_output",
-                     "xcore.xsink.xoc": "sink_output", "xcore.xsink.xr1": "sink_reference",
-                     "xcore.xbufr.xf": "followers", "xcore.xsink.xcd": "rest", "xref.xpix.xcs": "rest"}
+                     "xcore.xsink.xoc": "sink_output", "xcore.xsink.xr1": "sink_reference_vbp",
+                     "xcore.xsink.xp1": "sink_reference_vbp", "xcore.xsink.xcp": "sink_reference_vcn",
+                     "xcore.xsink.xcd": "sink_reference_vcn", "xcore.xsink.xref": "sink_reference_switch",
+                     "xcore.xsink.xaz": "sink_zero_switch", "xcore.xsink.xazd": "sink_zero_switch",
+                     "xcore.xbufr.xf": "followers", "xcore.xsink.xih": "rest", "xref.xpix.xcs": "rest"}
 EXTRACTED_DEVICES = {"xpix.xcs": "pixel", "xcore.x0": "sink_output",
-                     "xcore.x1": "sink_output", "xcore.x2": "sink_reference",
-                     "xcore.x4": "followers", "xcore.x3": "rest", "xref.xpix.xcs": "rest"}
+                     "xcore.x1": "sink_output", "xcore.x2": "sink_reference_vbp",
+                     "xcore.x5": "sink_reference_vbp", "xcore.x6": "sink_reference_vcn",
+                     "xcore.x3": "sink_reference_vcn", "xcore.x9": "sink_reference_switch",
+                     "xcore.x7": "sink_zero_switch", "xcore.x8": "sink_zero_switch",
+                     "xcore.x4": "followers", "xcore.x10": "rest", "xref.xpix.xcs": "rest"}
 
 
 def noise_spectra_file(path, devices, resistors=0.125, referral=1e-4):
@@ -1003,7 +1024,7 @@ def noise_spectra_file(path, devices, resistors=0.125, referral=1e-4):
                "inoise_spectrum": np.full(frequency.size, np.sqrt(total * referral)),
                "onoise_spectrum": np.full(frequency.size, np.sqrt(total))}
     for name, value in power.items():
-        model = "pfet_01v8_lvt" if "buf" in name or name.endswith("x4") else "nfet_01v8"
+        model = "pfet_01v8_lvt" if any(key in name for key in ("buf", "x4", "x6", "xcp")) else "nfet_01v8"
         key = f"onoise.m.{name}.msky130_fd_pr__{model}"
         columns[key] = np.full(frequency.size, np.sqrt(value))
         columns[key + ".id"] = columns[key]
@@ -1043,6 +1064,8 @@ def test_noise_shares(tmp_path, capsys, extracted):
         expected = power + (0.125 if part == "rest" else 0.0)
         assert values[f"noise_{part}_pct"] == pytest.approx(100 * expected / total, rel=1e-4)
     assert values["noise_sink_output_uv"] == pytest.approx(values["noise_uv"] * np.sqrt(2 / total), rel=1e-4)
+    reference = sum(NOISE_POWER[path] for path in REFERENCE_PATHS)
+    assert values["noise_sink_reference_pct"] == pytest.approx(100 * reference / total, rel=1e-4)
 
 
 # gates left floating settle far from the Zero replica's, and the bench must not read on
@@ -1063,14 +1086,14 @@ def test_noise_without_the_gates(tmp_path, capsys):
 
 def test_noise_shares_swapped_between_parts(tmp_path, capsys):
     devices = dict(SCHEMATIC_DEVICES)
-    devices["xcore.xsink.xo1"], devices["xcore.xsink.xr1"] = "sink_reference", "sink_output"
-    devices["xcore.xsink.xoc"] = "sink_reference"
+    devices["xcore.xsink.xo1"] = devices["xcore.xsink.xoc"] = "sink_reference_vbp"
+    devices["xcore.xsink.xr1"] = devices["xcore.xsink.xp1"] = "sink_output"
     noise_folder(tmp_path)
     noise_spectra_file(tmp_path / "noise.txt", devices)
     values = run_bench(benchpost.noise, tmp_path, capsys)
     total = sum(NOISE_POWER.values()) + 0.125
     assert values["noise_sink_output_pct"] == pytest.approx(100 * 0.5 / total, rel=1e-4)
-    assert values["noise_sink_reference_pct"] == pytest.approx(100 * 2.0 / total, rel=1e-4)
+    assert values["noise_sink_reference_vbp_pct"] == pytest.approx(100 * 2.0 / total, rel=1e-4)
 
 
 def test_noise_device_missing_from_the_netlist(tmp_path, capsys):
