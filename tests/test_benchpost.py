@@ -202,7 +202,7 @@ def test_column_gain(tmp_path, capsys):
     assert values["dark_mv"] == pytest.approx(60.0, rel=1e-5)
     assert values["reset_offset_mv"] == pytest.approx(20.0, rel=1e-5)
     assert values["lit_vs_mv"] == pytest.approx(LIT.vs * 1e3, rel=1e-5)
-    assert values["cfd_implied_ff"] == pytest.approx(0.4e-15 / 10e-3 * 1e15, rel=1e-5)
+    assert values["cfd_implied_ff"] == pytest.approx(benchpost.COLUMN_PACKET / 10e-3 * 1e15, rel=1e-5)
 
 
 # The tg line takes 10 ns to rise, so it crosses half the supply 5 ns after it
