@@ -24,9 +24,10 @@ xp1 vbp ibias vss vss sky130_fd_pr__nfet_01v8 w=32 l=2.5 ad=9.28 as=9.28 pd=64.5
 * diode at 1 uA, so the buffers get twenty times ibias and the cascode branch twice
 xpd vbp vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
-* cascode gate branch, 2 uA into a square diode that sets the units' drain near 4 Ut
+* cascode gate branch, 2 uA into a diode that puts the units' drains near 0.16 V,
+* where their gate-drain coupling is half that at 0.11 V, so the held gates follow col less
 xcp vcn vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xcd vcn vcn vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xcd vcn vcn vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * Zero: az ties col to the output gates, and azhold takes them off the reference
 * from the Gap after Reset until Hold, so they hold the level that balances the pixel

@@ -20,6 +20,7 @@ COL, NO, NR1, IBIAS, VBP, VCN, NG = 2.44, 5.0, 7.0, 9.0, 10.0, 11.0, 18.175
 
 # sink sizes
 UNIT_W, UNIT_L = 16, 2.5
+DIODE_W, DIODE_L = 2, 4
 UNIT_ROW = "DOOROROOD"
 REF_CASCODE = (16, 1, 1)  # finger width, length, fingers
 OUT_CASCODE = (8, 1, 5)
@@ -413,9 +414,9 @@ island = (INV_AZ - 0.7, ISLAND, INV_HOLD + INV_L + 2 * SD + 0.7, ISLAND_TOP)
 ring(0.3, SINK + 8.8, 18.9, RING_TOP, "p",
      hole=((island[0] + 0.525, island[1] + 0.525), (island[2] - 0.525, island[3] - 0.525)))
 y = SINK + 9.7
-regions, gates = mos(frame(1.9, y), 4, 4, 1)
+regions, gates = mos(frame(1.9, y), DIODE_W, DIODE_L, 1)
 to_vss(1.9, y + regions[0])
-box("met1", 5.9, y + regions[1] - 0.145, VCN + 0.16, y + regions[1] + 0.145)
+box("met1", 1.9 + DIODE_W, y + regions[1] - 0.145, VCN + 0.16, y + regions[1] + 0.145)
 via1(VCN, y + regions[1])
 gate_stub(1.9, y + gates[0], VCN)
 
