@@ -197,6 +197,16 @@ def to_vdd(x, y, tie):
     square("mcon", tie, y, 0.17)
 
 
+def notched(layer, x1, y1, x2, y2, holes):
+    area = [gdstk.rectangle((snap(x1), snap(y1)), (snap(x2), snap(y2)))]
+    for hx1, hy1, hx2, hy2 in holes:
+        hole = gdstk.rectangle((snap(hx1), snap(hy1)), (snap(hx2), snap(hy2)))
+        area = gdstk.boolean(area, hole, "not")
+    for polygon in area:
+        polygon.layer, polygon.datatype = LAYERS[layer]
+        top.add(polygon)
+
+
 def gate_stub(x0, y, x):
     poly_contact(x0 - 0.55, y)
     box("met1", x0 - 0.71, y - 0.16, x + 0.16, y + 0.16)
@@ -452,11 +462,11 @@ for x, line in ((INV_AZ, AZ_LINE), (INV_HOLD, AZHOLD_LINE)):
 # with its full-size dummy on its ng side.
 # Gate contacts sit below the switches and ng leaves above them, so the
 # switching lines never run along ng.
-column, gate, held = upright(AZ_X, SWITCHES, AZ_W, SWITCH_L, metal=False)
-poly_contact(gate, SWITCHES - 0.55)
-via1(gate, SWITCHES - 0.55)
-box("met2", gate - 0.16, AZ_LINE, gate + 0.16, SWITCHES - 0.55)
-via2(gate, AZ_LINE)
+column, az_gate, held = upright(AZ_X, SWITCHES, AZ_W, SWITCH_L, metal=False)
+poly_contact(az_gate, SWITCHES - 0.55)
+via1(az_gate, SWITCHES - 0.55)
+box("met2", az_gate - 0.16, AZ_LINE, az_gate + 0.16, SWITCHES - 0.55)
+via2(az_gate, AZ_LINE)
 
 # az's columns carry no metal, and col comes in on li, to keep col's metal away from ng
 box("li", COL - 0.165, SWITCHES + AZ_W / 2 - 0.165, column, SWITCHES + AZ_W / 2 + 0.165)
@@ -475,10 +485,20 @@ left, gate, right = upright(REF_X, SWITCHES, REF_W, SWITCH_L)
 poly_contact(gate, SWITCHES - 0.55)
 via1(IBIAS, SWITCHES + REF_W / 2)
 risers.append(left)
-left, gate, right = upright(REF_DUMMY_X, SWITCHES, REF_W, SWITCH_L)
-poly_contact(gate, SWITCHES - 0.55)
-via1(gate, SWITCHES - 0.55)
-via2(gate, AZHOLD_LINE)
+
+# The dummy's gate faces ng on both sides and azhold_b's only on one, so
+# azhold_b gets a second, li-only contact above the switch, reaching under ng's
+# riser, to couple onto ng as much as azhold does.
+balance = SWITCHES + REF_W + 0.3
+box("poly", gate - SWITCH_L / 2, SWITCHES + REF_W, gate + SWITCH_L / 2, balance)
+square("poly", gate, balance, 0.4)
+poly_contact(gate, balance, metal=False)
+box("li", left + 0.06, balance - 0.1, gate, balance + 0.1)
+
+left, hold_gate, right = upright(REF_DUMMY_X, SWITCHES, REF_W, SWITCH_L)
+poly_contact(hold_gate, SWITCHES - 0.55)
+via1(hold_gate, SWITCHES - 0.55)
+via2(hold_gate, AZHOLD_LINE)
 risers += [left, right]
 for x in risers:
     box("met1", x - 0.145, SWITCHES + 0.1, x + 0.145, NG_RUN)
@@ -487,6 +507,22 @@ via1(NG, NG_RUN)
 
 for y in (AZ_LINE, AZHOLD_LINE):
     box("met3", 0.1, y - 0.2, 19.9, y + 0.2)
+
+# vss met2 over the switches and the ng run, reaching under the azhold line, so
+# that the lines' fringe ends on vss rather than on ng. It is notched round the
+# risers to the lines, kept 0.28 um from other met2 as wide metal, and tied to
+# the first dummy unit's source.
+low, high = AZHOLD_LINE - 0.3, UNITS + SD / 2 + 0.2
+hold_riser = INV_HOLD + SD / 2
+shields = ((COL + 0.48, IBIAS - 0.48), (IBIAS + 0.48, VCN - 0.48), (VCN + 0.48, NG - 0.48))
+(x1, x2), *others = shields
+notched("met2", x1, low, x2, high, [(az_gate - 0.44, low, az_gate + 0.44, SWITCHES - 0.55 + 0.44),
+                                    (hold_gate - 0.48, low, hold_riser + 0.48, AZHOLD_LINE + 0.48)])
+for x1, x2 in others:
+    box("met2", x1, low, x2, high)
+for x1, x2 in shields:
+    for x in spread(x1 + 0.5, x2 - 0.2, 0.32, 1.0):
+        via1(snap(x), UNITS + SD / 2)
 
 # unit row in common centroid, dummies at the ends; output gates on ng at the
 # right end, reference gates on ibias at the left
