@@ -570,7 +570,21 @@ track(IBIAS, bias_gate, TOP - 0.2)
 track(NO, drains["O"][0], output_top)
 track(NR1, drains["R"][0], reference_top)
 track(VCN, cascode_diode, cascode_gate)
-track(VBP, source_gate, bias_top)
+track(VBP, source_gate, ROW + 0.9)
+track(VBP, ROW + 7.2, bias_top)
+
+# vbp crosses the switch lines on met1, under a vss met2 shield and between
+# vss met1 guards. caprst rises early in Hold, and its kick on vbp moved both
+# held outputs for some 300 ns.
+for y in (ROW + 0.9, ROW + 7.2):
+    via1(VBP, y)
+box("met1", VBP - 0.16, ROW + 0.9, VBP + 0.16, ROW + 7.2)
+box("met2", VBP - 0.6, ROW + 1.25, VBP + 0.9, ROW + 6.85)
+box("met2", VBP + 0.5, ROW + 0.1, VBP + 0.9, ROW + 1.25)
+via1(VBP + 0.7, ROW + 0.3)
+for x in (VBP - 0.5, VBP + 0.5):
+    box("met1", x - 0.1, ROW + 0.1, x + 0.1, ROW + 7.35)
+
 track(NG, NG_RUN, ng_top)
 box("met2", 0.1, 0.0, 0.7, TOP)
 box("met2", 19.3, 0.0, 19.9, TOP)
