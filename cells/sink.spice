@@ -14,20 +14,21 @@ xo2 no ng vss vss sky130_fd_pr__nfet_01v8 w=16 l=2.5 ad=4.64 as=4.64 pd=32.58 ps
 xo3 no ng vss vss sky130_fd_pr__nfet_01v8 w=16 l=2.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
 xo4 no ng vss vss sky130_fd_pr__nfet_01v8 w=16 l=2.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
 xo5 no ng vss vss sky130_fd_pr__nfet_01v8 w=16 l=2.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
-* Cascode in weak inversion, which leaves the units about 0.13 V. Its source is
-* the Zero loop's second pole. At 80 by 4 um it carried 1.2 pF and left 32 degrees
-* of margin, while 40 by 1 um gives 65 degrees with about the same output resistance.
-xoc col vcn no vss sky130_fd_pr__nfet_01v8 w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
+* Cascode in weak inversion, which leaves the units about 0.19 V. Its source is
+* the Zero loop's second pole: 80 by 4 um left 32 degrees and 40 by 2 um alone 59,
+* so the 2 um cascode needs the hold capacitor below, which lowers the crossing.
+xoc col vcn no vss sky130_fd_pr__nfet_01v8 w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58
 
 * pmos bias branch, ibias into the vbp diode, long for the buffers' output resistance
 xp1 vbp ibias vss vss sky130_fd_pr__nfet_01v8 w=32 l=2.5 ad=9.28 as=9.28 pd=64.58 ps=64.58
 * diode at 1 uA, so the buffers get twenty times ibias and the cascode branch twice
 xpd vbp vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
-* cascode gate branch, 2 uA into a diode that puts the units' drains near 0.16 V,
-* where their gate-drain coupling is half that at 0.11 V, so the held gates follow col less
+* cascode gate branch, 2 uA into a diode that puts the units' drains near 0.19 V,
+* where their gate-drain coupling is under half that at 0.11 V, so the held gates
+* follow col less
 xcp vcn vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xcd vcn vcn vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xcd vcn vcn vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=4 ad=0.435 as=0.435 pd=3.58 ps=3.58
 
 * Zero: az ties col to the output gates, and azhold takes them off the reference
 * from the Gap after Reset until Hold, so they hold the level that balances the pixel
@@ -44,4 +45,16 @@ xref ibias azhold_b ng vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.
 * this gives all of it back at the same edge. On ibias instead, its charge at the Gap
 * after Reset reached the Zero and raised both held levels by 0.2 mV at 1 us.
 xrefd ng azhold ng vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+
+* hold capacitor, two MIM units like those of Cr and Cs, which halves how far the
+* held gates follow the units' drains while the windows integrate
+xch1 ng vss sky130_fd_pr__cap_mim_m3_1 w=15.6 l=15.6
+xch2 ng vss sky130_fd_pr__cap_mim_m3_1 w=15.6 l=15.6
+
+* Pedestal: a mirror of the reference units takes 50 nA from col in the Zero only, so
+* the held sink carries that much less than the pixel through both windows and the
+* dark levels sit some 70 mV above vrst at 4 us, clear of the sink's knee. It cancels
+* in Vs - Vr.
+xped np ibias vss vss sky130_fd_pr__nfet_01v8 w=1.6 l=2.5 ad=0.464 as=0.464 pd=4.78 ps=4.78
+xpeds col az np vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 .ends sink
