@@ -7,7 +7,7 @@
 .include $ROOT/benches/parts/row_bench.spice
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
-vstart start_s 0 pwl(0 0 100n 0 101n {vdd} 125n {vdd} 126n 0 3800n 0 3801n {vdd} 3825n {vdd} 3826n 0)
+vstart start_s 0 pwl(0 0 100n 0 101n {vdd} 125n {vdd} 126n 0 4100n 0 4101n {vdd} 4125n {vdd} 4126n 0)
 
 * tch = 40
 vt7 t7 0 0
@@ -20,9 +20,9 @@ vt1 t1 0 0
 vt0 t0 0 0
 
 * empty packet in the first row, 0.4 fC in the second
-vpkt pkt 0 pwl(0 0 3700n 0 3701n 0.116)
+vpkt pkt 0 pwl(0 0 4000n 0 4001n 0.116)
 
-.tran 1n 7.6u
+.tran 1n 8.2u
 .control
 save v(rst) v(tg) v(caprst) v(shs) v(fd) v(xcol.xcore.cr) v(xcol.xcore.cs) v(xadcr.sample) v(xadcs.sample) i(vdd)
 run

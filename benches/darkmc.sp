@@ -8,21 +8,21 @@
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
 * a short row first, so that the 4 us row starts from a settled reset
-vstart start_s 0 pwl(0 0 100n 0 101n {vdd} 125n {vdd} 126n 0 2000n 0 2001n {vdd} 2025n {vdd} 2026n 0)
+vstart start_s 0 pwl(0 0 100n 0 101n {vdd} 125n {vdd} 126n 0 2300n 0 2301n {vdd} 2325n {vdd} 2326n 0)
 
 * tch = 4, then 160
-vt7 t7 0 pwl(0 0 1900n 0 1901n {vdd})
+vt7 t7 0 pwl(0 0 2200n 0 2201n {vdd})
 vt6 t6 0 0
-vt5 t5 0 pwl(0 0 1900n 0 1901n {vdd})
+vt5 t5 0 pwl(0 0 2200n 0 2201n {vdd})
 vt4 t4 0 0
 vt3 t3 0 0
-vt2 t2 0 pwl(0 {vdd} 1900n {vdd} 1901n 0)
+vt2 t2 0 pwl(0 {vdd} 2200n {vdd} 2201n 0)
 vt1 t1 0 0
 vt0 t0 0 0
 
 vpkt pkt 0 0
 
-.tran 1n 11.8u
+.tran 1n 12.4u
 .control
 save v(rst) v(tg) v(caprst) v(shs) v(fd) v(xcol.xcore.cr) v(xcol.xcore.cs) v(xadcr.sample) v(xadcs.sample) i(vdd)
 run

@@ -7,23 +7,23 @@
 .include $ROOT/benches/parts/row_bench.spice
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
-vstart start_s 0 pwl(0 0 100n 0 101n {vdd} 125n {vdd} 126n 0 2400n 0 2401n {vdd} 2425n {vdd} 2426n 0
-+ 4700n 0 4701n {vdd} 4725n {vdd} 4726n 0 14500n 0 14501n {vdd} 14525n {vdd} 14526n 0)
+vstart start_s 0 pwl(0 0 100n 0 101n {vdd} 125n {vdd} 126n 0 2700n 0 2701n {vdd} 2725n {vdd} 2726n 0
++ 5300n 0 5301n {vdd} 5325n {vdd} 5326n 0 15400n 0 15401n {vdd} 15425n {vdd} 15426n 0)
 
 * tch = 10 for the first two rows, then 160
-vt7 t7 0 pwl(0 0 4500n 0 4501n {vdd})
+vt7 t7 0 pwl(0 0 5100n 0 5101n {vdd})
 vt6 t6 0 0
-vt5 t5 0 pwl(0 0 4500n 0 4501n {vdd})
+vt5 t5 0 pwl(0 0 5100n 0 5101n {vdd})
 vt4 t4 0 0
-vt3 t3 0 pwl(0 {vdd} 4500n {vdd} 4501n 0)
+vt3 t3 0 pwl(0 {vdd} 5100n {vdd} 5101n 0)
 vt2 t2 0 0
-vt1 t1 0 pwl(0 {vdd} 4500n {vdd} 4501n 0)
+vt1 t1 0 pwl(0 {vdd} 5100n {vdd} 5101n 0)
 vt0 t0 0 0
 
 * dark and 0.305 fC at 250 ns (at least 50 mV out), dark and 0.0725 fC at 4 us (inside the swing)
-vpkt pkt 0 pwl(0 0 2300n 0 2301n 0.305 4600n 0.305 4601n 0 14400n 0 14401n 0.0725)
+vpkt pkt 0 pwl(0 0 2600n 0 2601n 0.305 5200n 0.305 5201n 0 15300n 0 15301n 0.0725)
 
-.tran 1n 24.3u
+.tran 1n 25.5u
 .control
 save v(rst) v(tg) v(caprst) v(shs) v(fd) v(xcol.xcore.cr) v(xcol.xcore.cs) v(xadcr.sample) v(xadcs.sample) i(vdd)
 run

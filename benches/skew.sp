@@ -32,7 +32,7 @@ xlate col_late fd_late fd_off vcas rst rst_b shr shs_late caprst az azhold ibias
 xadcrlate vr_late 0 adcload
 xadcslate vs_late 0 adcload
 
-.tran 0.5n 4u
+.tran 0.5n 4.3u
 .control
 save v(rst) v(tg) v(caprst) v(shs) v(fd) v(xcol.xcore.cr) v(xcol.xcore.cs) v(xadcr.sample) v(xadcs.sample) i(vdd)
 + v(shs_late) v(fd_late) v(xlate.xcore.cr) v(xlate.xcore.cs) v(xadcrlate.sample) v(xadcslate.sample)

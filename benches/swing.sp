@@ -7,11 +7,11 @@
 .include $ROOT/benches/parts/row_bench.spice
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
-* a row every 9.8 us
+* a row every 10.1 us
 vstart start_s 0 pwl(0 0 100n 0 101n {vdd} 125n {vdd} 126n 0
-+ 9900n 0 9901n {vdd} 9925n {vdd} 9926n 0 19700n 0 19701n {vdd} 19725n {vdd} 19726n 0
-+ 29500n 0 29501n {vdd} 29525n {vdd} 29526n 0 39300n 0 39301n {vdd} 39325n {vdd} 39326n 0
-+ 49100n 0 49101n {vdd} 49125n {vdd} 49126n 0)
++ 10200n 0 10201n {vdd} 10225n {vdd} 10226n 0 20300n 0 20301n {vdd} 20325n {vdd} 20326n 0
++ 30400n 0 30401n {vdd} 30425n {vdd} 30426n 0 40500n 0 40501n {vdd} 40525n {vdd} 40526n 0
++ 50600n 0 50601n {vdd} 50625n {vdd} 50626n 0)
 
 * tch = 160
 vt7 t7 0 {vdd}
@@ -23,13 +23,14 @@ vt2 t2 0 0
 vt1 t1 0 0
 vt0 t0 0 0
 
-* empty, 0.058 fC near half the swing, then 0.104 to 0.129 fC, so that one row at
-* every corner ends between vrst + 0.36 V and vrst + 0.4 V
-vpkt pkt 0 pwl(0 0 9800n 0 9801n 0.058
-+ 19600n 0.058 19601n 0.104 29400n 0.104 29401n 0.113
-+ 39200n 0.113 39201n 0.119 49000n 0.119 49001n 0.129)
+* empty, 0.2 fC near half the swing, then 0.36 to 0.445 fC, so that one row at
+* every corner ends between vrst + 0.36 V and vrst + 0.4 V: the swing ends near
+* 0.37 fC at ff_hot, 0.39 fC at tt, 0.41 fC at ss_cold and 0.47 fC at ss_hot
+vpkt pkt 0 pwl(0 0 10100n 0 10101n 0.058
++ 20200n 0.058 20201n 0.104 30300n 0.104 30301n 0.113
++ 40400n 0.113 40401n 0.119 50500n 0.119 50501n 0.129)
 
-.tran 1n 58.9u
+.tran 1n 60.7u
 .control
 save v(rst) v(tg) v(caprst) v(shs) v(fd) v(xcol.xcore.cr) v(xcol.xcore.cs) v(xadcr.sample) v(xadcs.sample) i(vdd)
 run
