@@ -10,7 +10,9 @@ crossed corners, run once outside CI, added X1 and X2. With every locked row
 met, the built column and the plan of its auto-zero were read once more,
 which added D1 to D5 on the built column and A1 to A4 on the plan, and a
 trial of the Zero on a scratch copy of the column added T1. H1 and B1 were
-met while the Zero was built. No limit of the specification was eased.
+met while the Zero was built. The column with the Zero and the plan for a
+smaller fd were read again, which added N1 to N4 on the plan and D6 to D8 on
+the column as built. No limit of the specification was eased.
 
 Severity is *fatal* (the column cannot do its job), *serious* (a limit is
 missed at some corner) or *minor*.
@@ -382,3 +384,70 @@ missed at some corner) or *minor*.
        benches rename the nets for a drawn core; the noise post checks the
        held gates against the Zero replica.
      - ``noise`` and ``zloop`` with the core extracted; tests/test_decks.py.
+   * - N1
+     - ngspice puts gmin (1e-12 S) across every junction, and fd has four, so
+       fd drooped by 31 to 98 uV/us in the benches where the kit's leakage
+       gives 0.03 to 23 uV/us. That made most of the 4 us black level, which
+       the datasheet put down to the transfer gate, and on a 16 fF fd it
+       would take the gain ratio past its upper limit at ff_hot.
+     - serious
+     - Both configurations set gmin=1e-15. Every operating point converges,
+       the figures that moved are listed in the design notes (gmin on fd and
+       the held gates), and the documents give the black level from the
+       kit's leakage.
+     - Every bench at every corner in the whole run; the gmin comparison of
+       the design notes (ss_cold and ff_hot).
+   * - N2
+     - Without the droop the gain ratio was 13.89 at ss_cold, 2 % inside its
+       limit, and the smaller fd costs about 1.5 % more through the col to fd
+       coupling.
+     - serious
+     - The held gates follow col less: the units' drains sit at 0.19 V
+       (cascode diode 1.5 by 4 um), the cascode is 40 by 2 um, and two MIM
+       units (1 pF) hold the gates, which also keeps the Zero loop above 70
+       degrees. The model bench prints the loss terms of the 4 us gain.
+     - ``ratio`` at every corner (at least 14.0 aimed for), ``model``
+       (``loss_4us_*``), ``zloop``.
+   * - N3
+     - A CPU budget per bench could not be met with the levers named: a
+       sequenced run costs about 5.8 CPU-s per simulated microsecond.
+     - minor
+     - The budget is a ratio on one machine: the whole column at most 60 %
+       of the CPU time of commit 126205e, measured in one session.
+     - ``make signoff`` prints each configuration's CPU time; the design
+       notes, CI time against commit 126205e.
+   * - N4
+     - A lever that lowers the sink's gm or adds gate capacitance slows the
+       Zero loop, and ten clocks might not settle it.
+     - minor
+     - The hold capacitor lowers the crossing from 7.0 to 4.0 MHz and raises
+       the margin; the dark rows read what the Zero leaves.
+     - ``zloop`` and ``dark`` at every corner.
+   * - D6
+     - The drawn azhold line coupled 0.165 fF onto the held gates and
+       azhold_b 0.024 fF, so the held outputs moved by up to 0.34 mV in
+       Hold and every sequenced bench kept its rows 300 ns further apart.
+     - minor
+     - The two lines now couple 0.065 fF each, and vbp crosses the switch row
+       under a shield (caprst put 0.161 fF onto it). With those the drawn
+       core settled with rows 300 ns closer. The final sink's hold capacitor
+       and pedestal move the outputs more, so the rows keep their spacing;
+       signoff/pending lists it.
+     - ``signoff extract`` of colcore; ``column`` of signoff/colcore.toml at
+       every corner.
+   * - D7
+     - The pending row ci_time stated 51 minutes as a fact of the design,
+       but the same commit ran in 25.5 minutes on another 8-core host.
+     - minor
+     - CI time is stated with its host and judged as a ratio against commit
+       126205e on one machine.
+     - The design notes, CI time against commit 126205e.
+   * - D8
+     - A fresh machine has numpy but not gdstk, matplotlib or pytest, so
+       ``make column``, the README's first command, stopped at the layout
+       script's import.
+     - minor
+     - The Makefile installs requirements.txt once (``make packages``), and
+       the layout, tables, timing and pytest targets depend on it.
+     - ``make packages`` into a fresh virtual environment without the
+       packages.

@@ -23,7 +23,8 @@ The first sink used a 1 by 8 um diode for the cascode gate. It ran in strong
 inversion, put vcn at 1.0 V and left the units 0.37 V, so the sink's output
 resistance at col = 0.25 V was 1.2 MOhm (``headroom``, tt). That showed in
 the first exploratory rows as a 1 us gain near 17.7 instead of 21. A 4 by
-4 um diode puts the units' drain near 0.12 V.
+4 um diode puts the units' drain near 0.12 V. On the smaller fd the diode
+became 1.5 by 4 um, which puts them near 0.19 V (The 4 us gain bought back).
 
 ## Sink output resistance below its budget
 
@@ -934,3 +935,202 @@ had the same fault. Both benches now place the column's parts themselves
 held gates sit within 1 mV of a Zero replica's, and the command benches
 (``dark``, ``model``) rename the sink's nets when the netlist is a drawn core
 and read their outputs back under the schematic's names (tests/test_decks.py).
+
+## gmin on fd and the held gates
+
+ngspice puts gmin (1e-12 S by default) across every junction of a BSIM4
+device. fd has four junctions (Mrst's source, both ends of the dummy and the
+bench transfer gate) and touches nothing else but gates, so the default gmin
+alone drew about 4 pA per volt from it. The model bench read fd drooping by
+30.7 uV/us at ss_cold and 98.3 uV/us at ff_hot, and with gmin at 1e-15 it
+reads 0.03 and 22.8 uV/us: what is left at ff_hot is the kit's own junction
+leakage at 85 C. Both configurations now set gmin=1e-15 in their spice
+options. Every operating point converged: the reset loop, start-up, the Zero
+loop, the noise bench and the dark bench's decks ran at ss_cold and ff_hot in
+the run below, and at all four corners in the whole run of this version.
+
+The droop had made most of the black level, which the datasheet had put down
+to the transfer gate's leakage. We reran the benches that read a row's levels
+at ss_cold and ff_hot on the extracted core of commit 126205e with only gmin
+changed (``signoff sim`` of column, ratio, swing, dark, model, noise, loop,
+zloop and startup, 30 mismatch samples left out). Against that commit's
+whole run at the same corners:
+
+| Figure | ss_cold before | ss_cold gmin 1e-15 | ff_hot before | ff_hot gmin 1e-15 |
+|---|---|---|---|---|
+| fd droop (model) | 30.7 uV/us | 0.03 uV/us | 98.3 uV/us | 22.8 uV/us |
+| Black level at 4 us (ratio) | 8.87 mV | 0.50 mV | 25.6 mV | 7.95 mV |
+| Gain at 4 us on the specification's figure (ratio) | 57.6 | 55.3 | 58.8 | 54.4 |
+| Gain ratio (ratio) | 14.46 | 13.89 | 15.72 | 14.56 |
+| Gain at 1 us (column) | 14.72 | 14.72 | 14.07 | 13.87 |
+| Gain change, half to full swing at 4 us (swing) | 0.21 % | -2.53 % | 3.66 % | -0.62 % |
+| Dark Vr at 4 us, near (dark) | 31.4 mV | 27.3 mV | 27.2 mV | 18.1 mV |
+| Lowest dark level with its reserves (dark) | -2.0 mV | -1.6 mV | 3.7 mV | -24.0 mV |
+| Lit gain change with fd moved by 3 sigma (dark) | 1.27 % | 1.27 % | 1.29 % | 1.30 % |
+| Model against transistors (model) | 0.24 % | 0.26 % | 0.25 % | 0.25 % |
+
+Noise, the reset loop's margin, start-up and the Zero loop's margin moved by
+less than 1 %. The droop had lifted the 4 us gain on the specification's
+figure by 4 to 8 %, because the signal window sees fd lower by the droop over
+Tch plus five clocks, so the ratio that it hid was 2 % inside its limit at
+ss_cold rather than 6 %. Of the 506 figures that both runs print at those two
+corners, 278 moved by more than 1 %, all of them in the dark (145), model
+(60), ratio (38), column (22) and swing (12) benches.
+
+## The smaller fd
+
+fd is mostly the gate of Mcs, so a shorter and narrower Mcs at the same W/L
+keeps gm and shrinks fd. A DC sweep of the device alone at 2.5 uA and
+|Vds| = 1 V gave these transconductances (uS):
+
+| Mcs | tt, 27 C | ss, -40 C | ss, 85 C | ff, 85 C |
+|---|---|---|---|---|
+| 12 by 1 um (before) | 39.3 | 48.2 | 34.3 | 34.4 |
+| 6 by 0.5 um (kept) | 39.0 | 47.5 | 34.2 | 34.5 |
+| 8 by 0.5 um | 40.4 | 50.0 | 35.6 | 35.5 |
+| 4 by 0.35 um | 37.7 | 45.7 | 33.0 | 33.1 |
+
+With 6 by 0.5 um the noise bench measures fd at 16.0 fF at tt and 15.5 fF at
+ss_hot (``noise``), 10.0 and 10.4 uV/e-.
+
+The first run of the smaller pixel read the 1 us and 4 us gains 14 % low. The
+dummy of 0.42 by 0.24 um had been sized on a 57 fF fd, and on 16 fF it left
+fd 7 mV above its reset level at tt and 9 mV at ss_cold, which takes that
+much current off Mcs, whose gm follows its current. More of Mrst's channel
+charge now leaves through col, since fd is a smaller share of what Mrst sees,
+while the dummy still takes all of its charge from fd. fd's frozen step as
+Mrst opens (the dark bench's opening deck, mV, far end of the row line unless
+marked):
+
+| Dummy length | tt | ss_cold | ss_hot | ff_hot |
+|---|---|---|---|---|
+| 0.24 um | +6.97 | | | |
+| 0.21 um | +4.16 | +6.30 | | |
+| 0.18 um | +1.35 | +2.66 | | |
+| 0.15 um (kept), far | -0.04 | +1.06 | -3.23 | -1.04 |
+| 0.15 um, near | -0.23 | +1.03 | -3.31 | -2.56 |
+
+0.15 um is the kit's shortest device, so the spread over corners is what it
+is. A step of -3.3 mV raises the pixel's current and gm by about 4 % at
+ss_hot, which helps the 1 us gain there.
+
+## The 4 us gain bought back
+
+With gmin at 1e-15 the gain ratio on the specification's figure read 13.89 at
+ss_cold on the extracted core, 2 % inside its limit of 13.6, and the smaller
+fd takes about 1.5 % more through the col to fd coupling. We aim at 14.0 or
+more at every corner, 3 % inside the limit.
+
+Two things set the ratio. The first is the pixel itself. The 250 ns row needs
+a 16 mV fd step to give the 50 mV of output that the bench asks for, and Mcs,
+near gm/ID = 18 at ss_cold, is exponential enough that its mean gm over that
+step is about 11 % above its small-signal gm, against 3 % for the 3.3 mV step
+of the 4 us row (the model bench's linear gains, 3.82 and 57.1 against 4.23 and
+58.9 at ss_cold). That costs about 8 % of the ratio and is the same for
+any column. The second is the column's conductance while it integrates, which
+costs about 7 % of the 4 us gain. The largest term was the held gates: with
+az open they follow the units' drains through the units' gate-drain
+capacitance (0.11 of the drains' move at ss_cold, ``.ac`` of the sink alone),
+and the drains follow col because the cascode has a gain of only about 160.
+Knocking out az, its dummy, the reference switch or its dummy in that deck
+changed the gates' move by under 0.3 %, so the direct paths from col do not
+matter on the schematic.
+
+Variants on the schematic core, Mcs 6 by 0.5 um and its 0.15 um dummy,
+``ratio`` at ss_cold and tt and ``zloop`` at ss_cold (limit 60 degrees):
+
+| Sink | Ratio ss_cold | Ratio tt | Zero loop margin |
+|---|---|---|---|
+| as before (xcd 4 by 4 um, units' drains at 0.11 V) | 13.76 | 13.78 | |
+| xcd 3 by 4 um (drains at 0.13 V) | 13.87 | 13.89 | |
+| xcd 2 by 4 um (0.16 V) | 13.97 | 13.98 | 65.8 deg |
+| xcd 1.5 by 4 um (0.19 V) | 14.02 | 14.00 | |
+| xcd 2 by 4 um, cascode 40 by 2 um | 14.03 | 14.08 | 59.1 deg |
+| xcd 1.5 by 4 um, cascode 40 by 2 um | 14.12 | 14.19 | 59.2 deg |
+| xcd 2 by 4 um, cascode 60 by 2 um | 14.09 | 14.18 | 54.8 deg |
+| xcd 2 by 4 um, 0.5 pF ideal on the gates | 14.05 | 14.07 | |
+| xcd 2 by 4 um, 1 pF ideal on the gates | 14.09 | 14.11 | 74.8 deg |
+| xcd 2 by 4 um, three 0.5 pF MIM units on the gates | 14.13 | 14.13 | |
+| xcd 1.5 by 4 um, two MIM units | 14.13 | 14.14 | |
+| xcd 2 by 4 um, cascode 40 by 2 um, two MIM units | 14.15 | 14.21 | 71.7 deg |
+| xcd 1.5 by 4 um, cascode 40 by 2 um, two MIM units | 14.22 | 14.31 | 71.8 deg |
+| the same with a 37.5 nA pedestal taken in the Zero | 14.27 | 14.43 | |
+| the same without the MIM units, cascode 40 by 1 um | 14.07 | | |
+
+A smaller cascode diode raises the units' drains, where the units sit deeper
+in saturation and their gate-drain coupling falls (0.05 of the drains' move
+at 0.16 V), and a hold capacitor on the gates divides what is left. A longer
+cascode follows col less, but its source is the Zero loop's second pole and it
+took the margin below 60 degrees, which the hold capacitor then gives back by
+lowering the loop's crossing from 7.0 to 4.0 MHz. The dark rows, which read
+what the Zero leaves, show it settled within its ten clocks. The units' drains at 0.19 V leave the
+cascode about 0.1 V at col = vrst, and the sink's output resistance at
+col = 0.25 V falls from 28.8 to 4.3 MOhm at ff_hot (``headroom``, schematic),
+a row that was already out of reach. The pedestal below keeps col above vrst
+in dark rows. The sink kept is that of the line with the 37.5 nA pedestal, with
+the pedestal raised to 50 nA.
+
+## Dark level on the smaller fd
+
+On 16 fF the bench transfer gate's own charge moves fd by -1.6 mV near the
+driver and -1.0 mV at the far end after an empty transfer, against -0.46 and
+-0.29 mV on 57 fF, and the 4 us gain carries that step onto the dark row's Vs.
+With gmin at 1e-15 the droop no longer lifts the dark Vs either (26.8 mV
+became -1.3 mV at ff_hot near the driver, gmin table above). The dark bench at tt (schematic core) then read a dark Vs of
+-81 mV near the driver and -50 mV at the far end, and the lowest dark level
+with its reserves at -93 mV, against the row's -50 mV. At ss_cold it read
+-72 mV. At those levels col ends the signal window below vrst - 50 mV, where
+the sink loses its current.
+
+A pedestal now lifts both held levels by the same amount. An nfet mirror of
+the reference units (1.6 by 2.5 um on ibias, 50 nA) pulls current from col
+through a switch on az, during the Zero only. The Zero then leaves the held
+sink carrying 50 nA less than the pixel, col rises by that current in both
+windows, and both held levels sit about 70 mV higher at 4 us, 18 mV at 1 us
+and 4 mV at 250 ns. It cancels in Vs - Vr, and its current follows ibias, not
+the pixel. The Zero then leaves the gates about 0.8 mV lower than it would, which adds
+to the charge that they return to ibias in Hold (below).
+
+Feeding a current into col during the windows instead was tried first. Each
+way failed on something the Zero pedestal does not touch (``dark``,
+``column`` and ``ratio``, schematic core):
+
+| Pedestal | What it did |
+|---|---|
+| 50 nA pulled from col from the Zero to Hold | the wrong sign: the held levels fell by 35 mV |
+| pfet_01v8_lvt 0.42 by 2.1 um on vbp, fed into col from the Zero to Hold | 59 to 108 nA over the corners, and held levels up to 160 mV at tt and 217 mV at ff_hot |
+| pfet_01v8_lvt 2 by 15 um (38 to 40 nA) | its channel swung between saturation and triode with the switches, so its 0.25 pF of gate charge moved vbp and col: the opening deck read fd frozen 4.6 to 7.0 mV high with 1.2 to 1.5 mV of mismatch sigma, and the dark gain shift 4.5 to 6.0 % |
+| the same, steered to vss outside the windows | the first row after the operating point still moved by 0.3 to 0.5 mV in the 200 ns before it was read at ss_hot |
+| 37.5 nA pulled in the Zero, nfet 1.2 by 2.5 um | lowest and highest dark levels -46 and +77 mV at tt, 4 mV inside the low edge |
+| 50 nA pulled in the Zero (kept) | figures in the README |
+
+## Held outputs in Hold with the smaller fd
+
+azhold and azhold_b now couple equally onto the held gates (0.065 fF each,
+Magic, capacitance only), under a vss met2 sheet over the Zero switches, and
+xref's gate has a second contact whose li reaches under the gates' riser to
+match the dummy's coupling. That left the schematic's own move, and a second
+one: caprst, which rises in Hold, coupled 0.161 fF onto vbp where the vbp
+track crossed the switch lines, against 0.007 fF from caprst_b. vbp now
+crosses the switch row on met1 under a vss met2 shield (0.014 fF). With both,
+and with the units' drains at 0.16 V, the column bench of the drawn core
+settled at all four corners with its rows 300 ns closer (largest drift in the
+200 ns before a read 0.223 mV at ss_hot against 0.25 mV, ``column`` of
+signoff/colcore.toml with the rows moved in a copy).
+
+The final sink moves the outputs more in Hold. The hold capacitor adds 1 pF
+to the charge that the gates return to ibias, and the pedestal and the
+smaller fd's larger Zero corrections add to the voltage it is returned
+from. With the rows 300 ns closer, the schematic column then moved by 0.255
+mV and the first ratio row by 0.27 mV at ss_hot, so every sequenced bench
+keeps its rows 300 ns apart as before. At the old spacing every corner
+settles.
+
+Two ways to keep vbp out of it were tried on the schematic:
+
+| Variant | Result |
+|---|---|
+| xp1's gate follows ibias through a switch on azhold and holds on its own gate through Hold and Reset, a diode from ibias as its DC path | fd-shifted dark rows settled at ss_hot, but in an operating point with azhold low the diode left the held node some 0.1 V below ibias (reset loop margin 90 against 85 degrees) and the row time grew by 70 ns at tt |
+| the same, DC path through an nfet with its gate on its source | the first row after the operating point still moved by 0.32 mV at ss_hot with the rows closer, and the 4 us row by 0.25 mV at tt |
+
+Neither was kept.
