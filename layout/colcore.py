@@ -20,10 +20,10 @@ COL, NO, NR1, IBIAS, VBP, VCN, NG = 2.44, 5.0, 7.0, 9.0, 10.0, 11.0, 18.175
 
 # sink sizes
 UNIT_W, UNIT_L = 16, 2.5
-DIODE_W, DIODE_L = 2, 4
+DIODE_W, DIODE_L = 1.5, 4
 UNIT_ROW = "DOOROROOD"
 REF_CASCODE = (16, 1, 1)  # finger width, length, fingers
-OUT_CASCODE = (8, 1, 5)
+OUT_CASCODE = (8, 2, 5)
 AZ_W, DUMMY_W, REF_W, SWITCH_L = 0.84, 0.42, 0.84, 0.15
 INV_N_W, INV_P_W, INV_L = 0.42, 0.84, 0.15
 
@@ -397,8 +397,9 @@ via1(VBP, y + regions[1])
 gate_stub(1.9, y + gates[0], VBP)
 box("poly", 1.15, SINK + 0.9 + SD, 1.55, y + SD + 2)
 
-# sink: Zero section between the bias branch and the units
-ZERO = SINK + 22.0
+# sink: pedestal below the Zero section, Zero section between it and the units
+PEDESTAL = SINK + 22.55
+ZERO = PEDESTAL + 2.15
 ISLAND = ZERO + INV_N_W + 0.98
 PFET = ISLAND + 1.35
 ISLAND_TOP = PFET + INV_P_W + 0.76
@@ -453,10 +454,27 @@ for x, line in ((INV_AZ, AZ_LINE), (INV_HOLD, AZHOLD_LINE)):
         via1(source, y)
     box("met2", source - 0.16, ZERO + INV_N_W + 0.39, source + 0.16, line)
     via2(source, line)
-    box("met1", source - 0.145, bias_vss, source + 0.145, ZERO + 0.1)
+    if line == AZ_LINE:
+        to_vss(source + 0.145, ZERO + 0.21)
+    else:
+        box("met1", source - 0.145, bias_vss, source + 0.145, ZERO + 0.1)
     box("met1", source - 0.145, PFET + INV_P_W - 0.1, source + 0.145, ISLAND_TOP - 0.05)
     square("mcon", source, ISLAND_TOP - 0.2, 0.17)
     box("met1", out - 0.145, ZERO, out + 0.145, SWITCHES - 0.55)
+
+# pedestal: its switch shares the az inverter's gate, and the mirror's vss
+# column meets the azhold inverter's tie. The ibias gate runs on poly under
+# that tie to the ibias track.
+column, gate, pedestal = upright(INV_AZ, PEDESTAL, DUMMY_W, SWITCH_L, spine=None)
+box("poly", gate - SWITCH_L / 2, PEDESTAL + DUMMY_W, gate + SWITCH_L / 2, ZERO)
+box("met1", COL - 0.16, PEDESTAL + 0.065, column + 0.145, PEDESTAL + 0.355)
+via1(COL, PEDESTAL + 0.21)
+mirror_x = INV_AZ + SWITCH_L + 2 * SD + 0.31
+drain, gate, source = upright(mirror_x, PEDESTAL, 1.6, 2.5)
+box("met1", pedestal, PEDESTAL + 0.065, drain, PEDESTAL + 0.355)
+box("poly", gate, PEDESTAL - 0.75, IBIAS + 0.25, PEDESTAL - 0.35)
+poly_contact(IBIAS, PEDESTAL - 0.55)
+via1(IBIAS, PEDESTAL - 0.55)
 
 # Zero: az with its half-size dummy beside it, then the reference switch on ibias
 # with its full-size dummy on its ng side.
@@ -563,6 +581,24 @@ for k, r in enumerate(regions):
     via1(COL if k % 2 else NO, y + r)
 box("poly", 1.15, REFERENCE_ROW + SD, 1.55, y + SD + OUT_CASCODE[1])
 output_top = y + regions[-1]
+
+# hold capacitor over the unit row, a vss bottom plate under each unit. The
+# top plates meet at the ng track between the units, where MIM rules keep
+# other met3 1.34 um from capm.
+HOLD = UNITS + 1.0
+hold_via = HOLD + SIDE + 1.65
+for y in (HOLD, hold_via + 1.65):
+    box("met3", 0.1, y - 0.5, 17.6, y + SIDE + 0.15 if y == HOLD else y + SIDE + 0.5)
+    for vy in spread(y, y + SIDE, 0.2, 2.0):
+        via2(VSS, vy)
+    box("capm", 1.85, y, 17.45, y + SIDE)
+    box("met4", 1.85, y, 17.45, y + SIDE)
+    for vx in spread(2.15, 17.15, 0.2, 1.0):
+        for vy in spread(y + 0.3, y + SIDE - 0.3, 0.2, 1.0):
+            square("via3", vx, vy, 0.2)
+box("met4", 15.5, HOLD + SIDE, NG + 0.25, hold_via + 1.65)
+via3(NG, hold_via)
+via2(NG, hold_via)
 
 # tracks and rails
 track(COL, ROW + 6.2, TOP - 0.2)
