@@ -582,13 +582,16 @@ for k, r in enumerate(regions):
 box("poly", 1.15, REFERENCE_ROW + SD, 1.55, y + SD + OUT_CASCODE[1])
 output_top = y + regions[-1]
 
-# hold capacitor over the unit row, a vss bottom plate under each unit. The
-# top plates meet at the ng track between the units, where MIM rules keep
-# other met3 1.34 um from capm.
-HOLD = UNITS + 1.0
+# hold capacitor over the unit row on one vss bottom plate. The top plates
+# meet at the ng track between the units, in a notch of the plate, because MIM
+# rules keep other met3 1.34 um from capm. The plate reaches 3 um past the top
+# plates at both ends, so that their fringe ends on vss rather than on the
+# switching lines and the tracks.
+HOLD = UNITS + 4.0
 hold_via = HOLD + SIDE + 1.65
+notched("met3", 0.1, AZHOLD_LINE + 0.65, 17.6, hold_via + 1.65 + SIDE + 3.0,
+        [(16.7, HOLD + SIDE + 0.15, 17.6, hold_via + 1.5)])
 for y in (HOLD, hold_via + 1.65):
-    box("met3", 0.1, y - 0.5, 17.6, y + SIDE + 0.15 if y == HOLD else y + SIDE + 0.5)
     for vy in spread(y, y + SIDE, 0.2, 2.0):
         via2(VSS, vy)
     box("capm", 1.85, y, 17.45, y + SIDE)
