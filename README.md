@@ -192,7 +192,8 @@ The figures hold with these parts of the array as the benches model them.
 
 ## Use
 
-Two commands on a fresh machine. The first builds the layout and runs the
+Two commands on a fresh machine. The first installs the Python packages that
+the scripts import (requirements.txt, once), builds the layout and runs the
 whole column at the typical corner, one dark and one lit row at Tch = 1 us,
 and prints its figures. The second installs what the tests need and runs
 them with the whole sign-off of both configurations.
@@ -202,8 +203,8 @@ make column
 bash .ci/run
 ```
 
-`make test` runs the same tests once the Python packages are installed
-(`python3 -m pip install -r requirements.txt`). `make layout` writes
+`make test` runs the same tests; like every target that runs a script, it
+installs the Python packages first (`make packages`). `make layout` writes
 build/gds/colcore.gds, `make plot` redraws doc/colcore_layout.png from it, and
 `make tables` writes the gm/ID and driver delay tables that the cell sizes
 cite, under build/tables. Three targets record results that CI does not run:
