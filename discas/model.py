@@ -3,32 +3,36 @@
 The selected pixel turns an fd step into a current gm * step, which col
 integrates on Ctot for the window Tch + d and the follower passes on with
 gain Asf. Two things bend the ramp: the column conductance G of the sink,
-the selected pixel and the unselected rows, and the col to fd coupling Cc,
-which moves fd by Cc / Cfd for every volt on col and so acts as a second
-conductance gm * Cc / Cfd. With both lumped in Gt the row's signal is
+the selected pixel, the unselected rows and the sink's held gates, and the
+col to fd coupling Cc, which moves fd by Cc / Cfd for every volt on col and
+so acts as a further conductance gm * Cc / Cfd. With all lumped in Gt the
+row's signal is
 
     Vout = Asf * gm * step / Gt * (1 - exp(-Gt * (Tch + d) / Ctot))
 
 which is Asf * gm * step * (Tch + d) / Ctot while Gt * Tch is small against
-Ctot.
+Ctot. Each part of Gt alone would cost 1 - (1 - exp(-x)) / x of the gain,
+with x = G (Tch + d) / Ctot, which is how the losses are split.
 
 After Reset the Zero ties col to the sink's gates, so the sink takes the
 pixel's current at the fd level frozen when Mrst opened (a drop dz below the
 reset level), and the gates hold that level through both windows. Each
 window starts from vrst after its clamp and integrates
 
-    Ctot(V) dV/dt = i0 + I(drop(t) - Cc / Cfd * (V - vrst)) - I(dz)
+    Ctot(V) dV/dt = i0 + I(drop(t) - lift(V)) - I(dz)
                     + leak(V) + held(V) - s * t
 
-with t from the start of the reset window. I is the pixel's net current
-into col at vrst against the fd drop below its reset level, leak the change
-of the column's current as col rises from vrst, held the change of the sink
-current as its floating gates follow col through the units' drains, Ctot(V)
-the capacitance on col, i0 what the column leaves at vrst once the Zero has
-balanced the pixel, and s the drift of the held sink current as its gates
-droop. fd droops at the rate r, so drop(t) = dw + r * t in the reset
-window, with dw its drop when the window opens. The signal window opens
-T0 = Tch + 21 clocks later. The row reads its fd step over the 16 clocks of
+with t from the start of the reset window. lift is fd's rise through the
+coupling as col rises from vrst, Cc / Cfd * (V - vrst) for a single Cc and
+more at the hot corners, where Cc grows as col rises. I is the pixel's net
+current into col at vrst against the fd drop below its reset level, leak
+the change of the column's current as col rises from vrst, held the change
+of the sink current as its floating gates follow col through the units'
+drains, Ctot(V) the capacitance on col, i0 what the column leaves at vrst
+once the Zero has balanced the pixel, and s the drift of the held sink
+current as its gates droop. fd droops at the rate r, so drop(t) = dw + r * t
+in the reset window, with dw its drop when the window opens. The signal
+window opens T0 = Tch + 21 clocks later. The row reads its fd step over the 16 clocks of
 Transfer and Settle, so fd sits lower there by the step and by the droop of
 the other T0 - 16 clocks: drop(t) = dw + step + r * (t - 16 clocks).
 Without the Zero the sink stays on its reference, I(drop) + leak(V) is
@@ -37,9 +41,10 @@ integrated as it is, and a frozen fd error reaches both windows as gm * dz.
 The row's Vs - Vr is Asf times the difference of the two windows' ends,
 and its gain on the specification's definition is Vs - Vr over the step.
 A dark row (step 0) gives the black level, which the droops make. The
-pixel curve sets the nonlinearity. Noise is the input-referred spectrum at
-fd, with the sink's gates held, weighted by the sinc of each window and the
-CDS difference of two windows T0 apart.
+pixel curve sets the nonlinearity, and the reset noise frozen on fd moves
+the pixel along it, so the gain differs from row to row. Noise is the
+input-referred spectrum at fd, with the sink's gates held, weighted by the
+sinc of each window and the CDS difference of two windows T0 apart.
 """
 
 import json
@@ -63,8 +68,14 @@ CDS_CLOCKS = 21
 READ_CLOCKS = 16
 
 REQUIRED = ("gm", "conductance", "ctot", "asf", "offset", "cc", "cfd")
+# parts of the column's conductance, measured alone
+PARTS = ("sink", "pixel", "off_rows")
+# frozen fd shift over which the gain's slope is taken, a few points of the pixel curve
+GAIN_SHIFT = 2e-3
 TABLES = (("fd_drop", "current"), ("col_level", "col_current"), ("held_level", "held_current"),
-          ("cap_level", "capacitance"))
+          ("cap_level", "capacitance"), ("coupling_level", "coupling"))
+# col range of the windows over which the conductances and the coupling are taken as single figures
+FIT_RANGE = (0.3, 0.5)
 
 
 class ModelError(ValueError):
@@ -108,6 +119,11 @@ class Column:
     held_conductance: float = 0.0  # what the held gates add to col, following it
     sink_droop: float = 0.0   # rise of the held sink current, A/s
     held_offset: float = 0.0  # step of each held level as its sample switch opens
+    reset_noise: float = 0.0  # rms noise frozen on fd as Mrst opens, V
+    # the column's conductance near vrst by part, each alone, the sink's gates held
+    sink_conductance: float = 0.0
+    pixel_conductance: float = 0.0
+    off_rows_conductance: float = 0.0
     # net current into col at vrst against the fd drop below the reset level
     fd_drop: tuple = ()
     current: tuple = ()
@@ -120,18 +136,22 @@ class Column:
     # integrated capacitance against col
     cap_level: tuple = ()
     capacitance: tuple = ()
+    # col to fd coupling against col, which grows as col nears the cascode's source
+    coupling_level: tuple = ()
+    coupling: tuple = ()
 
     def __post_init__(self):
         for name in ("gm", "conductance", "ctot", "asf", "offset", "cc", "cfd", "fd_offset",
                      "zero_offset", "zero_current", "held_conductance", "fd_droop", "sink_droop",
-                     "held_offset"):
+                     "held_offset", "reset_noise", "sink_conductance", "pixel_conductance",
+                     "off_rows_conductance"):
             object.__setattr__(self, name, _number(name, getattr(self, name)))
         if not isinstance(self.zero, bool):
             raise ModelError(f"parameter zero is not true or false: {self.zero!r}")
         for name in ("gm", "ctot", "asf", "cfd"):
             if getattr(self, name) <= 0:
                 raise ModelError(f"parameter {name} must be positive, got {getattr(self, name):.4g}")
-        for name in ("conductance", "cc", "held_conductance"):
+        for name in ("conductance", "cc", "held_conductance", "reset_noise"):
             if getattr(self, name) < 0:
                 raise ModelError(f"parameter {name} must not be negative, got {getattr(self, name):.4g}")
         for x_name, y_name in TABLES:
@@ -151,6 +171,12 @@ class Column:
         # arrays of the curves, since np.interp converts a tuple on every call
         arrays = {x_name: (np.asarray(getattr(self, x_name)), np.asarray(getattr(self, y_name)))
                   for x_name, y_name in TABLES}
+        if self.coupling:
+            x, y = arrays["coupling_level"]
+            if VRST < x[0] or VRST > x[-1]:
+                raise ModelError("the coupling curve does not reach vrst")
+            area = np.concatenate(([0.0], np.cumsum(0.5 * (y[1:] + y[:-1]) * np.diff(x))))
+            arrays["coupling_area"] = (x, area - np.interp(VRST, x, area))
         object.__setattr__(self, "_arrays", arrays)
 
     # parameters
@@ -223,6 +249,28 @@ class Column:
             return self.ctot
         return float(np.interp(level, *self._arrays["cap_level"]))
 
+    def coupled_lift(self, level):
+        """Rise of fd through the col to fd coupling as col goes from vrst to level.
+
+        A coupling curve gives the shape, and cc beyond the curve's own value
+        at vrst is added at every level, as a drawn pixel would add it.
+        """
+        if not self.coupling:
+            return self.cc * (level - VRST) / self.cfd
+        x, y = self._arrays["coupling_level"]
+        if level < x[0] or level > x[-1]:
+            raise ModelError(f"col at {level:.3g} V is outside the coupling curve")
+        extra = self.cc - float(np.interp(VRST, x, y))
+        area = float(np.interp(level, *self._arrays["coupling_area"]))
+        return (extra * (level - VRST) + area) / self.cfd
+
+    def window_coupling(self):
+        """col to fd coupling as one figure, its mean over the col range of the windows."""
+        if not self.coupling:
+            return self.cc
+        low, high = FIT_RANGE
+        return (self.coupled_lift(high) - self.coupled_lift(low)) * self.cfd / (high - low)
+
     def balance(self):
         """Current that the sink takes beyond the pixel curve's own at vrst."""
         if not self.zero:
@@ -232,7 +280,7 @@ class Column:
     def net_current(self, time, drop, level, balance=None):
         """Net current into col at level, time after the reset window opens, fd dropped by drop."""
         balance = self.balance() if balance is None else balance
-        coupled = drop - self.cc / self.cfd * (level - VRST)
+        coupled = drop - self.coupled_lift(level)
         current = self.pixel_current(coupled) - balance + self.leak(level)
         if self.zero:
             current += self.held(level) - self.sink_droop * time
@@ -245,15 +293,15 @@ class Column:
         return (self.pixel_current(self.fd_offset + step) - self.pixel_current(self.fd_offset)) / step
 
     def feedback(self, gm=None):
-        """Conductance that the col to fd coupling adds to col."""
-        return (self.gm if gm is None else gm) * self.cc / self.cfd
+        """Conductance that the col to fd coupling adds to col over the windows."""
+        return (self.gm if gm is None else gm) * self.window_coupling() / self.cfd
 
     # transfer
 
     def window(self, tch, start, drop, points=100):
         """col at the end of a window of tch that opens at start from vrst, fd dropped by drop then.
 
-        Ctot(V) dV/dt = i0 + I(drop + r t - Cc/Cfd (V - vrst)) - I(dz) + leak(V) + held(V) - s t,
+        Ctot(V) dV/dt = i0 + I(drop + r t - lift(V)) - I(dz) + leak(V) + held(V) - s t,
         by RK4.
         """
         length = tch + self.offset
@@ -332,6 +380,55 @@ class Column:
         """gm Tch Asf / Ctot: no offset, conductance or coupling."""
         return self.asf * self.gm * tch / self.ctot
 
+    # losses
+
+    def loss(self, tch):
+        """Share of the gain that Gt costs in the linear gain, against gm (Tch + d) Asf / Ctot."""
+        return conductance_loss(self.total_conductance(), self.ctot, tch + self.offset)
+
+    def loss_terms(self, tch):
+        """Share of the gain that each conductance on col would cost alone."""
+        conductances = {name: getattr(self, f"{name}_conductance") for name in PARTS}
+        conductances["held"] = self.held_conductance if self.zero else 0.0
+        conductances["coupling"] = self.feedback()
+        return {name: conductance_loss(value, self.ctot, tch + self.offset)
+                for name, value in conductances.items()}
+
+    def parts_rest(self):
+        """What the column's conductance has beyond its parts measured alone."""
+        return self.conductance - sum(getattr(self, f"{name}_conductance") for name in PARTS)
+
+    def expansion(self, tch, step):
+        """Gain on the specification's figure over the linear gain, less one."""
+        return self.gain(tch, step) / self.linear_gain(tch) - 1
+
+    def black_expansion(self, tch, step):
+        """The black level's part of the expansion: the dark row's Vs - Vr over the step, on the linear gain."""
+        return self.black_level(tch) / (step * self.linear_gain(tch))
+
+    def black_level_of_droop(self, tch, step=0.0):
+        """The part of a dark row's Vs - Vr that the fd droop makes."""
+        return self.cds(tch, step) - self.replace(fd_droop=0.0).cds(tch, step)
+
+    def gain_noise(self, tch, step=None):
+        """Relative rms change of a row's signal from row to row, from the reset noise frozen on fd.
+
+        The frozen shift moves fd before the Zero, so the Zero balances it and
+        only the pixel's gm along its curve is left. The slope is taken at half
+        the full-scale step unless a step is given.
+        """
+        if self.reset_noise == 0:
+            return 0.0
+        if step is None:
+            step = 0.5 * self.full_scale_step(tch)
+
+        def signal(shift):
+            shifted = self.replace(fd_offset=self.fd_offset + shift, zero_offset=self.zero_offset + shift)
+            return shifted.output(tch, step)
+
+        slope = (signal(GAIN_SHIFT) - signal(-GAIN_SHIFT)) / (2 * GAIN_SHIFT)
+        return abs(slope) * self.reset_noise / self.output(tch, step)
+
     def full_scale_step(self, tch, swing=SWING):
         """fd step that brings the row's signal to the swing."""
         # grow the step from well below the small-signal estimate, since the
@@ -363,6 +460,14 @@ class Column:
     def conversion(self):
         """fd volts per electron."""
         return ELECTRON / self.cfd
+
+
+def conductance_loss(conductance, ctot, window):
+    """1 - (1 - exp(-x)) / x with x = G window / Ctot: the share of a window's ramp that G on col costs."""
+    x = conductance * window / ctot
+    if abs(x) < 1e-9:
+        return 0.5 * x
+    return 1 + math.expm1(-x) / x
 
 
 def cds_transfer(frequency, tch, t0=None):
@@ -423,9 +528,11 @@ class Noise:
 
 
 def photon_transfer(column, noise, tch, electrons):
-    """Signal, shot noise, read noise and total at the output, volts, against collected electrons.
+    """Signal, shot noise, read noise, gain noise and total at the output, volts, against collected electrons.
 
-    The signal is clipped at the swing, where the row saturates.
+    The signal is clipped at the swing, where the row saturates. The gain
+    noise is the reset noise's row-to-row change of the gain, in proportion
+    to the signal.
     """
     electrons = np.asarray(electrons, dtype=float)
     if np.any(electrons < 0):
@@ -439,5 +546,8 @@ def photon_transfer(column, noise, tch, electrons):
     shot = gain * conversion * np.sqrt(collected)
     shot = np.where(electrons < full_well, shot, 0.0)
     read = np.full_like(electrons, gain * noise.rms(tch))
-    total = np.hypot(shot, read)
-    return {"signal": signal, "shot": shot, "read": read, "total": total, "full_well": full_well}
+    gain_sigma = column.gain_noise(tch)
+    gain_noise = np.where(electrons < full_well, gain_sigma * signal, 0.0)
+    total = np.sqrt(shot ** 2 + read ** 2 + gain_noise ** 2)
+    return {"signal": signal, "shot": shot, "read": read, "gain": gain_noise, "total": total,
+            "full_well": full_well, "gain_sigma": gain_sigma}

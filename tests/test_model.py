@@ -2,13 +2,14 @@
 
 import json
 import math
+import re
 
 import numpy as np
 import pytest
 
 from discas import modelbench
-from discas.model import (CDS_CLOCKS, CLOCK, ELECTRON, READ_CLOCKS, VRST, Column, ModelError, Noise,
-                          cds_transfer, photon_transfer)
+from discas.model import (CDS_CLOCKS, CLOCK, ELECTRON, FIT_RANGE, READ_CLOCKS, VRST, Column, ModelError,
+                          Noise, cds_transfer, conductance_loss, photon_transfer)
 
 GM = 40e-6
 CTOT = 2e-12
@@ -154,6 +155,169 @@ def test_sink_droop_lowers_the_signal_window():
     assert column.replace(zero=False).black_level(tch) == pytest.approx(0.0, abs=1e-12)
 
 
+# Coupling against col
+
+def test_flat_coupling_curve_is_the_single_coupling():
+    cc = 0.05e-15
+    level = np.linspace(0.2, 1.0, 17)
+    flat = linear_tables(cc=cc, coupling_level=tuple(level), coupling=tuple(np.full_like(level, cc)))
+    single = linear_tables(cc=cc)
+    assert flat.gain(4e-6, 1e-3) == pytest.approx(single.gain(4e-6, 1e-3), rel=1e-9)
+    assert flat.window_coupling() == pytest.approx(cc, rel=1e-12)
+    assert flat.feedback() == pytest.approx(GM * cc / CFD, rel=1e-12)
+
+
+def test_coupling_curve_lifts_fd_by_its_area_and_takes_extra_coupling_at_every_level():
+    low, slope = 0.02e-15, 0.1e-15    # F and F/V
+    level = np.linspace(0.2, 1.0, 81)
+    column = linear_tables(cc=low, coupling_level=tuple(level), coupling=tuple(low + slope * (level - VRST)))
+    rise = 0.2
+    assert column.coupled_lift(VRST + rise) == pytest.approx((low * rise + slope * rise ** 2 / 2) / CFD, rel=1e-9)
+    assert column.coupled_lift(VRST) == pytest.approx(0.0, abs=1e-15)
+    # the mean over the windows' col range
+    middle = 0.5 * (FIT_RANGE[0] + FIT_RANGE[1]) - VRST
+    assert column.window_coupling() == pytest.approx(low + slope * middle, rel=1e-9)
+    # 0.01 fF more, as a drawn pixel adds it, moves fd by the same at every level
+    more = column.replace(cc=low + 0.01e-15)
+    assert more.coupled_lift(VRST + rise) - column.coupled_lift(VRST + rise) == pytest.approx(
+        0.01e-15 * rise / CFD, rel=1e-9)
+
+
+def test_coupling_curve_must_reach_vrst_and_col_must_stay_on_it():
+    level = np.linspace(0.35, 1.0, 14)
+    with pytest.raises(ModelError, match="does not reach vrst"):
+        ideal(coupling_level=tuple(level), coupling=tuple(np.full_like(level, 1e-17)))
+    level = np.linspace(0.25, 0.4, 4)
+    column = ideal(cc=1e-17, coupling_level=tuple(level), coupling=tuple(np.full_like(level, 1e-17)))
+    with pytest.raises(ModelError, match="outside the coupling curve"):
+        column.coupled_lift(0.45)
+
+
+# Losses of the 4 us gain
+
+def test_conductance_loss_closed_form():
+    assert conductance_loss(1e-6, 1e-12, 1e-6) == pytest.approx(math.exp(-1), rel=1e-12)
+    assert conductance_loss(1e-15, 1e-12, 1e-6) == pytest.approx(0.5e-9, rel=1e-6)
+    assert conductance_loss(0.0, 1e-12, 1e-6) == 0.0
+    # a negative conductance gives the ramp back
+    assert conductance_loss(-50e-9, 2e-12, 4e-6) < 0
+
+
+@pytest.mark.parametrize("part", ["sink", "pixel", "off_rows"])
+def test_loss_split_of_a_single_conductance_is_the_closed_form(part):
+    conductance = 40e-9
+    tch = 4e-6
+    column = ideal(conductance=conductance, offset=2e-9, **{f"{part}_conductance": conductance})
+    x = conductance * (tch + 2e-9) / CTOT
+    closed = 1 - (1 - math.exp(-x)) / x
+    terms = column.loss_terms(tch)
+    assert terms[part] == pytest.approx(closed, rel=1e-12)
+    assert sum(terms.values()) == pytest.approx(closed, rel=1e-12)
+    assert column.loss(tch) == pytest.approx(closed, rel=1e-12)
+    # the model's own gain falls by exactly that share
+    assert column.gain(tch, 1e-3) == pytest.approx(ideal(offset=2e-9).gain(tch, 1e-3) * (1 - closed), rel=1e-6)
+    assert column.parts_rest() == pytest.approx(0.0, abs=1e-18)
+
+
+def test_loss_split_of_the_held_gates_and_the_coupling():
+    tch = 4e-6
+    held = ideal(held_conductance=70e-9)
+    closed = conductance_loss(70e-9, CTOT, tch)
+    assert held.loss_terms(tch)["held"] == pytest.approx(closed, rel=1e-12)
+    assert held.loss(tch) == pytest.approx(closed, rel=1e-12)
+    assert held.replace(zero=False).loss_terms(tch)["held"] == 0.0
+    coupled = ideal(cc=0.02e-15)
+    closed = conductance_loss(GM * 0.02e-15 / CFD, CTOT, tch)
+    assert coupled.loss_terms(tch)["coupling"] == pytest.approx(closed, rel=1e-12)
+    assert coupled.loss(tch) == pytest.approx(closed, rel=1e-12)
+
+
+def test_loss_terms_add_to_about_the_whole_and_the_column_keeps_a_rest():
+    tch = 4e-6
+    column = ideal(conductance=14e-9, sink_conductance=9e-9, pixel_conductance=4e-9, off_rows_conductance=0.2e-9,
+                   held_conductance=60e-9, cc=0.013e-15, cfd=17e-15)
+    terms = column.loss_terms(tch)
+    assert set(terms) == {"sink", "pixel", "off_rows", "held", "coupling"}
+    # each term alone is its own closed form, so their sum exceeds the whole by a second-order amount
+    assert sum(terms.values()) > column.loss(tch)
+    assert sum(terms.values()) == pytest.approx(column.loss(tch), rel=0.05)
+    assert column.parts_rest() == pytest.approx(0.8e-9, rel=1e-9)
+
+
+def test_expansion_of_a_straight_and_a_bent_pixel():
+    assert linear_tables().expansion(1e-6, 5e-3) == pytest.approx(0.0, abs=1e-6)
+    drop = np.linspace(-0.01, 0.1, 111)
+    bent = linear_tables(fd_drop=tuple(drop), current=tuple(GM * drop * (1 + 5 * drop)))
+    # the secant gm over a step s from the reset level is gm (1 + 5 s)
+    assert bent.expansion(1e-6, 0.01) == pytest.approx(0.05, rel=1e-3)
+
+
+def test_black_level_part_of_the_expansion():
+    tch = 4e-6
+    step = 4e-3
+    column = ideal(fd_droop=50.0)
+    # 16.5 mV of black level on a 4 mV step at an ideal gain of 80
+    assert column.black_expansion(tch, step) == pytest.approx(16.5e-3 / (step * 80), rel=1e-6)
+    assert column.expansion(tch, step) == pytest.approx(column.black_expansion(tch, step), rel=1e-6)
+    assert ideal().black_expansion(tch, step) == pytest.approx(0.0, abs=1e-12)
+
+
+def test_black_level_of_the_fd_droop():
+    tch = 4e-6
+    column = ideal(fd_droop=50.0, zero_current=5e-9)
+    assert column.black_level_of_droop(tch) == pytest.approx(16.5e-3, rel=1e-6)
+    assert ideal(zero_current=5e-9).black_level_of_droop(tch) == pytest.approx(0.0, abs=1e-12)
+
+
+# Row-to-row gain noise from reset noise
+
+def bent_pixel(**changes):
+    drop = np.linspace(-0.02, 0.12, 1401)
+    return linear_tables(fd_drop=tuple(drop), current=tuple(GM * drop + 5 * GM * drop ** 2), **changes)
+
+
+def test_gain_noise_of_a_square_law_pixel():
+    # I = gm d + a d^2 gives a signal gm s + a (2 dz s + s^2) for a frozen shift dz,
+    # so the relative change is 2 a sigma / (gm + a s) at dz = 0
+    sigma = 0.5e-3
+    step = 0.01
+    column = bent_pixel(reset_noise=sigma)
+    expected = 2 * 5 * sigma / (1 + 5 * step)
+    assert column.gain_noise(1e-6, step) == pytest.approx(expected, rel=1e-3)
+    # the same at 4 us for an ideal integrator, and twice the noise gives twice the change
+    assert column.gain_noise(4e-6, 0.002) == pytest.approx(2 * 5 * sigma / (1 + 5 * 0.002), rel=1e-3)
+    assert bent_pixel(reset_noise=2 * sigma).gain_noise(1e-6, step) == pytest.approx(2 * expected, rel=1e-3)
+
+
+def test_gain_noise_is_zero_without_reset_noise_or_for_a_straight_pixel():
+    assert bent_pixel().gain_noise(1e-6, 0.01) == 0.0
+    assert linear_tables(reset_noise=0.5e-3).gain_noise(1e-6, 0.01) == pytest.approx(0.0, abs=1e-9)
+    with pytest.raises(ModelError, match="reset_noise"):
+        ideal(reset_noise=-1e-3)
+
+
+def test_photon_transfer_without_reset_noise_has_no_gain_noise():
+    frequency = np.geomspace(1, 1e10, 50)
+    noise = Noise(tuple(frequency), {"white": tuple(np.full_like(frequency, 1e-14))})
+    curves = photon_transfer(bent_pixel(), noise, 1e-6, [100.0, 1000.0])
+    assert curves["gain_sigma"] == 0.0
+    assert np.all(curves["gain"] == 0.0)
+    assert curves["total"] == pytest.approx(np.hypot(curves["shot"], curves["read"]), rel=1e-12)
+
+
+def test_photon_transfer_gain_noise_follows_the_signal():
+    frequency = np.geomspace(1, 1e10, 50)
+    noise = Noise(tuple(frequency), {"white": tuple(np.full_like(frequency, 1e-14))})
+    column = bent_pixel(reset_noise=0.5e-3)
+    curves = photon_transfer(column, noise, 1e-6, [100.0, 1000.0, 1e7])
+    assert curves["gain_sigma"] == pytest.approx(column.gain_noise(1e-6), rel=1e-12)
+    assert curves["gain"][:2] == pytest.approx(curves["gain_sigma"] * curves["signal"][:2], rel=1e-12)
+    # beyond the full well the row is clipped and carries neither shot nor gain noise
+    assert curves["gain"][2] == 0.0
+    total = np.sqrt(curves["shot"] ** 2 + curves["read"] ** 2 + curves["gain"] ** 2)
+    assert curves["total"] == pytest.approx(total, rel=1e-12)
+
+
 def test_step_outside_the_pixel_curve_fails():
     with pytest.raises(ModelError, match="outside the pixel curve"):
         linear_tables().gain(1e-6, 0.2)
@@ -265,14 +429,78 @@ def test_ramp_returns_ctot_and_offset(ctot, offset):
 
 @pytest.mark.parametrize("current, held", [(12e-9, -0.9e-3), (-3e-9, 0.4e-3)])
 def test_zero_residual_returns_current_and_held_step(current, held):
-    column = linear_tables(fd_offset=1e-3, zero_offset=0.9e-3, fd_droop=50.0, sink_droop=-1e-4)
+    column = linear_tables(fd_offset=1e-3, zero_offset=0.9e-3, fd_droop=50.0, sink_droop=-1e-4, offset=1e-9)
     known = column.replace(zero_current=current)
-    starts = np.subtract(modelbench.WINDOW_OPEN, modelbench.WINDOW_OPEN[0])
-    dark = [known.window(length, start, known.fd_offset + known.fd_droop * start) - VRST + held
-            for length, start in zip(modelbench.WINDOWS, starts)]
-    found = modelbench.zero_residual(column, dark)
+    start = modelbench.WINDOW_OPEN[1] - modelbench.WINDOW_OPEN[0]
+    drop = known.fd_offset + known.fd_droop * start
+    rise = np.subtract(*[known.window(after - known.offset, start, drop) for after in modelbench.RISE[::-1]])
+    end = known.window(modelbench.WINDOWS[1], start, drop) - VRST + held
+    found = modelbench.zero_residual(column, rise, end)
     assert found.zero_current == pytest.approx(current, rel=1e-4)
     assert found.held_offset == pytest.approx(held, rel=1e-4)
+    # an ideal column rises by i0 over the span on Ctot
+    ideal_rise = current * (modelbench.RISE[1] - modelbench.RISE[0]) / CTOT
+    assert modelbench.zero_residual(ideal(), ideal_rise, 0.0).zero_current == pytest.approx(current, rel=1e-6)
+
+
+def test_part_conductances_read_the_current_into_each_part():
+    level = np.linspace(0.2, 1.0, 161)
+    sweep = {"v-sweep": level,
+             "i(vsink)": 9e-9 * (level - VRST) + 2.5e-6,
+             "i(vpixel)": 4e-9 * (level - VRST) - 2.5e-6,
+             "i(vrows)": np.full_like(level, 1e-12)}
+    parts = modelbench.part_conductances(sweep)
+    assert parts == pytest.approx({"sink_conductance": 9e-9, "pixel_conductance": 4e-9,
+                                   "off_rows_conductance": 0.0}, abs=1e-15)
+
+
+def test_held_curve_with_and_without_the_drains_loop():
+    level = np.linspace(0.2, 1.0, 161)
+    drains = 0.13 + 0.01 * (level - VRST)
+    open_loop, loop = modelbench.held_curve(level, drains, 60e-6, 0.12, 0.0)
+    assert loop == 1.0
+    assert np.interp(0.5, level, open_loop) == pytest.approx(-60e-6 * 0.12 * 0.01 * 0.2, rel=1e-9)
+    # the gates rise by following * drains and pull the drains down by 0.8 of their own rise
+    closed, loop = modelbench.held_curve(level, drains, 60e-6, 0.12, -0.8)
+    assert loop == pytest.approx(1.096, rel=1e-12)
+    assert np.interp(0.5, level, closed) == pytest.approx(np.interp(0.5, level, open_loop) / 1.096, rel=1e-9)
+    assert np.interp(VRST, level, closed) == pytest.approx(0.0, abs=1e-18)
+    with pytest.raises(modelbench.BenchError, match="loop factor"):
+        modelbench.held_curve(level, drains, 60e-6, 2.0, 0.6)
+
+
+def test_guide_puts_breakpoints_over_each_opening(tmp_path):
+    path = tmp_path / "guide.spice"
+    modelbench.guide(path, (1e-6, 3e-6))
+    text = path.read_text()
+    times = [float(value[:-1]) * 1e-9 for value in re.findall(r"(\d+\.\d+n) 0", text)]
+    assert text.count("vguide guide 0 pwl(") == 1 and text.rstrip().endswith("rguide guide 0 1meg")
+    span = modelbench.GUIDE_SPAN
+    points = round((span[1] - span[0]) / modelbench.GUIDE_SPACING) + 1
+    assert len(times) == 2 * points
+    assert times[0] == pytest.approx(1e-6 + span[0]) and times[points - 1] == pytest.approx(1e-6 + span[1])
+    assert times[points] == pytest.approx(3e-6 + span[0])
+    assert np.diff(times[:points]) == pytest.approx(modelbench.GUIDE_SPACING, rel=1e-6)
+    with pytest.raises(modelbench.BenchError, match="overlap"):
+        modelbench.guide(path, (1e-6, 1.03e-6))
+
+
+def falling_rst(falls, vdd=1.8):
+    time = np.linspace(0, 5e-6, 50001)
+    rst = np.full_like(time, vdd)
+    for fall in falls:
+        rst = np.where((time > fall) & (time < fall + 1e-6), 0.0, rst)
+    return time, rst
+
+
+def test_openings_must_lie_in_their_fine_step_spans(monkeypatch):
+    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
+    time, rst = falling_rst([1.0e-6, 3.0e-6])
+    modelbench.check_openings(time, rst, (1.0e-6, 3.0e-6), "rows.sp")
+    with pytest.raises(modelbench.BenchError, match="outside the fine steps"):
+        modelbench.check_openings(time, rst, (1.0e-6, 3.03e-6), "rows.sp")
+    with pytest.raises(modelbench.BenchError, match="falls 2 times, expected 1"):
+        modelbench.check_openings(time, rst, (1.0e-6,), "rows.sp")
 
 
 def test_ramp_that_does_not_grow_fails():
@@ -282,13 +510,19 @@ def test_ramp_that_does_not_grow_fails():
 
 def test_capacitance_lines_are_read_and_checked():
     text = "capacitance 0.3 2.86E-12\ncapacitance 0.4 2.77E-12\ncapacitance 0.5 2.75E-12\n"
-    levels, values = modelbench.capacitance_curve(text)
+    levels, values = modelbench.level_curve(text, "capacitance", positive=True)
     assert list(levels) == [0.3, 0.4, 0.5]
     assert values[0] == pytest.approx(2.86e-12)
     with pytest.raises(modelbench.BenchError, match="capacitance lines"):
-        modelbench.capacitance_curve(text.splitlines()[0])
+        modelbench.level_curve(text.splitlines()[0], "capacitance")
     with pytest.raises(modelbench.BenchError, match="not increasing"):
-        modelbench.capacitance_curve(text.replace("0.4 ", "0.2 "))
+        modelbench.level_curve(text.replace("0.4 ", "0.2 "), "capacitance")
+    with pytest.raises(modelbench.BenchError, match="not positive"):
+        modelbench.level_curve(text.replace("2.77E-12", "-2.77E-12"), "capacitance", positive=True)
+    # a coupling may be of either sign, and other lines are not read as its own
+    coupling = text + "coupling 0.3 1.0E-17\ncoupling 0.4 -2.0E-18\ncoupling 0.5 1.2E-17\n"
+    levels, values = modelbench.level_curve(coupling, "coupling")
+    assert list(values) == pytest.approx([1.0e-17, -2.0e-18, 1.2e-17])
 
 
 def test_echoed_figure_must_be_single():

@@ -2,6 +2,9 @@
 .include $SIGNOFF_HEADER
 .include $SIGNOFF_NETLIST
 .include $ROOT/cells/column.spice
+* the sink alone for the split of the column's conductance; a schematic core
+* already brings it, and ngspice then keeps the first copy
+.include $ROOT/cells/sink.spice
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
 vdd vdd 0 {vdd}
@@ -42,16 +45,36 @@ lhold coln vhold 1g
 vhold vhold 0 0.3
 lgatesn xn.xcore.xsink.ng vgates 1g
 
+* the column's parts alone on a col that follows vcol, each through its own
+* ammeter: the selected pixel with fd at its reset level, the 255 off rows, and
+* the sink with its gates held at the Zero level
+ealone colalone 0 colg 0 1
+vpixel colalone colpixel 0
+xpixel colpixel fdpixel vcas off on vdd 0 gmcell
+vfdpixel fdpixel 0 0.6
+vrows colalone colrows 0
+xrowsalone colrows colrows_core fd_off vdd 0 colwire
+vsink colalone colsink 0
+ibsink vdd ibsink 1u
+xsinkalone colsink ibsink vbpsink off on vdd 0 sink
+lgatessink xsinkalone.ng vgates 1g
+
+* input of the .noise that reads only the closed reset loop's total at fdref
+vnin nin 0 dc 0 ac 1
+rnin nin 0 1k
+
 .control
 op
 let fd_level = v(fdref)
 echo fd_level = $&fd_level
 let fd_low = fd_level - 0.16
-let fd_high = fd_level + 0.01
+* fd sits up to a few mV above its reset level once Mrst opens on the small fd
+let fd_high = fd_level + 0.04
 set fd_sweep = ( $&fd_low $&fd_high )
 alter vfd dc = $&fd_level
 alter vfdn dc = $&fd_level
 alter vfdzero dc = $&fd_level
+alter vfdpixel dc = $&fd_level
 op
 let gate_level = v(xzero.xcore.xsink.ng)
 echo gate_level = $&gate_level
@@ -64,9 +87,9 @@ alter vgates dc = $gates
 set wr_singlescale
 set wr_vecnames
 
-* sink current against its held gates, col at vrst
+* sink current and the units' drains against the held gates, col at vrst
 dc vgates $gate_sweep[1] $gate_sweep[2] 0.001
-wrdata model_gates.txt i(vcol)
+wrdata model_gates.txt i(vcol) v(xg.xcore.xsink.no)
 alter vgates dc = $gates
 
 * pixel current against fd, col at vrst
@@ -74,22 +97,31 @@ dc vfd $fd_sweep[1] $fd_sweep[2] 0.001
 wrdata model_fd.txt i(vcol)
 
 * column current, follower output and the sink units' drains against col, fd
-* at its reset level
+* at its reset level, and the current into each part alone
 dc vcol 0.2 1.0 0.005
-wrdata model_col.txt i(vcol) v(vrg) v(xg.xcore.xsink.no)
+wrdata model_col.txt i(vcol) v(vrg) v(xg.xcore.xsink.no) i(vpixel) i(vrows) i(vsink)
 
 * col admittance, col to fd coupling and the held gates following the units'
 * drains, then fd admittance
 alter vcol acmag = 1
 ac lin 1 1meg 1meg
 wrdata model_col_ac.txt i(vcol) i(vfd) v(xg.xcore.xsink.ng) v(xg.xcore.xsink.no)
+* the held gates and the units' drains again well below the drains' pole,
+* as slowly as the windows move them
+ac lin 1 10k 10k
+wrdata model_gates_ac.txt v(xg.xcore.xsink.ng) v(xg.xcore.xsink.no)
 
-* col capacitance over the swing, since the junctions on col shrink as it rises
-foreach level 0.3 0.35 0.4 0.45 0.5 0.55 0.6 0.65 0.7 0.75 0.8
+* col capacitance over the swing, since the junctions on col shrink as it
+* rises, and the col to fd coupling, which grows as col nears the cascode's
+* source. At 10 kHz, since at 1 MHz the sample switch's resistance near
+* col = 0.75 V at ss_cold hid Cr, which a window of a microsecond still sees.
+foreach level 0.2 0.25 0.3 0.35 0.4 0.45 0.5 0.55 0.6 0.65 0.7 0.75 0.8 0.85 0.9 0.95 1.0
 alter vcol dc = $level
-ac lin 1 1meg 1meg
-let capacitance = -imag(i(vcol)) / (2 * pi * 1e6)
+ac lin 1 10k 10k
+let capacitance = -imag(i(vcol)) / (2 * pi * 1e4)
+let coupling = imag(i(vfd)) / (2 * pi * 1e4)
 echo capacitance $level $&capacitance
+echo coupling $level $&coupling
 end
 alter vcol dc = 0.3
 alter vcol acmag = 0
@@ -101,5 +133,10 @@ wrdata model_fd_ac.txt i(vfd)
 noise v(coln) vfdn dec 20 1 10g 1
 setplot previous
 wrdata model_noise.txt all
+
+* fd noise of the closed reset loop, which the row keeps when Mrst opens
+noise v(fdref) vnin dec 20 1 10g
+let fd_reset_noise = onoise_total
+echo fd_reset_noise = $&fd_reset_noise
 .endc
 .end

@@ -29,12 +29,17 @@ vt0 t0 0 0
 vpkt pkt 0 pwl(0 0 4800n 0 4801n 0.305 7400n 0.305 7401n 0 11500n 0 11501n 0.116
 + 15600n 0.116 15601n 0 25700n 0 25701n 0.0725)
 
+* fine steps over each opening of Mrst, written by the model bench
+.include rows_guide.spice
+
 .tran 1n 35.9u
 .control
 save v(rst) v(tg) v(caprst) v(shs) v(fd) v(xcol.xcore.cr) v(xcol.xcore.cs) v(xadcr.sample) v(xadcs.sample) i(vdd)
 run
 set wr_singlescale
 set wr_vecnames
+* steps near the breakpoints need more digits of time than the default
+set numdgt=12
 wrdata model_rows.txt v(rst) v(tg) v(caprst) v(shs) v(fd) v(xcol.xcore.cr) v(xcol.xcore.cs) v(xadcr.sample) v(xadcs.sample) i(vdd)
 .endc
 .end
