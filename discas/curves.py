@@ -131,8 +131,8 @@ def table(corners):
     return lines
 
 
-def write_table(lines, path, root):
-    text = [f"# {HEADER}, version {version(root)}", "corner,figure,tch,value"]
+def write_table(lines, path, label):
+    text = [f"# {HEADER}, version {label}", "corner,figure,tch,value"]
     text += [f"{corner},{name},{tch},{value:.6g}" for corner, name, tch, value in lines]
     path.write_text("\n".join(text) + "\n")
 
@@ -156,9 +156,9 @@ def gain_noise_table(corners):
     return rows
 
 
-def write_gain_noise(rows, path, root):
+def write_gain_noise(rows, path, label):
     text = [f"# {HEADER}: the row-to-row gain noise that the reset noise on fd makes, against shot noise "
-            f"(model), version {version(root)}", ",".join(GAIN_NOISE_FIELDS)]
+            f"(model), version {label}", ",".join(GAIN_NOISE_FIELDS)]
     for corner, tch, *values in rows:
         text.append(",".join([corner, tch, *(f"{value:.4g}" for value in values)]))
     path.write_text("\n".join(text) + "\n")
@@ -280,9 +280,11 @@ def main(argv=None):
     parser.add_argument("--doc", type=Path, default=Path("doc"))
     args = parser.parse_args(argv)
     try:
+        # the version before any file is written, which would mark the tree dirty
+        label = version(Path.cwd())
         corners = load(args.runs)
-        write_table(table(corners), args.doc / "model_curves.csv", Path.cwd())
-        write_gain_noise(gain_noise_table(corners), args.doc / "model_gain_noise.csv", Path.cwd())
+        write_table(table(corners), args.doc / "model_curves.csv", label)
+        write_gain_noise(gain_noise_table(corners), args.doc / "model_gain_noise.csv", label)
         plots(corners, args.doc)
     except ModelError as error:
         print(f"error: {error}", file=sys.stderr)
