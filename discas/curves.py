@@ -8,7 +8,8 @@ from pathlib import Path
 
 import numpy as np
 
-from discas.model import CLOCK, ELECTRON, PARTS, Column, ModelError, Noise, cds_transfer, photon_transfer
+from discas.model import (CLOCK, CONDUCTANCE_PARTS, ELECTRON, Column, ModelError, Noise, cds_transfer,
+                          photon_transfer)
 
 CORNERS = ("tt", "ss_cold", "ss_hot", "ff_hot")
 ROWS = ((10, "250ns"), (40, "1us"), (160, "4us"))
@@ -104,7 +105,7 @@ def table(corners):
                             ("nonlinearity_1us_pct", column.nonlinearity_pct(40 * CLOCK)),
                             ("cc_windows_ff", column.window_coupling() * 1e15),
                             *((f"{part}_conductance_ns", getattr(column, f"{part}_conductance") * 1e9)
-                              for part in PARTS),
+                              for part in CONDUCTANCE_PARTS),
                             ("rest_conductance_ns", column.parts_rest() * 1e9),
                             ("fd_reset_noise_uv", column.reset_noise * 1e6)):
             lines.append((corner, name, "", value))

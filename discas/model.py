@@ -69,7 +69,7 @@ READ_CLOCKS = 16
 
 REQUIRED = ("gm", "conductance", "ctot", "asf", "offset", "cc", "cfd")
 # parts of the column's conductance, measured alone
-PARTS = ("sink", "pixel", "off_rows")
+CONDUCTANCE_PARTS = ("sink", "pixel", "off_rows")
 # frozen fd shift over which the gain's slope is taken, a few points of the pixel curve
 GAIN_SHIFT = 2e-3
 TABLES = (("fd_drop", "current"), ("col_level", "col_current"), ("held_level", "held_current"),
@@ -388,7 +388,7 @@ class Column:
 
     def loss_terms(self, tch):
         """Share of the gain that each conductance on col would cost alone."""
-        conductances = {name: getattr(self, f"{name}_conductance") for name in PARTS}
+        conductances = {name: getattr(self, f"{name}_conductance") for name in CONDUCTANCE_PARTS}
         conductances["held"] = self.held_conductance if self.zero else 0.0
         conductances["coupling"] = self.feedback()
         return {name: conductance_loss(value, self.ctot, tch + self.offset)
@@ -396,7 +396,7 @@ class Column:
 
     def parts_rest(self):
         """What the column's conductance has beyond its parts measured alone."""
-        return self.conductance - sum(getattr(self, f"{name}_conductance") for name in PARTS)
+        return self.conductance - sum(getattr(self, f"{name}_conductance") for name in CONDUCTANCE_PARTS)
 
     def expansion(self, tch, step):
         """Gain on the specification's figure over the linear gain, less one."""
