@@ -27,16 +27,16 @@ vt2 t2 0 0
 vt1 t1 0 0
 vt0 t0 0 0
 
-* Even steps of 0.0412 fC, so that the rows inside the swing are evenly spaced in fd
+* Even steps of 0.0436 fC, so that the rows inside the swing are evenly spaced in fd
 * step at every corner and the top one lies within 10 % of vrst + 0.4 V at every
-* corner with the pedestal (the swing ends near 0.42 fC at ff_hot and 0.49 fC at ss_hot)
-vpkt pkt 0 pwl(0 0 4400n 0 4401n 0.0412
-+ 8800n 0.0412 8801n 0.0824 13200n 0.0824 13201n 0.1236
-+ 17600n 0.1236 17601n 0.1648 22000n 0.1648 22001n 0.2060
-+ 26400n 0.2060 26401n 0.2472 30800n 0.2472 30801n 0.2884
-+ 35200n 0.2884 35201n 0.3296 39600n 0.3296 39601n 0.3708
-+ 44000n 0.3708 44001n 0.4120 48400n 0.4120 48401n 0.4532
-+ 52800n 0.4532 52801n 0.4944)
+* corner with the pedestal (the swing ends near 0.45 fC at ff_hot and 0.52 fC at ss_hot)
+vpkt pkt 0 pwl(0 0 4400n 0 4401n 0.0436
++ 8800n 0.0436 8801n 0.0872 13200n 0.0872 13201n 0.1308
++ 17600n 0.1308 17601n 0.1744 22000n 0.1744 22001n 0.2180
++ 26400n 0.2180 26401n 0.2616 30800n 0.2616 30801n 0.3052
++ 35200n 0.3052 35201n 0.3488 39600n 0.3488 39601n 0.3924
++ 44000n 0.3924 44001n 0.4360 48400n 0.4360 48401n 0.4796
++ 52800n 0.4796 52801n 0.5232)
 
 .tran 1n 57.3u
 .control

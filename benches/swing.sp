@@ -23,13 +23,13 @@ vt2 t2 0 0
 vt1 t1 0 0
 vt0 t0 0 0
 
-* empty, 0.065 fC near half the swing, then 0.088 to 0.118 fC, so that one row at
+* empty, 0.065 fC near half the swing, then 0.095 to 0.124 fC, so that one row at
 * every corner ends between vrst + 0.36 V and vrst + 0.4 V with the pedestal: the
-* swing ends near 0.093 fC at ff_hot, 0.109 fC at tt, 0.117 fC at ss_cold and
-* 0.123 fC at ss_hot
+* swing ends near 0.10 fC at ff_hot, 0.116 fC at tt, 0.124 fC at ss_cold and
+* 0.13 fC at ss_hot
 vpkt pkt 0 pwl(0 0 10100n 0 10101n 0.065
-+ 20200n 0.065 20201n 0.088 30300n 0.088 30301n 0.103
-+ 40400n 0.103 40401n 0.111 50500n 0.111 50501n 0.118)
++ 20200n 0.065 20201n 0.095 30300n 0.095 30301n 0.109
++ 40400n 0.109 40401n 0.117 50500n 0.117 50501n 0.124)
 
 .tran 1n 60.7u
 .control
