@@ -46,10 +46,15 @@ xref ibias azhold_b ng vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.
 * after Reset reached the Zero and raised both held levels by 0.2 mV at 1 us.
 xrefd ng azhold ng vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
-* hold capacitor, two MIM units like those of Cr and Cs, which halves how far the
-* held gates follow the units' drains while the windows integrate
-xch1 ng vss sky130_fd_pr__cap_mim_m3_1 w=15.6 l=15.6
-xch2 ng vss sky130_fd_pr__cap_mim_m3_1 w=15.6 l=15.6
+* Hold capacitor, two MIM units like those of Cr and Cs, which halves how far the
+* held gates follow the units' drains while the windows integrate. It joins the
+* gates only while azhold is high: on the reference in Reset it slowed start-up
+* to 490 ns at ss_hot, and in Hold it would return its charge to ibias. The nfet
+* with its gate on its source gives the plate a DC path for an operating point.
+xch1 nh vss sky130_fd_pr__cap_mim_m3_1 w=15.6 l=15.6
+xch2 nh vss sky130_fd_pr__cap_mim_m3_1 w=15.6 l=15.6
+xchs ng azhold nh vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xchk ng nh nh vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * Pedestal: a mirror of the reference units takes 50 nA from col in the Zero only, so
 * the held sink carries that much less than the pixel through both windows and the
