@@ -15,9 +15,9 @@ xo3 no ng vss vss sky130_fd_pr__nfet_01v8 w=16 l=2.5 ad=4.64 as=4.64 pd=32.58 ps
 xo4 no ng vss vss sky130_fd_pr__nfet_01v8 w=16 l=2.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
 xo5 no ng vss vss sky130_fd_pr__nfet_01v8 w=16 l=2.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
 * Cascode in weak inversion, which leaves the units about 0.19 V. Its source is
-* the Zero loop's second pole: 80 by 4 um left 32 degrees and 40 by 2 um alone 59,
-* so the 2 um cascode needs the hold capacitor below, which lowers the crossing.
-xoc col vcn no vss sky130_fd_pr__nfet_01v8 w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58
+* the Zero loop's second pole. At 80 by 4 um it carried 1.2 pF and left 32 degrees
+* of margin, and at 40 by 2 um 59 degrees, while 40 by 1 um gives 64 degrees.
+xoc col vcn no vss sky130_fd_pr__nfet_01v8 w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
 
 * pmos bias branch, ibias into the vbp diode, long for the buffers' output resistance
 xp1 vbp ibias vss vss sky130_fd_pr__nfet_01v8 w=32 l=2.5 ad=9.28 as=9.28 pd=64.58 ps=64.58
@@ -45,16 +45,6 @@ xref ibias azhold_b ng vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.
 * this gives all of it back at the same edge. On ibias instead, its charge at the Gap
 * after Reset reached the Zero and raised both held levels by 0.2 mV at 1 us.
 xrefd ng azhold ng vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-
-* Hold capacitor, two MIM units like those of Cr and Cs, which halves how far the
-* held gates follow the units' drains while the windows integrate. It joins the
-* gates only while azhold is high: on the reference in Reset it slowed start-up
-* to 490 ns at ss_hot, and in Hold it would return its charge to ibias. The nfet
-* with its gate on its source gives the plate a DC path for an operating point.
-xch1 nh vss sky130_fd_pr__cap_mim_m3_1 w=15.6 l=15.6
-xch2 nh vss sky130_fd_pr__cap_mim_m3_1 w=15.6 l=15.6
-xchs ng azhold nh vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xchk ng nh nh vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * Pedestal: a mirror of the reference units takes 50 nA from col in the Zero only, so
 * the held sink carries that much less than the pixel through both windows and the

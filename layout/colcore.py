@@ -23,7 +23,7 @@ UNIT_W, UNIT_L = 16, 2.5
 DIODE_W, DIODE_L = 1.5, 4
 UNIT_ROW = "DOOROROOD"
 REF_CASCODE = (16, 1, 1)  # finger width, length, fingers
-OUT_CASCODE = (8, 2, 5)
+OUT_CASCODE = (8, 1, 5)
 AZ_W, DUMMY_W, REF_W, SWITCH_L = 0.84, 0.42, 0.84, 0.15
 INV_N_W, INV_P_W, INV_L = 0.42, 0.84, 0.15
 
@@ -581,27 +581,6 @@ for k, r in enumerate(regions):
     via1(COL if k % 2 else NO, y + r)
 box("poly", 1.15, REFERENCE_ROW + SD, 1.55, y + SD + OUT_CASCODE[1])
 output_top = y + regions[-1]
-
-# hold capacitor over the unit row on one vss bottom plate. The top plates
-# meet at the ng track between the units, in a notch of the plate, because MIM
-# rules keep other met3 1.34 um from capm. The plate reaches 3 um past the top
-# plates at both ends, so that their fringe ends on vss rather than on the
-# switching lines and the tracks.
-HOLD = UNITS + 4.0
-hold_via = HOLD + SIDE + 1.65
-notched("met3", 0.1, AZHOLD_LINE + 0.65, 17.6, hold_via + 1.65 + SIDE + 3.0,
-        [(16.7, HOLD + SIDE + 0.15, 17.6, hold_via + 1.5)])
-for y in (HOLD, hold_via + 1.65):
-    for vy in spread(y, y + SIDE, 0.2, 2.0):
-        via2(VSS, vy)
-    box("capm", 1.85, y, 17.45, y + SIDE)
-    box("met4", 1.85, y, 17.45, y + SIDE)
-    for vx in spread(2.15, 17.15, 0.2, 1.0):
-        for vy in spread(y + 0.3, y + SIDE - 0.3, 0.2, 1.0):
-            square("via3", vx, vy, 0.2)
-box("met4", 15.5, HOLD + SIDE, NG + 0.25, hold_via + 1.65)
-via3(NG, hold_via)
-via2(NG, hold_via)
 
 # tracks and rails
 track(COL, ROW + 6.2, TOP - 0.2)
