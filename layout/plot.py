@@ -22,7 +22,7 @@ LAYERS = [
     ((89, 44), "capm", "#f0c040"),
     ((71, 20), "met4", "#707070"),
 ]
-REGIONS = [("sink with its Zero switches,\nhold capacitor over the units", 275, None), ("switches", 265, 275), ("Cr and Cs, R S S R R S S R\nwith a dummy at each end", 93.5, 265),
+REGIONS = [("sink with its Zero\nswitches and pedestal", 275, None), ("switches", 265, 275), ("Cr and Cs, R S S R R S S R\nwith a dummy at each end", 93.5, 265),
            ("buffers", 0, 93.5)]
 
 cell = gdstk.read_gds(source).top_level()[0]
