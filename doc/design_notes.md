@@ -1056,19 +1056,32 @@ Variants on the schematic core, Mcs 6 by 0.5 um and its 0.15 um dummy,
 | xcd 1.5 by 4 um, cascode 40 by 2 um, two MIM units | 14.22 | 14.31 | 71.8 deg |
 | the same with a 37.5 nA pedestal taken in the Zero | 14.27 | 14.43 | |
 | the same without the MIM units, cascode 40 by 1 um | 14.07 | | |
+| the same with a 50 nA pedestal (kept) | see README | | |
 
 A smaller cascode diode raises the units' drains, where the units sit deeper
 in saturation and their gate-drain coupling falls (0.05 of the drains' move
 at 0.16 V), and a hold capacitor on the gates divides what is left. A longer
 cascode follows col less, but its source is the Zero loop's second pole and it
-took the margin below 60 degrees, which the hold capacitor then gives back by
-lowering the loop's crossing from 7.0 to 4.0 MHz. The dark rows, which read
-what the Zero leaves, show it settled within its ten clocks. The units' drains at 0.19 V leave the
-cascode about 0.1 V at col = vrst, and the sink's output resistance at
-col = 0.25 V falls from 28.8 to 4.3 MOhm at ff_hot (``headroom``, schematic),
-a row that was already out of reach. The pedestal below keeps col above vrst
-in dark rows. The sink kept is that of the line with the 37.5 nA pedestal, with
-the pedestal raised to 50 nA.
+took the margin below 60 degrees, which the hold capacitor then gave back by
+lowering the loop's crossing from 7.0 to 4.0 MHz.
+
+The hold capacitor was drawn (two MIM units over the unit row) and then taken
+out. In Reset the gates sit on the reference, so the capacitor hung on ibias
+and slowed the reset loop's start-up from the col = 0 state to 490 ns at
+ss_hot and 440 ns at ff_hot, against the specification's 400 ns (whole run,
+core extracted). Joining it to the gates through a switch on azhold only
+while they are held brought start-up back to 308 ns, but the switch's charge
+in Hold moved the first row's outputs by 0.46 mV at ss_cold, and the
+operating point of the dark bench's opening deck did not converge at ss_cold
+with the plate's only DC path an nfet with its gate on its source. The sink
+kept has the units' drains at 0.19 V, the 1 um cascode and no hold
+capacitor, with the 50 nA pedestal below, which lifts col in the windows and
+so also helps the ratio.
+
+The units' drains at 0.19 V leave the cascode about 0.1 V at col = vrst, and
+the sink's output resistance at col = 0.25 V falls from 28.8 to about 4 MOhm
+(``headroom``, schematic sink), a row that was already out of reach. The
+pedestal keeps col above vrst in dark rows.
 
 ## Dark level on the smaller fd
 
@@ -1118,15 +1131,17 @@ settled at all four corners with its rows 300 ns closer (largest drift in the
 200 ns before a read 0.223 mV at ss_hot against 0.25 mV, ``column`` of
 signoff/colcore.toml with the rows moved in a copy).
 
-The final sink moves the outputs more in Hold. The hold capacitor adds 1 pF
-to the charge that the gates return to ibias, and the pedestal and the
-smaller fd's larger Zero corrections add to the voltage it is returned
-from. With the rows 300 ns closer, the schematic column then moved by 0.255
-mV and the first ratio row by 0.27 mV at ss_hot, so every sequenced bench
-keeps its rows 300 ns apart as before. At the old spacing every corner
-settles.
+The sink as kept moves the outputs more in Hold than the one the layout was
+balanced on. The pedestal and the smaller fd's larger Zero corrections leave
+the gates further from the reference when they rejoin it. With the rows
+300 ns closer, the extracted column read 0.279 mV of drift in the 200 ns
+before the first row's read at ss_cold, against the posts' 0.25 mV (``column``
+with the rows moved in a copy), so every sequenced bench keeps its rows 300 ns
+apart and signoff/pending lists it. With a hold capacitor on the gates it
+was worse, 0.26 to 0.8 mV at ss_hot. At the old spacing every corner settles.
 
-Two ways to keep vbp out of it were tried on the schematic:
+Two ways to keep vbp out of it were tried on the schematic, with the hold
+capacitor in place:
 
 | Variant | Result |
 |---|---|
