@@ -20,8 +20,8 @@ vt2 t2 0 0
 vt1 t1 0 pwl(0 {vdd} 5100n {vdd} 5101n 0)
 vt0 t0 0 0
 
-* dark and 0.32 fC at 250 ns (at least 50 mV out), dark and 0.0725 fC at 4 us (inside the swing)
-vpkt pkt 0 pwl(0 0 2600n 0 2601n 0.32 5200n 0.32 5201n 0 15300n 0 15301n 0.0725)
+* dark and 0.305 fC at 250 ns (at least 50 mV out), dark and 0.0725 fC at 4 us (inside the swing)
+vpkt pkt 0 pwl(0 0 2600n 0 2601n 0.305 5200n 0.305 5201n 0 15300n 0 15301n 0.0725)
 
 .tran 1n 25.5u
 .control

@@ -46,10 +46,10 @@ xref ibias azhold_b ng vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.
 * after Reset reached the Zero and raised both held levels by 0.2 mV at 1 us.
 xrefd ng azhold ng vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
-* Pedestal: a mirror of the reference units takes 50 nA from col in the Zero only, so
+* Pedestal: a mirror of the reference units takes 60 nA from col in the Zero only, so
 * the held sink carries that much less than the pixel through both windows and the
-* dark levels sit some 70 mV above vrst at 4 us, clear of the sink's knee. It cancels
+* dark levels sit some 80 mV above vrst at 4 us, clear of the sink's knee. It cancels
 * in Vs - Vr.
-xped np ibias vss vss sky130_fd_pr__nfet_01v8 w=1.6 l=2.5 ad=0.464 as=0.464 pd=4.78 ps=4.78
+xped np ibias vss vss sky130_fd_pr__nfet_01v8 w=1.9 l=2.5 ad=0.551 as=0.551 pd=4.38 ps=4.38
 xpeds col az np vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 .ends sink

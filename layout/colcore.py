@@ -399,7 +399,7 @@ box("poly", 1.15, SINK + 0.9 + SD, 1.55, y + SD + 2)
 
 # sink: pedestal below the Zero section, Zero section between it and the units
 PEDESTAL = SINK + 22.55
-ZERO = PEDESTAL + 2.15
+ZERO = PEDESTAL + 2.45
 ISLAND = ZERO + INV_N_W + 0.98
 PFET = ISLAND + 1.35
 ISLAND_TOP = PFET + INV_P_W + 0.76
@@ -470,7 +470,7 @@ box("poly", gate - SWITCH_L / 2, PEDESTAL + DUMMY_W, gate + SWITCH_L / 2, ZERO)
 box("met1", COL - 0.16, PEDESTAL + 0.065, column + 0.145, PEDESTAL + 0.355)
 via1(COL, PEDESTAL + 0.21)
 mirror_x = INV_AZ + SWITCH_L + 2 * SD + 0.31
-drain, gate, source = upright(mirror_x, PEDESTAL, 1.6, 2.5)
+drain, gate, source = upright(mirror_x, PEDESTAL, 1.9, 2.5)
 box("met1", pedestal, PEDESTAL + 0.065, drain, PEDESTAL + 0.355)
 box("poly", gate, PEDESTAL - 0.75, IBIAS + 0.25, PEDESTAL - 0.35)
 poly_contact(IBIAS, PEDESTAL - 0.55)
