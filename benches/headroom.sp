@@ -39,6 +39,12 @@ vcolc colc 0 0.3
 xd cold cold_core fd_off vdd 0 colwire
 vcold cold_core 0 0.3
 
+* Under signoff's settings every point of a DC sweep is a fresh operating point,
+* which the column in reset and the sink alone reach only through gmin stepping
+* from a cold start (about 300 iterations a point). These guesses, near their
+* levels at every corner, let each point converge directly.
+.nodeset v(cola)={vdd-1.1} v(ibc)=0.5
+
 .control
 op
 let fd = v(fda)
@@ -71,27 +77,37 @@ let mcs_w = v(vdd) - v(xb.xpix.x) - abs(@m.xb.xpix.xcs.msky130_fd_pr__pfet_01v8[
 meas dc vcas_min when mrs_w=0 rise=1
 meas dc vcas_max when mcs_w=0 fall=1
 
-dc vcolb 0.2 0.8 0.01
-let icolb = i(vcolb)
-let gcol = deriv(icolb)
+* Column conductance at 0.3 V and 0.7 V. col is swept only where a figure reads
+* it, over the two neighbours that deriv takes.
+dc vcolb 0.29 0.31 0.01
+let gcol = deriv(i(vcolb))
 meas dc gcol_low find gcol at=0.3
-meas dc gcol_high find gcol at=0.7
 let gl = 1e9 * gcol_low
-let gh = 1e9 * gcol_high
 echo column_ns_0p3 = $&gl
+dc vcolb 0.69 0.71 0.01
+let gcol = deriv(i(vcolb))
+meas dc gcol_high find gcol at=0.7
+let gh = 1e9 * gcol_high
 echo column_ns_0p7 = $&gh
 
-dc vcolc 0.1 1.2 0.01
+* sink: conductance at 0.25 V, current at 0.3 V and at the fd level
+dc vcolc 0.24 0.3 0.01
 let isink = -i(vcolc)
 let gout = deriv(isink)
 meas dc g_sink find gout at=0.25
-meas dc i_fd find isink at=$fdv
 meas dc i_rst find isink at=0.3
 let ro = 1e-6 / g_sink
-let di = 1e9 * (i_fd - i_rst)
 echo sink_ro_mohm = $&ro
+set sink_plot = $curplot
+let fd_low = floor(100 * $fdv) / 100
+let fd_high = fd_low + 0.01
+dc vcolc $&fd_low $&fd_high 0.01
+let isink = -i(vcolc)
+meas dc i_fd find isink at=$fdv
+let di = 1e9 * (i_fd - {$sink_plot}.i_rst)
 echo sink_di_na = $&di
 
+* unselected rows
 dc vcold 0.25 1.2 0.01
 let ioff = -i(vcold)
 let goff = deriv(ioff)
