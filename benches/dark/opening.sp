@@ -15,13 +15,14 @@ rvrst vrst_s vrst 200
 vfdoff fd_off 0 0.6
 vlow lo 0 0
 
-* Reset ends at 300 ns as in a row: rst and rst_b through their kit drivers and
-* row lines, azhold rising on the same edge
-vreset reset_a 0 pwl(0 {vdd} 300n {vdd} 301n 0)
+* rst and rst_b through their kit drivers and row lines, azhold rising on the same edge.
+* Reset ends at 20 ns, since the operating point already is the settled Reset: a
+* Reset of 300 ns, as in a row, gave the same step to seven digits.
+vreset reset_a 0 pwl(0 {vdd} 20n {vdd} 21n 0)
 xdrst reset_a 0 0 vdd vdd rst_d sky130_fd_sc_hd__buf_1
 xdrstb reset_a 0 0 vdd vdd rstb_d sky130_fd_sc_hd__inv_1
 xdazh hold_a 0 0 vdd vdd azhold sky130_fd_sc_hd__buf_2
-vhold hold_a 0 pwl(0 0 300n 0 301n {vdd})
+vhold hold_a 0 pwl(0 0 20n 0 21n {vdd})
 xlrst rst_d rst 0 rowline pos={rowpos}
 xlrstb rstb_d rst_b 0 rowline pos={rowpos}
 
@@ -30,9 +31,9 @@ xadcr vr_out 0 adcload
 xadcs vs_out 0 adcload
 
 .control
-tran 0.2n 360n
-meas tran before find v(fd) at=295n
-meas tran after find v(fd) at=345n
+tran 0.2n 70n
+meas tran before find v(fd) at=15n
+meas tran after find v(fd) at=65n
 let step = after - before
 echo fd_step = $&step
 .endc
