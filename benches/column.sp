@@ -22,6 +22,9 @@ vt0 t0 0 0
 * empty packet in the first row, 0.4 fC in the second
 vpkt pkt 0 pwl(0 0 4000n 0 4001n 0.116)
 
+* KLU gives the same figures as the default solver in about a tenth less time
+.options klu
+
 .tran 1n 8.2u
 .control
 save v(rst) v(tg) v(caprst) v(shs) v(fd) v(xcol.xcore.cr) v(xcol.xcore.cs) v(xadcr.sample) v(xadcs.sample) i(vdd)

@@ -38,6 +38,9 @@ vpkt pkt 0 pwl(0 0 4400n 0 4401n 0.04
 + 44000n 0.36 44001n 0.4 48400n 0.4 48401n 0.44
 + 52800n 0.44 52801n 0.48)
 
+* KLU gives the same figures as the default solver in about a tenth less time
+.options klu
+
 .tran 1n 57.3u
 .control
 save v(rst) v(tg) v(caprst) v(shs) v(fd) v(xcol.xcore.cr) v(xcol.xcore.cs) v(xadcr.sample) v(xadcs.sample) i(vdd)

@@ -30,6 +30,9 @@ vpkt pkt 0 pwl(0 0 10100n 0 10101n 0.058
 + 20200n 0.058 20201n 0.104 30300n 0.104 30301n 0.113
 + 40400n 0.113 40401n 0.119 50500n 0.119 50501n 0.129)
 
+* KLU gives the same figures as the default solver in about a tenth less time
+.options klu
+
 .tran 1n 60.7u
 .control
 save v(rst) v(tg) v(caprst) v(shs) v(fd) v(xcol.xcore.cr) v(xcol.xcore.cs) v(xadcr.sample) v(xadcs.sample) i(vdd)

@@ -51,6 +51,9 @@ vgsign gsign 0 pwl(0 0 62800n 0 62801n 1)
 vgpulse gpulse 0 pulse(0 1 3017n 1n 1n 14n 10100n)
 bgates 0 xcol.xcore.xsink.ng i = v(gsign) * v(gpulse) * {gate_charge} / 15n
 
+* KLU gives the same figures as the default solver in about a tenth less time
+.options klu
+
 .tran 1n 73u
 .control
 save v(rst) v(tg) v(caprst) v(shs) v(fd) v(xcol.xcore.cr) v(xcol.xcore.cs) v(xadcr.sample) v(xadcs.sample) i(vdd) v(xcol.xcore.xsink.ng)
