@@ -31,6 +31,9 @@ vpkt pkt 0 pwl(0 0 10100n 0 10101n 0.065
 + 20200n 0.065 20201n 0.095 30300n 0.095 30301n 0.109
 + 40400n 0.109 40401n 0.117 50500n 0.117 50501n 0.124)
 
+* KLU gives the same figures as the default solver in about a tenth less time
+.options klu
+
 .tran 1n 60.7u
 .control
 save v(rst) v(tg) v(caprst) v(shs) v(fd) v(xcol.xcore.cr) v(xcol.xcore.cs) v(xadcr.sample) v(xadcs.sample) i(vdd)
