@@ -403,9 +403,11 @@ missed at some corner) or *minor*.
        coupling.
      - serious
      - The held gates follow col less: the units' drains sit at 0.19 V
-       (cascode diode 1.5 by 4 um), the cascode is 40 by 2 um, and two MIM
-       units (1 pF) hold the gates, which also keeps the Zero loop above 70
-       degrees. The model bench prints the loss terms of the 4 us gain.
+       (cascode diode 1.5 by 4 um), where their gate-drain coupling is less
+       than half. A 60 nA pedestal lifts col in the windows, away from the
+       sink's knee. A hold capacitor on the gates gave more but slowed
+       start-up past 400 ns and was taken out (design notes, The 4 us gain
+       bought back). The model bench prints the loss terms of the 4 us gain.
      - ``ratio`` at every corner (at least 14.0 aimed for), ``model``
        (``loss_4us_*``), ``zloop``.
    * - N3
@@ -420,8 +422,10 @@ missed at some corner) or *minor*.
      - A lever that lowers the sink's gm or adds gate capacitance slows the
        Zero loop, and ten clocks might not settle it.
      - minor
-     - The hold capacitor lowers the crossing from 7.0 to 4.0 MHz and raises
-       the margin; the dark rows read what the Zero leaves.
+     - The sink kept has no lever that lowers the loop's gm; the cascode
+       diode moves the crossing little (64 degrees at ss_cold on the
+       schematic). A hold capacitor lowered the crossing to 4.0 MHz and
+       raised the margin, but was taken out for start-up.
      - ``zloop`` and ``dark`` at every corner.
    * - D6
      - The drawn azhold line coupled 0.165 fF onto the held gates and
@@ -430,9 +434,9 @@ missed at some corner) or *minor*.
      - minor
      - The two lines now couple 0.065 fF each, and vbp crosses the switch row
        under a shield (caprst put 0.161 fF onto it). With those the drawn
-       core settled with rows 300 ns closer. The final sink's hold capacitor
-       and pedestal move the outputs more, so the rows keep their spacing;
-       signoff/pending lists it.
+       core settled with rows 300 ns closer. The pedestal and the smaller
+       fd move the outputs more (0.28 mV at ss_cold with rows closer), so
+       the rows keep their spacing; signoff/pending lists it.
      - ``signoff extract`` of colcore; ``column`` of signoff/colcore.toml at
        every corner.
    * - D7

@@ -1056,7 +1056,8 @@ Variants on the schematic core, Mcs 6 by 0.5 um and its 0.15 um dummy,
 | xcd 1.5 by 4 um, cascode 40 by 2 um, two MIM units | 14.22 | 14.31 | 71.8 deg |
 | the same with a 37.5 nA pedestal taken in the Zero | 14.27 | 14.43 | |
 | the same without the MIM units, cascode 40 by 1 um | 14.07 | | |
-| the same with a 50 nA pedestal (kept) | see README | | |
+| xcd 1.5 by 4 um, cascode 40 by 1 um, 50 nA pedestal, 0.32 fC at 250 ns, core extracted | 13.99 | 14.04 | |
+| the same with 60 nA and 0.305 fC (kept) | see README | | |
 
 A smaller cascode diode raises the units' drains, where the units sit deeper
 in saturation and their gate-drain coupling falls (0.05 of the drains' move
@@ -1075,8 +1076,11 @@ in Hold moved the first row's outputs by 0.46 mV at ss_cold, and the
 operating point of the dark bench's opening deck did not converge at ss_cold
 with the plate's only DC path an nfet with its gate on its source. The sink
 kept has the units' drains at 0.19 V, the 1 um cascode and no hold
-capacitor, with the 50 nA pedestal below, which lifts col in the windows and
-so also helps the ratio.
+capacitor, with the 60 nA pedestal below, which lifts col in the windows and
+so also helps the ratio. With 50 nA and the 250 ns packet at 0.32 fC (raised
+for 50 mV of output at ss_hot while the hold capacitor was in) the extracted
+column read 13.99 at ss_cold. 60 nA and 0.305 fC, which still gives 51 mV at
+ss_hot without the capacitor, bring it back above 14.
 
 The units' drains at 0.19 V leave the cascode about 0.1 V at col = vrst, and
 the sink's output resistance at col = 0.25 V falls from 28.8 to about 4 MOhm
@@ -1096,12 +1100,12 @@ with its reserves at -93 mV, against the row's -50 mV. At ss_cold it read
 the sink loses its current.
 
 A pedestal now lifts both held levels by the same amount. An nfet mirror of
-the reference units (1.6 by 2.5 um on ibias, 50 nA) pulls current from col
+the reference units (1.9 by 2.5 um on ibias, 60 nA) pulls current from col
 through a switch on az, during the Zero only. The Zero then leaves the held
-sink carrying 50 nA less than the pixel, col rises by that current in both
-windows, and both held levels sit about 70 mV higher at 4 us, 18 mV at 1 us
-and 4 mV at 250 ns. It cancels in Vs - Vr, and its current follows ibias, not
-the pixel. The Zero then leaves the gates about 0.8 mV lower than it would, which adds
+sink carrying 60 nA less than the pixel, col rises by that current in both
+windows, and both held levels sit about 85 mV higher at 4 us, 21 mV at 1 us
+and 5 mV at 250 ns (60 nA over 2.5 to 3.0 pF of Ctot). It cancels in Vs - Vr, and its current follows ibias, not
+the pixel. The Zero then leaves the gates about 1 mV lower than it would, which adds
 to the charge that they return to ibias in Hold (below).
 
 Feeding a current into col during the windows instead was tried first. Each
@@ -1115,7 +1119,9 @@ way failed on something the Zero pedestal does not touch (``dark``,
 | pfet_01v8_lvt 2 by 15 um (38 to 40 nA) | its channel swung between saturation and triode with the switches, so its 0.25 pF of gate charge moved vbp and col: the opening deck read fd frozen 4.6 to 7.0 mV high with 1.2 to 1.5 mV of mismatch sigma, and the dark gain shift 4.5 to 6.0 % |
 | the same, steered to vss outside the windows | the first row after the operating point still moved by 0.3 to 0.5 mV in the 200 ns before it was read at ss_hot |
 | 37.5 nA pulled in the Zero, nfet 1.2 by 2.5 um | lowest and highest dark levels -46 and +77 mV at tt, 4 mV inside the low edge |
-| 50 nA pulled in the Zero (kept) | figures in the README |
+| 50 nA pulled in the Zero | -28 to +105 mV over the corners (whole run with a hold capacitor, core extracted) |
+| 70 nA pulled in the Zero | highest dark level 155 mV at ff_hot, over the row's 150 mV |
+| 60 nA pulled in the Zero (kept) | figures in the README |
 
 ## Held outputs in Hold with the smaller fd
 
