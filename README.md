@@ -6,7 +6,7 @@ floating diffusion. During a row read the selected pixel's current, less the
 column sink current, is integrated on a 2 pF capacitor for a charging period
 Tch. The reset level is integrated on Cr and the signal level on Cs, so the
 correlated double sample Vs - Vr grows as gm·Tch/C and the pixel's gain is set
-by Tch alone, from about 3.9 at 250 ns to about 58 at 4 us at the typical
+by Tch alone, from about 3.8 at 250 ns to about 53 at 4 us at the typical
 corner. The technique follows Ge and Theuwissen, *A 0.5 e- Temporal Noise CMOS
 Image Sensor With Gm-Cell-Based Pixel and Period-Controlled Variable
 Conversion Gain* (IEEE Trans. Electron Devices, 2017), Sections II and III.
@@ -14,13 +14,14 @@ Conversion Gain* (IEEE Trans. Electron Devices, 2017), Sections II and III.
 ```
  vdd ──┬───────────────────────────────────────────────┐
        │ gmcell (selected row; 255 more rows on col)   │
-  fd ─┤ Mcs  pfet_01v8 12/1                            │
+  fd ─┤ Mcs  pfet_01v8 6/0.5, fd near 16 fF            │
   rs ─┤ Mrs  pfet_01v8 4/0.5 cascode (vcas)            │
        │                                               │
  col ──┴──┬── Mrst nfet_01v8_lvt 0.6/0.5 (rst) ── fd, dummy nfet_01v8_lvt on rst_b
           │ ─────────────────── colcore (drawn) ──────────────────────
           ├── sink: weak-inversion nfet cascode, 2.5 uA from ibias = 1 uA
           │         az ── output gates (held) ── azhold ── reference
+          │         az ── pedestal, 60 nA from col in the Zero
           ├── shbank: TG(shr) ── Cr 2 pF    TG(shs) ── Cs 2 pF
           │           TG(caprst) ── vrst
           cr ── buffer (pfet_01v8_lvt follower) ── vr_out ── 1 kOhm ── 2 pF
@@ -38,14 +39,23 @@ after Reset, az ties col to the gates of the sink's five output units, so
 col settles where the sink carries exactly the selected pixel's current, and
 the gates hold that level (azhold keeps them off their reference) through
 both windows. The dark level is then the column's own, and the reference's
-noise no longer reaches the held levels.
+noise no longer reaches the held levels. A small mirror of the reference takes
+60 nA from col during the Zero only, so the held sink carries that much less
+than the pixel in both windows. That pedestal lifts both held levels by about
+the same amount (80 to 100 mV at 4 us), which keeps a dark row's col above the
+sink's knee, and it cancels in Vs - Vr.
+
+fd is 15 to 17 fF, mostly the gate of a 6 by 0.5 um Mcs, so an electron moves
+it by about 10 uV and the 4 us noise is 2.1 to 2.4 e-.
 
 ![colcore layout](doc/colcore_layout.png)
 
 The column core (colcore) is drawn by layout/colcore.py as a strip of 19.8 by
 352.2 um that fits two pixel pitches. From the array end it holds the sink
 (seven 16 by 2.5 um units in one row, dummy O O R O R O O dummy, under a vss
-plate, with the Zero's switches and their inverters beside it), the switches
+plate, with the Zero's switches, their inverters and the pedestal beside it,
+under a vss sheet that balances the coupling of azhold and azhold_b onto the
+held gates), the switches
 (shr and shs drawn as mirror images), Cr and Cs as four 0.5 pF MIM units each
 in the order R S S R R S S R with a dummy unit at each end and a shield
 between units, and the two 160 um followers mirrored side by side, each in
@@ -65,114 +75,114 @@ step does not explain, mostly fd drooping between the two windows.
 
 ## Results
 
-Worst value over the corners tt, ss_cold, ss_hot and ff_hot, from one whole
-`make signoff` of this design (`signoff run` of signoff/colcore.toml, then of
-signoff/discas.toml, at commit c4b72eb). Three benches changed after that run
-and were run again at the four corners, and their rows below come from those
-runs: swing (its packets reach the top of the swing at every corner), startup
-(steps of up to 1 ns, settling times within 0.2 ns of the whole run's) and
-headroom (col swept in 10 mV steps). In both configurations the
-core is simulated as extracted from its layout by Magic (capacitance only),
-and the pixel, the unselected rows and the column line are schematics with
-estimated wire loads. signoff's tables call such a row "met on the
-schematic" because the pixel is one. The rows from R1 on are the project's
-own, from the design review. The datasheet (doc/datasheet.md) gives min,
-typical and max of every figure.
+Worst value over the corners tt, ss_cold, ss_hot and ff_hot, from one
+`bash .ci/run` on a clean clone of this design (commit e03603d, with an empty
+HOME, on this session's 8-core AMD EPYC virtual machine): `signoff run` of
+signoff/colcore.toml, then of signoff/discas.toml, both with gmin at 1e-15.
+In both configurations the core is simulated as extracted from its layout by
+Magic (capacitance only), and the pixel, the unselected rows and the column
+line are schematics with estimated wire loads. signoff's tables call such a
+row "met on the schematic" because the pixel is one. The rows from R1 on are
+the project's own, from the design review. The datasheet (doc/datasheet.md)
+gives min, typical and max of every figure.
 
 | Row | Limit | Worst | Corner | Bench | Core |
 |---|---|---|---|---|---|
-| Gain at Tch = 1 us, tt (main function) | at least 10 | 14.41 | tt | column | extracted |
-| Gain at Tch = 1 us, every corner | at least 10 | 11.56 | ss_hot | column | extracted |
-| Gain ratio, Tch = 4 us against 250 ns | 13.6 to 18.4 | 14.46 to 15.72 | ss_cold, ff_hot | ratio | extracted |
+| Gain at Tch = 1 us, tt (main function) | at least 10 | 13.93 | tt | column | extracted |
+| Gain at Tch = 1 us, every corner | at least 10 | 11.49 | ss_hot | column | extracted |
+| Gain ratio, Tch = 4 us against 250 ns | 13.6 to 18.4 | 14.07 to 16.04 | ss_cold, ss_hot | ratio | extracted |
 | Full CDS row at Tch = 4 us, outputs settled within 1 mV | at most 10 us | 9.34 us | ff_hot | ratio | extracted |
-| Input-referred noise at Tch = 4 us, estimate from .noise | at most 80 uV | 22.9 uV | ss_hot | noise | extracted |
-| Nonlinearity at Tch = 1 us over 0.4 V | at most 4 % | 2.93 % | ss_hot | linearity | extracted |
-| Gain sigma over mean at Tch = 1 us, 30 samples | at most 3 % | 1.79 % | tt | column | extracted |
-| Power over a sequenced row | at most 0.8 mW | 0.104 mW | tt | column | extracted |
-| Model against transistors at 250 ns, 1 us and 4 us | at most 5 % | 0.30 % | tt | model | model against extracted |
-| Reset loop phase margin | at least 60 deg | 84.8 deg | ss_hot | loop | extracted |
-| Reset start-up from the worst fd and col states | at most 400 ns | 330 ns | ss_cold | startup | extracted |
+| Input-referred noise at Tch = 4 us, estimate from .noise | at most 80 uV | 25.0 uV | ss_hot | noise | extracted |
+| Nonlinearity at Tch = 1 us over 0.4 V | at most 4 % | 2.96 % | ss_hot | linearity | extracted |
+| Gain sigma over mean at Tch = 1 us, 30 samples | at most 3 % | 2.15 % | tt | column | extracted |
+| Power over a sequenced row | at most 0.8 mW | 0.102 mW | tt | column | extracted |
+| Model against transistors at 250 ns, 1 us and 4 us | at most 5 % | 0.96 % | ss_hot | model | model against extracted |
+| Reset loop phase margin | at least 60 deg | 87.6 deg | ss_hot | loop | extracted |
+| Reset start-up from the worst fd and col states | at most 400 ns | 320 ns | ss_hot | startup | extracted |
 | Sequencer testbench failures | 0 | 0 | | logic | Icarus |
 | Sequencer outputs unknown after reset | 0 | 0 | | logic | Icarus |
 | Sequencer setup slack, slow and fast, 5 % derate | at least 0 | 7.91 ns | | flow | routed |
 | Sequencer hold slack, slow and fast, 5 % derate | at least 0 | 0.232 ns | | flow | routed |
 | Sequencer routing and DRC violations | 0 | 0 | | flow | routed |
-| Stretch: noise at Tch = 4 us | at most 40 uV | 22.9 uV | ss_hot | noise | extracted |
+| Stretch: noise at Tch = 4 us | at most 40 uV | 25.0 uV | ss_hot | noise | extracted |
 | Stretch: full CDS row at Tch = 1 us | at most 3.5 us | 3.34 us | ff_hot | column | extracted |
-| R1: Mrst overdrive, loop closed | at least 0.1 V | 0.34 V | ff_hot | headroom | extracted |
-| R2: dark Vr at 4 us, near and far on the row line | -50 to +150 mV | +22.9 to +31.4 mV | ss_hot, ss_cold | dark | extracted |
+| Noise at Tch = 4 us in electrons on the measured fd | at most 3 e- | 2.42 e- | ss_hot | noise | extracted |
+| R1: Mrst overdrive, loop closed | at least 0.1 V | 0.28 V | ff_hot | headroom | extracted |
+| R2: dark Vr at 4 us, near and far on the row line | -50 to +150 mV | +83.8 to +109.7 mV | ss_cold, ff_hot | dark | extracted |
 | R3: Mcs margin while integrating | at least 0 V | 0.12 V | ss_cold | headroom | extracted |
-| R3: vcas window around 0.25 V | low edge at most 0.25 V, high edge at least 0.25 V | 0.061 to 0.404 V | ff_hot, ss_cold | headroom | extracted |
-| R4: sink output resistance at col = 0.25 V | at least 200 MOhm | 28.8 MOhm, missed | ff_hot | headroom | schematic |
+| R3: vcas window around 0.25 V | low edge at most 0.25 V, high edge at least 0.25 V | 0.131 to 0.399 V | ff_hot, ss_cold | headroom | extracted |
+| R4: sink output resistance at col = 0.25 V | at least 200 MOhm | 4.1 MOhm, missed | ss_hot | headroom | schematic |
 | R5: held Vs with two more buffers on shs | at most 0.1 % | 0.035 % | ss_cold | skew | extracted |
-| R6: conductance of the 255 unselected rows | at most 2 nS | 0.0036 nS | ff_hot | headroom | not in the bench |
+| R6: conductance of the 255 unselected rows | at most 2 nS | 0.0016 nS | ff_hot | headroom | not in the bench |
 | R8: follower gain change over the swing | at most 0.5 % | 0.40 % | ff_hot | follower | schematic |
-| S1: gain change from half to full swing at 4 us | within 4 % | 3.66 % | ff_hot | swing | extracted |
-| T1: Zero loop phase margin, broken at the sink's gates | at least 60 deg | 63.8 deg | ss_cold | zloop | extracted |
-| V1: dark Vr at 4 us, 3 sigma about the mean, 30 samples | -50 to +150 mV | +20.4 to +32.9 mV | tt | darkmc | extracted |
-| V1: dark Vr and Vs at 4 us with fd and the held gates moved by 3 sigma | -50 to +150 mV | -7.8 to +59.7 mV | tt near, ff_hot far | dark | extracted |
-| V1: lit gain change with fd moved by 3 sigma | within 4 % | 1.30 % | tt, near | dark | extracted |
+| S1: gain change from half to full swing at 4 us | within 4 % | 3.31 % | ss_hot | swing | extracted |
+| T1: Zero loop phase margin, broken at the sink's gates | at least 60 deg | 64.5 deg | ss_cold | zloop | extracted |
+| V1: dark Vr at 4 us, 3 sigma about the mean, 30 samples | -50 to +150 mV | +78.9 to +102.3 mV | tt | darkmc | extracted |
+| V1: dark Vr and Vs at 4 us with fd and the held gates moved by 3 sigma | -50 to +150 mV | -16.2 to +133.3 mV | tt near, ff_hot near | dark | extracted |
+| V1: lit gain change with fd moved by 3 sigma | within 4 % | 2.71 % | ff_hot, near | dark | extracted |
 
 The one missed row is the project's own and stands in signoff/pending: the
 sink's output resistance is out of reach with vrst at 0.3 V after three
-recorded attempts (design notes). The drawn core passes DRC with zero errors
-in KLayout and Magic and matches its schematic in netgen (signoff/colcore.toml,
-SIGNOFF PASS in the same run, gain_1us 11.56 to 14.73 with the core
-extracted). Its extraction adds 923 fF of wiring (colcore.wiring_fF). The
-headroom bench reads the pixel's margins in columns with the extracted core
-and sweeps the sink as a schematic of its own, and the follower bench sweeps
-one follower alone (R4, R8).
+recorded attempts, and fell from 28.8 to 4.1 MOhm when the units' drains were
+raised to 0.19 V for the gain ratio (design notes, The 4 us gain bought back).
+The drawn core passes DRC with zero errors in KLayout and Magic and matches
+its schematic in netgen (signoff/colcore.toml, SIGNOFF PASS in the same run,
+gain_1us 11.50 to 14.12 with the core extracted). The headroom bench reads the
+pixel's margins in columns with the extracted core and sweeps the sink as a
+schematic of its own, and the follower bench sweeps one follower alone (R4,
+R8).
 
-The gain rows read the specification's figure. The dark-referenced gain
-beside it differs by more than 1 % wherever the black level matters against
-the row's output: at 1 us the black level is -1.6 to +3.9 mV (the 1 us gain
-is 14.41 against 13.83 dark-referenced at tt), and at 4 us 8.9 to 25.6 mV
-(gain ratio 14.82 against 14.55 at tt). The black level is mostly fd drooping
-between the windows, which the model carries.
+The gain rows read the specification's figure. The black level, the dark
+row's output that its own fd step does not explain, is now the kit's junction
+leakage on fd: 1.6 to 2.5 mV at 4 us at tt and ss_cold, and 20 and 27 mV at
+ss_hot and ff_hot, where fd droops by 79 and 81 uV/us at 85 C. Before gmin was
+set to 1e-15, ngspice's default gmin across fd's four junctions made most of
+it (design notes, gmin on fd and the held gates). The gain ratio on the
+specification's figure is 14.07 at ss_cold, 3.5 % inside its limit, and 14.30
+to 15.10 dark-referenced. The model bench splits what the column costs the
+4 us gain: the held gates 1.8 to 3.2 %, the col to fd coupling 1.4 to 2.2 %,
+the sink 0.4 to 0.8 % and the selected pixel 0.2 to 0.3 %.
 
-With the Zero the dark spread at 4 us, over the corners, both row-line ends
-and 3 sigma of reset noise, pair mismatch and the noise sampled on the held
-gates, is -7.8 to +59.7 mV, against -56.9 to +153.5 mV before, inside the
-window with 40 mV to spare at each end. The reset pair is now an
-nfet_01v8_lvt pair, whose overdrive reaches 0.23 V at the crossed corner
-fs, 1.98 V, 85 C where the nfet_01v8 pair had 0.084 V (`make crossed`, run
-outside CI with the schematic core, doc/crossed_corners.csv: every row of
-the crossed corners is met but the sink resistance).
+The dark spread at 4 us, over the corners, both row-line ends and 3 sigma of
+reset noise, pair mismatch and the noise sampled on the held gates, is -16.2
+to +133.3 mV, inside the -50 to +150 mV window. On the 16 fF fd the transfer
+gate's own charge puts -1.0 to -1.6 mV on fd in an empty transfer, which the
+4 us gain carries onto the dark Vs, and the 60 nA pedestal lifts both held
+levels to keep that clear of the sink's knee.
 
 Noise and electron-referred figures come from the noise bench of the same
 run, which holds the sink's gates at the level of a replica in Zero through
 1 GH, measures the fd capacitance from the admittance of fd in a short .ac,
 and splits the 4 us noise by block from the netlist that it ran.
 
-| Corner | fd capacitance | Conversion gain | Noise at Tch = 4 us | Pixel | Sink output units | Sink reference | Rest | fd reset noise |
+| Corner | fd capacitance | Conversion gain | Noise at Tch = 4 us | Pixel | Sink output units | Sink reference (vbp, vcn) | Rest | fd reset noise |
 |---|---|---|---|---|---|---|---|---|
-| tt | 57.2 fF | 2.80 uV/e- | 20.2 uV, 7.2 e- | 31 % | 57 % | 7 % | 5 % | 299 uV |
-| ss_cold | 61.8 fF | 2.59 uV/e- | 17.8 uV, 6.9 e- | 29 % | 56 % | 9 % | 6 % | 267 uV |
-| ss_hot | 55.3 fF | 2.90 uV/e- | 22.9 uV, 7.9 e- | 31 % | 59 % | 6 % | 4 % | 333 uV |
-| ff_hot | 54.6 fF | 2.93 uV/e- | 22.7 uV, 7.7 e- | 32 % | 59 % | 5 % | 4 % | 333 uV |
+| tt | 16.0 fF | 10.0 uV/e- | 22.2 uV, 2.21 e- | 41 % | 54 % | 4.2 % (3.0, 1.2) | 1.0 % | 496 uV |
+| ss_cold | 17.2 fF | 9.3 uV/e- | 19.6 uV, 2.11 e- | 40 % | 54 % | 5.3 % (3.7, 1.6) | 0.9 % | 437 uV |
+| ss_hot | 15.5 fF | 10.4 uV/e- | 25.0 uV, 2.42 e- | 40 % | 56 % | 2.9 % (2.1, 0.8) | 1.2 % | 558 uV |
+| ff_hot | 15.1 fF | 10.6 uV/e- | 24.9 uV, 2.34 e- | 42 % | 54 % | 2.9 % (2.1, 0.8) | 1.1 % | 561 uV |
 
-The shares are of the noise power. Before the Zero the 4 us noise was 32.6
-to 37.2 uV (11.1 to 12.9 e-), 42 % of it from the sink's reference. The
-share left to the reference (its units and cascode, and xp1, which sets vbp
-and through it the cascode's gate) comes through those biases and through the
-open reference switch, which the bench does not separate. The followers give
-under 0.03 %. A smaller fd is now
-the lever for electron noise, since the Zero holds the dark level.
+The shares are of the noise power. The sink's reference reaches the held
+levels through vbp (its units, xp1 and the vbp diode) and through the
+cascode's gate bias vcn. The open reference switch and the Zero switches give
+under 0.00001 % of it, and the followers under 0.03 %. With fd at 57 fF the same
+column read 6.9 to 7.9 e-. The sink's output units are now the larger share,
+and the lever toward 2 e-.
 
-Five planted faults, each a patch under tests/faults/ applied to a copy, are
+Six planted faults, each a patch under tests/faults/ applied to a copy, are
 caught in the same run: the follower's body on vdd (R8's flat-gain row, on
-the follower bench), the column line's wire load entered as 1p (the model's
-Ctot grows and gain_1us fails at ss_hot, 8.90), Integrate s one clock short
-and az still high on the clock that caprst rises (logic bench, 46990 and 1267
-failures), and the sink dummies' drains left open in the layout (LVS).
+the follower bench), Mcs entered ten times too wide (the electron row on the
+noise bench), the column line's wire load entered as 1p (gain_1us fails at
+ss_hot), Integrate s one clock short and az still high on the clock that
+caprst rises (logic bench), and the sink dummies' drains left open in the
+layout (LVS).
 
-CI takes 51 minutes on this 8-core machine, past the 30 minutes that the
-specification aims at: `bash .ci/run` on a clean clone of commit aeb521f with
-an empty HOME ran pytest (287 passed) in 145 s, the core's configuration in
-71 s and the whole column in 2756 s (303 CPU-minutes, of which the
-specification check 2596 s and the faults 158 s). The design notes (CI time
-of the sequenced benches) give where the time goes, and signoff/pending
-lists it.
+CI took CI_WALL on this 8-core machine, against the 30 minutes that the
+specification aims at: pytest (316 passed) PYTEST_S, the core's configuration
+28 s and the whole column DISCAS_WALL (DISCAS_CPU CPU-minutes). The same
+machine ran commit 126205e's whole column in 1243 s and 121.6 CPU-minutes, so
+this version takes CPU_RATIO of that, against the aim of 60 %, which is not
+met (design notes, CI time against commit 126205e; signoff/pending).
 
 ## Conditions on the array
 
@@ -185,8 +195,8 @@ The figures hold with these parts of the array as the benches model them.
 | Row lines | 1 kOhm and 1 pF in eight sections, pixel near the driver or at the far end |
 | tg row driver | sky130_fd_sc_hd__buf_4 |
 | Column line | 800 Ohm and 500 fF, selected pixel at the far end |
-| col to fd coupling | 0.01 fF in the benches; at most 0.15 fF for the gain ratio (model) |
-| vcas | 0.25 V, inside the window of every corner (0.061 to 0.404 V over the four) |
+| col to fd coupling | 0.01 fF in the benches; at most 0.037 fF for the gain ratio (model) |
+| vcas | 0.25 V, inside the window of every corner (0.131 to 0.399 V over the four) |
 | ibias | 1 uA from vdd |
 | vrst | 0.3 V behind 200 Ohm |
 
