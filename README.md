@@ -177,12 +177,13 @@ ss_hot), Integrate s one clock short and az still high on the clock that
 caprst rises (logic bench), and the sink dummies' drains left open in the
 layout (LVS).
 
-CI took CI_WALL on this 8-core machine, against the 30 minutes that the
-specification aims at: pytest (316 passed) PYTEST_S, the core's configuration
-28 s and the whole column DISCAS_WALL (DISCAS_CPU CPU-minutes). The same
-machine ran commit 126205e's whole column in 1243 s and 121.6 CPU-minutes, so
-this version takes CPU_RATIO of that, against the aim of 60 %, which is not
-met (design notes, CI time against commit 126205e; signoff/pending).
+CI took 26 minutes on this 8-core machine, against the 30 minutes that the
+specification aims at: pytest (316 passed) in 87 s, the core's configuration
+in 44 s and the whole column in 1374 s (130.0 CPU-minutes). The same machine
+ran commit 126205e's whole column in 1243 s and 121.6 CPU-minutes earlier in
+the session, so this version takes 107 % of that, against the aim of 60 %,
+which is not met (design notes, CI time against commit 126205e;
+signoff/pending). A 2-core host would need about 70 minutes.
 
 ## Conditions on the array
 

@@ -1176,9 +1176,9 @@ machine, with `make signoff` printing each configuration's CPU time.
 | Run | Whole column, wall | Whole column, CPU (user + system) | Load beside it |
 |---|---|---|---|
 | commit 126205e, `make signoff`, start of the session | 1243 s | 121.6 min | other simulations, load 10 to 16 |
-| this version, `bash .ci/run` on a clean clone | CI2_WALL | CI2_CPU | CI2_LOAD |
+| this version (commit e03603d), `bash .ci/run` on a clean clone, end of the session | 1374 s | 130.0 min | two simulations of another bench for its first minutes, load 2 to 11 |
 
-This version takes CI2_RATIO of commit 126205e's CPU time, against the aim of
+This version takes 107 % of commit 126205e's CPU time, against the aim of
 60 %, so the aim is not met and stays in signoff/pending. The levers that were
 tried cut little: KLU in the sequenced decks (about a tenth of each run),
 starting guesses and shorter sweeps in the headroom bench, a shorter start-up
@@ -1189,4 +1189,4 @@ opening of Mrst so that the frozen fd on the smaller fd is read to 0.005 mV
 benches' rows on the smaller fd. The dark openings as one deck of 30 sampled
 pixels and a coarser step in the quiet windows were not built. The wall time
 is under the 30 minutes that the specification aims at on this host, but a
-2-core host would take about CI2_2CORE.
+2-core host would take about 70 minutes for the whole of `.ci/run`.
