@@ -1190,3 +1190,17 @@ benches' rows on the smaller fd. The dark openings as one deck of 30 sampled
 pixels and a coarser step in the quiet windows were not built. The wall time
 is under the 30 minutes that the specification aims at on this host, but a
 2-core host would take about 70 minutes for the whole of `.ci/run`.
+
+## Time step at the opening of Mrst
+
+On the smaller fd, a 1 ns maximum step leaves fd's frozen level 0.2 to 0.6 mV
+off when Mrst opens (model bench's window deck at tt, core extracted: -0.264
+mV at 1 ns against +0.218 mV at 0.1 ns, 50 ns after the opening). The model
+bench now places a breakpoint every 0.5 ns from 25 ns before to 35 ns after
+each opening and checks that every fall of rst lies inside them, which agrees
+with the 0.1 ns reference within 0.005 mV. The other sequenced benches
+(column, ratio, linearity, swing, darkmc and the dark rows) still step at
+1 ns, which reads their gains about 0.7 % low at tt, 0.4 % at ss_cold and
+0.2 % at ff_hot by the model bench's comparison, and both rows of the ratio
+about equally. The model bench's guide and check can serve them too; that is
+not built yet.
