@@ -1186,8 +1186,30 @@ bench and the opening of Mrst at 20 ns in the dark bench's opening deck. What
 grew against them is the model bench, which now steps at 0.5 ns around each
 opening of Mrst so that the frozen fd on the smaller fd is read to 0.005 mV
 (131 to 191 CPU-s a corner against about 50 before), and the sequenced
-benches' rows on the smaller fd. The dark openings as one deck of 30 sampled
-pixels and a coarser step in the quiet windows were not built. The wall time
+benches' rows on the smaller fd.
+
+The levers were measured bench by bench on the design before the sink
+changed (``signoff sim`` at tt and ss_cold, each before and after pair run side
+by side, CPU seconds): dark 558 to 407 and 588 to 468, headroom 127 to 31 and
+170 to 26, startup 42 to 26 and 56 to 29, linearity 162 to 135 and 180 to
+171, swing 169 to 154 and 151 to 139, ratio 88 to 78 and 71 to 65. No row
+moved by more than a few thousandths of its margin (sink_ro_mohm at ss_cold,
+54.81 to 54.70 MOhm). What was tried and dropped: the 31 openings of Mrst as
+one deck of 30 sampled pixels (ngspice's setup grows with the square of the
+instances, 494 s for 30, and with hs mode an 8-column transient still cost
+more than 8 runs), gmin alone (the same time points), device bypass (the
+column gain read 14.98 for 13.98), and shorter tails (darkmc at ss_cold
+failed its own settling check).
+
+The lever left is ngspice's step control. The 1 ns runs are not converged:
+the default charge tolerance is larger than the charges that the pixel's
+switches move, so the step never adapts at their edges, and the column gain
+reads 0.84 % low at tt and 0.34 % at ss_cold against a 0.2 ns reference. With
+``chgtol=1e-16`` and a 10 ns maximum step the gain lands within 3e-4 of the
+reference with 0.56 to 0.85 of the time points, which would bring the whole
+column to about 71 % of commit 126205e's CPU time on the design it was
+measured on. Every figure moves by up to 0.8 % with it, so it needs a whole
+run of its own and is not in this version. The wall time
 is under the 30 minutes that the specification aims at on this host, but a
 2-core host would take about 70 minutes for the whole of `.ci/run`.
 
