@@ -1177,8 +1177,10 @@ machine, with `make signoff` printing each configuration's CPU time.
 |---|---|---|---|
 | commit 126205e, `make signoff`, start of the session | 1243 s | 121.6 min | other simulations, load 10 to 16 |
 | this version (commit e03603d), `bash .ci/run` on a clean clone, end of the session | 1374 s | 130.0 min | two simulations of another bench for its first minutes, load 2 to 11 |
+| the same design (commit 7bc8ad4, documents only after e03603d), a second clean clone | 1290 s | 138.8 min | none |
 
-This version takes 107 % of commit 126205e's CPU time, against the aim of
+This version takes 107 to 114 % of commit 126205e's CPU time (the two runs of
+the same design differ by 7 %), against the aim of
 60 %, so the aim is not met and stays in signoff/pending. The levers that were
 tried cut little: KLU in the sequenced decks (about a tenth of each run),
 starting guesses and shorter sweeps in the headroom bench, a shorter start-up
