@@ -999,8 +999,8 @@ fd 7 mV above its reset level at tt and 9 mV at ss_cold, which takes that
 much current off Mcs, whose gm follows its current. More of Mrst's channel
 charge now leaves through col, since fd is a smaller share of what Mrst sees,
 while the dummy still takes all of its charge from fd. fd's frozen step as
-Mrst opens (the dark bench's opening deck, mV, far end of the row line unless
-marked):
+Mrst opens (the dark bench's opening deck, schematic core, mV, far end of the
+row line unless marked):
 
 | Dummy length | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|
@@ -1187,7 +1187,7 @@ starting guesses and shorter sweeps in the headroom bench, a shorter start-up
 bench and the opening of Mrst at 20 ns in the dark bench's opening deck. What
 grew against them is the model bench, which now steps at 0.5 ns around each
 opening of Mrst so that the frozen fd on the smaller fd is read to 0.005 mV
-(131 to 191 CPU-s a corner against about 50 before), and the sequenced
+(131 to 191 CPU-s a corner on this host), and the sequenced
 benches' rows on the smaller fd.
 
 The levers were measured bench by bench on the design before the sink
@@ -1228,3 +1228,18 @@ with the 0.1 ns reference within 0.005 mV. The other sequenced benches
 0.2 % at ff_hot by the model bench's comparison, and both rows of the ratio
 about equally. The model bench's guide and check can serve them too; that is
 not built yet.
+
+## Packets after the pedestal
+
+The first clean-clone run of the sink with the pedestal (commit 79e91a1, core
+extracted) failed three posts, each on a packet that had been placed for the
+previous sink. The 250 ns row of the ratio bench gave 49.4 mV at ss_hot
+against the 50 mV that its post asks for, with the 0.305 fC packet and the
+hold capacitor then in the sink. The linearity rows reached only 360 mV of
+the swing at ff_hot, and at ff_hot every large swing packet passed vrst +
+0.4 V once the pedestal rose to 60 nA. The linearity packets now step by
+0.0436 fC, and the swing packets are 0.089 to 0.118 fC, each placed from that
+run's row levels so that one row at every corner ends in the top 10 % of the
+swing. The ratio packet went back to 0.305 fC once the hold capacitor was
+out, which gives 51 mV at ss_hot. The next clean-clone run (commit e03603d)
+passed every post.
