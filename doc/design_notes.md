@@ -1231,15 +1231,15 @@ not built yet.
 
 ## Packets after the pedestal
 
-The first clean-clone run of the sink with the pedestal (commit 79e91a1, core
-extracted) failed three posts, each on a packet that had been placed for the
-previous sink. The 250 ns row of the ratio bench gave 49.4 mV at ss_hot
-against the 50 mV that its post asks for, with the 0.305 fC packet and the
-hold capacitor then in the sink. The linearity rows reached only 360 mV of
-the swing at ff_hot, and at ff_hot every large swing packet passed vrst +
-0.4 V once the pedestal rose to 60 nA. The linearity packets now step by
-0.0436 fC, and the swing packets are 0.089 to 0.118 fC, each placed from that
-run's row levels so that one row at every corner ends in the top 10 % of the
-swing. The ratio packet went back to 0.305 fC once the hold capacitor was
-out, which gives 51 mV at ss_hot. The next clean-clone run (commit e03603d)
-passed every post.
+Three posts failed on packets that had been placed for an earlier sink. A
+whole `signoff run` of the working tree with the hold capacitor and a 50 nA
+pedestal (core extracted) read 49.4 mV from the 250 ns row of the ratio bench
+at ss_hot, against the 50 mV that its post asks for, and linearity rows that
+reached only 360 mV of the swing at ff_hot. The first clean-clone run with the
+60 nA pedestal and no hold capacitor (commit 79e91a1) then failed the swing
+bench at ff_hot, where every large packet passed vrst + 0.4 V. The linearity
+packets now step by 0.0436 fC, and the swing packets are 0.089 to 0.118 fC,
+each placed from those runs' row levels so that one row at every corner ends
+in the top 10 % of the swing. The ratio packet stayed at 0.305 fC, which
+gives 51 mV at ss_hot without the hold capacitor. The next clean-clone run
+(commit e03603d) passed every post.
