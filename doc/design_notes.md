@@ -1240,6 +1240,6 @@ reached only 360 mV of the swing at ff_hot. The first clean-clone run with the
 bench at ff_hot, where every large packet passed vrst + 0.4 V. The linearity
 packets now step by 0.0436 fC, and the swing packets are 0.089 to 0.118 fC,
 each placed from those runs' row levels so that one row at every corner ends
-in the top 10 % of the swing. The ratio packet stayed at 0.305 fC, which
+in the top 10 % of the swing. The ratio packet went back from 0.32 to 0.305 fC, which
 gives 51 mV at ss_hot without the hold capacitor. The next clean-clone run
 (commit e03603d) passed every post.
