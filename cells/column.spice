@@ -9,8 +9,7 @@ xcore col ibias vrst shr shs caprst az azhold vr_out vs_out vdd vss colcore
 
 * unselected rows and the column line between the selected pixel and the core
 .subckt colwire colp col fd_off vdd vss
-* 255 unselected rows share one instance, so they carry no mismatch
-xoff colp fd_off vdd vss vdd vdd vss gmcell m=255
+xoff colp fd_off vdd vss offrows
 * 2.56 mm of metal 2, estimated, with the selected pixel at the far end
 rwire1 colp colm 400
 rwire2 colm col 400
@@ -18,3 +17,9 @@ cwire1 colp vss 150f
 cwire2 colm vss 250f
 cwire3 col vss 100f
 .ends colwire
+
+* unselected rows: rs at vdd, rst low, fd at a reset level
+.subckt offrows col fd_off vdd vss
+* 255 unselected rows share one instance, so they carry no mismatch
+xoff col fd_off vdd vss vdd vdd vss gmcell m=255
+.ends offrows
