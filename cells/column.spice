@@ -20,6 +20,5 @@ cwire3 col vss 100f
 
 * unselected rows: rs at vdd, rst low, fd at a reset level
 .subckt offrows col fd_off vdd vss
-* 255 unselected rows share one instance, so they carry no mismatch
-xoff col fd_off vdd vss vdd vdd vss gmcell m=255
+xoff col fd_off vdd vss vdd vdd vss gmcell rows=255
 .ends offrows
