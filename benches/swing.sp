@@ -23,13 +23,13 @@ vt2 t2 0 0
 vt1 t1 0 0
 vt0 t0 0 0
 
-* empty, 0.065 fC near half the swing, then 0.089 to 0.118 fC, so that one row at
+* empty, 0.073 fC near half the swing, then 0.100 to 0.133 fC, so that one row at
 * every corner ends between vrst + 0.36 V and vrst + 0.4 V with the pedestal: the
-* swing ends near 0.095 fC at ff_hot, 0.111 fC at tt, 0.119 fC at ss_cold and
-* 0.124 fC at ss_hot
-vpkt pkt 0 pwl(0 0 10100n 0 10101n 0.065
-+ 20200n 0.065 20201n 0.089 30300n 0.089 30301n 0.105
-+ 40400n 0.105 40401n 0.113 50500n 0.113 50501n 0.118)
+* swing ends near 0.106 fC at ff_hot, 0.123 fC at tt, 0.140 fC at ss_hot and
+* 0.143 fC at ss_cold
+vpkt pkt 0 pwl(0 0 10100n 0 10101n 0.073
++ 20200n 0.073 20201n 0.100 30300n 0.100 30301n 0.118
++ 40400n 0.118 40401n 0.127 50500n 0.127 50501n 0.133)
 
 .tran 1n 60.7u
 .control

@@ -3,13 +3,15 @@
 * rows > 1 stands for that many unselected rows in parallel. Each kit device takes
 * m itself, since ngspice 45 does not pass m on an X instance down to kit
 * subcircuits, and mult scales the kit's mismatch to that of independent rows.
+
 * transconductor, W/L of 12 for gm/ID near 16 at 2.5 uA (39 uS at tt, within 1 % of
 * a 12 by 1 um device). 3 um2 of gate keeps fd near 17 fF for 9 uV/e-, since the
 * Zero, not fd, now holds the dark level
 xcs x fd vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58 m={rows} mult={rows}
-* row-select cascode, 0.5 um long for off-row leakage and drain conductance,
-* 4 um wide so that Mcs stays saturated at ss_cold with vcas = 0.25 V
-xrs col rs x vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 m={rows} mult={rows}
+* row-select cascode, 0.5 um long for off-row leakage and drain conductance. Its
+* drain is most of what an unselected row adds to col (1.3 of 2.1 fF at 4 um wide),
+* so it is 1 um wide, which still leaves Mcs 65 mV of saturation at ss_cold
+xrs col rs x vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 m={rows} mult={rows}
 * reset, nfet_01v8_lvt for 0.1 V of overdrive at fast pfet with slow nfet,
 * 1.98 V and 85 C (0.084 V with nfet_01v8). 0.6 um wide as before, which keeps
 * the reset loop's margin and start-up, and 0.5 um long for off-row leakage and
