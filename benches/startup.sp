@@ -14,6 +14,9 @@ vhigh hi 0 {vdd}
 xdrst hi 0 0 vdd vdd rst sky130_fd_sc_hd__buf_2
 xdrstb hi 0 0 vdd vdd rst_b sky130_fd_sc_hd__inv_2
 xdlow 0 0 0 vdd vdd lo sky130_fd_sc_hd__buf_2
+* the clamp stays closed through the first clock of Reset, as the sequencer drives it
+vclamp clamp_a 0 pwl(0 {vdd} 25n {vdd} 26n 0)
+xdcap clamp_a 0 0 vdd vdd cap sky130_fd_sc_hd__buf_2
 
 * one column for each starting state: fd low or high, col at vrst, low or high
 ib1 vdd ib1 1u
@@ -22,12 +25,12 @@ ib3 vdd ib3 1u
 ib4 vdd ib4 1u
 ib5 vdd ib5 1u
 ib6 vdd ib6 1u
-x1 c1 fd1 fd_off vcas rst rst_b lo lo lo lo lo ib1 vrst vr1 vs1 vdd 0 column
-x2 c2 fd2 fd_off vcas rst rst_b lo lo lo lo lo ib2 vrst vr2 vs2 vdd 0 column
-x3 c3 fd3 fd_off vcas rst rst_b lo lo lo lo lo ib3 vrst vr3 vs3 vdd 0 column
-x4 c4 fd4 fd_off vcas rst rst_b lo lo lo lo lo ib4 vrst vr4 vs4 vdd 0 column
-x5 c5 fd5 fd_off vcas rst rst_b lo lo lo lo lo ib5 vrst vr5 vs5 vdd 0 column
-x6 c6 fd6 fd_off vcas rst rst_b lo lo lo lo lo ib6 vrst vr6 vs6 vdd 0 column
+x1 c1 fd1 fd_off vcas rst rst_b lo lo cap lo lo ib1 vrst vr1 vs1 vdd 0 column
+x2 c2 fd2 fd_off vcas rst rst_b lo lo cap lo lo ib2 vrst vr2 vs2 vdd 0 column
+x3 c3 fd3 fd_off vcas rst rst_b lo lo cap lo lo ib3 vrst vr3 vs3 vdd 0 column
+x4 c4 fd4 fd_off vcas rst rst_b lo lo cap lo lo ib4 vrst vr4 vs4 vdd 0 column
+x5 c5 fd5 fd_off vcas rst rst_b lo lo cap lo lo ib5 vrst vr5 vs5 vdd 0 column
+x6 c6 fd6 fd_off vcas rst rst_b lo lo cap lo lo ib6 vrst vr6 vs6 vdd 0 column
 .ic v(fd1)=0 v(c1)=0.3 v(fd2)=0 v(c2)=0 v(fd3)=0 v(c3)={vdd}
 .ic v(fd4)={vdd} v(c4)=0.3 v(fd5)={vdd} v(c5)=0 v(fd6)={vdd} v(c6)={vdd}
 rl1 vr1 0 1meg

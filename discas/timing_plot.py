@@ -40,7 +40,7 @@ def parse(log):
 
 def phase_name(outputs, transferred):
     closed = tuple(name for name in SWITCHES if outputs[name])
-    if closed == ("rst",):
+    if closed in (("rst",), ("rst", "caprst")):
         return "Reset"
     if closed == ():
         return "gap"

@@ -2,11 +2,13 @@
 
 // Row sequencer for one pixel-row read of the charge-domain column.
 // A phase register and a down counter step from Reset through the column's Zero
-// and both integrations to Hold, where the clamp stays closed, and every switch
-// output is a flop loaded from the decode of the next phase. azhold keeps the
-// sink's output gates off their reference from the Gap after Reset until Hold. tch is sampled when a start is accepted and
-// raised to 4 if smaller. The rising edge that samples start high in Hold sets
-// rst, so rst is high for the 16 clocks that follow that edge.
+// and both integrations to Hold, and every switch output is a flop loaded from the
+// decode of the next phase. The clamp closes in Hold and opens one clock into
+// Reset, so col and the selected fd enter the reset loop from vrst, and azhold
+// keeps the sink's output gates off their reference from the Gap after Reset
+// until Hold. tch is sampled when a start is accepted and raised to 4 if smaller.
+// The rising edge that samples start high in Hold sets rst, so rst is high for
+// the 16 clocks that follow that edge.
 module row_sequencer (
     input  logic       clk,
     input  logic       rst_n,
@@ -129,7 +131,7 @@ module row_sequencer (
             tg      <= (phase_next == TRANSFER);
             caprst  <= (phase_next == CLAMP_R) || (phase_next == CLAMP_S) ||
                        (phase_next == TRANSFER) || (phase_next == SETTLE) ||
-                       (phase_next == HOLD);
+                       (phase_next == HOLD) || (phase == HOLD);
             shr     <= (phase_next == CLAMP_R) || (phase_next == INTEGRATE_R);
             shs     <= (phase_next == CLAMP_S) || (phase_next == TRANSFER) ||
                        (phase_next == SETTLE) || (phase_next == INTEGRATE_S);

@@ -134,6 +134,10 @@ def test_timing_phases(tmp_path):
         ("Clamp r", 4), ("Integrate r", 5), ("gap", 1), ("Clamp s", 4), ("Transfer", 12),
         ("Settle", 4), ("Integrate s", 5), ("gap", 1), ("Hold", 3)]
 
+    # the clamp stays closed through the first clock of Reset only
+    reset = runs[1][1]
+    assert [clocks[reset + index]["caprst"] for index in range(3)] == [1, 0, 0]
+
     # azhold from the gap after Reset to the last gap
     held = [index for index, outputs in enumerate(clocks) if outputs["azhold"]]
     assert held == list(range(runs[2][1], runs[-1][1]))

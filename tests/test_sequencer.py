@@ -11,7 +11,7 @@ SEQUENCER = ROOT / "rtl" / "row_sequencer.sv"
 WRAPPER = ROOT / "rtl" / "row_sequencer_cosim.sv"
 BENCH = ROOT / "rtl" / "tb" / "row_sequencer_tb.sv"
 
-PHASES = ["hold", "reset", "gap", "zero", "gap", "clamp_r", "integrate_r", "gap", "clamp_s",
+PHASES = ["hold", "reset_clamp", "reset", "gap", "zero", "gap", "clamp_r", "integrate_r", "gap", "clamp_s",
           "transfer", "settle", "integrate_s", "gap", "row"]
 
 
@@ -72,7 +72,7 @@ def test_bench_passes():
         tch = max(count, 4)
         hold, *phases, total = rows[count]
         assert hold >= 1
-        assert phases == [16, 2, zero, 1, 4, tch, 1, 4, 12, 4, tch, 1]
+        assert phases == [1, 15, 2, zero, 1, 4, tch, 1, 4, 12, 4, tch, 1]
         assert total == 45 + zero + 2 * tch
 
 

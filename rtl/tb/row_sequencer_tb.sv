@@ -9,9 +9,10 @@ module row_sequencer_tb;
     localparam int  RANDOM_ROWS = 12;
     localparam int  ZERO_MIN = 8;
     localparam int  ZERO_MAX = 12;
-    localparam int  HOLD = 12;
+    localparam int  HOLD = 13;
 
     // Output patterns as {rst, az, azhold, shr, shs, caprst, tg}
+    localparam logic [6:0] RESET_CLAMP_P = 7'b1000010;
     localparam logic [6:0] RESET_P       = 7'b1000000;
     localparam logic [6:0] GAP_P         = 7'b0010000;
     localparam logic [6:0] ZERO_P        = 7'b0110000;
@@ -54,17 +55,19 @@ module row_sequencer_tb;
 
     always #(PERIOD / 2) clk = ~clk;
 
-    // Row table, phase by phase
+    // Row table, phase by phase. Reset opens with one clock in which the clamp
+    // is still closed.
     function automatic string phase_name(input int index);
         case (index)
-            0:       return "reset";
-            2:       return "zero";
-            4:       return "clamp_r";
-            5:       return "integrate_r";
-            7:       return "clamp_s";
-            8:       return "transfer";
-            9:       return "settle";
-            10:      return "integrate_s";
+            0:       return "reset_clamp";
+            1:       return "reset";
+            3:       return "zero";
+            5:       return "clamp_r";
+            6:       return "integrate_r";
+            8:       return "clamp_s";
+            9:       return "transfer";
+            10:      return "settle";
+            11:      return "integrate_s";
             HOLD:    return "hold";
             default: return "gap";
         endcase
@@ -72,13 +75,14 @@ module row_sequencer_tb;
 
     function automatic logic [6:0] phase_pattern(input int index);
         case (index)
-            0:       return RESET_P;
-            2:       return ZERO_P;
-            4:       return CLAMP_R_P;
-            5:       return INTEGRATE_R_P;
-            7, 9:    return CLAMP_S_P;
-            8:       return TRANSFER_P;
-            10:      return INTEGRATE_S_P;
+            0:       return RESET_CLAMP_P;
+            1:       return RESET_P;
+            3:       return ZERO_P;
+            5:       return CLAMP_R_P;
+            6:       return INTEGRATE_R_P;
+            8, 10:   return CLAMP_S_P;
+            9:       return TRANSFER_P;
+            11:      return INTEGRATE_S_P;
             HOLD:    return HOLD_P;
             default: return GAP_P;
         endcase
@@ -86,13 +90,14 @@ module row_sequencer_tb;
 
     function automatic int phase_length(input int index, input int tch_row);
         case (index)
-            0:       return 16;
-            1:       return 2;
-            2:       return zero_clocks;
-            4, 7, 9: return 4;
-            5, 10:   return tch_row;
-            8:       return 12;
-            default: return 1;
+            0:        return 1;
+            1:        return 15;
+            2:        return 2;
+            3:        return zero_clocks;
+            5, 8, 10: return 4;
+            6, 11:    return tch_row;
+            9:        return 12;
+            default:  return 1;
         endcase
     endfunction
 
@@ -175,7 +180,7 @@ module row_sequencer_tb;
     function automatic int switch_group(input logic [6:0] outputs);
         case (outputs)
             GAP_P:                                return 0;
-            RESET_P:                              return 1;
+            RESET_CLAMP_P, RESET_P:               return 1;
             ZERO_P:                               return 2;
             CLAMP_R_P, INTEGRATE_R_P:             return 3;
             CLAMP_S_P, TRANSFER_P, INTEGRATE_S_P: return 4;
