@@ -26,11 +26,15 @@ vt1 t1 0 pwl(0 0 2100n 0 2101n {vdd} 7350n {vdd} 7351n 0)
 vt0 t0 0 0
 
 * each Tch a dark row, then a lit row well inside the swing
-vpkt pkt 0 pwl(0 0 4800n 0 4801n 0.305 7400n 0.305 7401n 0 11500n 0 11501n 0.116
+vpkt pkt 0 pwl(0 0 4800n 0 4801n 0.34 7400n 0.34 7401n 0 11500n 0 11501n 0.116
 + 15600n 0.116 15601n 0 25700n 0 25701n 0.0725)
 
 * fine steps over each opening of Mrst, written by the model bench
 .include rows_guide.spice
+
+* KLU, as in the other sequenced benches; with the 255 unselected rows in, the
+* default solver found no operating point at ss_cold
+.options klu
 
 .tran 1n 35.9u
 .control
