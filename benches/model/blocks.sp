@@ -67,7 +67,8 @@ rnin nin 0 1k
 op
 let fd_level = v(fdref)
 echo fd_level = $&fd_level
-let fd_low = fd_level - 0.16
+* down far enough for the full swing at 250 ns, which needs 0.25 V of fd at ss_cold
+let fd_low = fd_level - 0.3
 * fd sits up to a few mV above its reset level once Mrst opens on the small fd
 let fd_high = fd_level + 0.04
 set fd_sweep = ( $&fd_low $&fd_high )
