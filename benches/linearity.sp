@@ -27,16 +27,16 @@ vt2 t2 0 0
 vt1 t1 0 0
 vt0 t0 0 0
 
-* Even steps of 0.0475 fC, so that the rows inside the swing are evenly spaced in fd
+* Even steps of 0.0478 fC, so that the rows inside the swing are evenly spaced in fd
 * step at every corner and the top one lies within 10 % of vrst + 0.4 V at every
 * corner with the pedestal (the swing ends near 0.44 fC at ff_hot and 0.57 fC at ss_hot)
-vpkt pkt 0 pwl(0 0 4400n 0 4401n 0.0475
-+ 8800n 0.0475 8801n 0.0950 13200n 0.0950 13201n 0.1425
-+ 17600n 0.1425 17601n 0.1900 22000n 0.1900 22001n 0.2375
-+ 26400n 0.2375 26401n 0.2850 30800n 0.2850 30801n 0.3325
-+ 35200n 0.3325 35201n 0.3800 39600n 0.3800 39601n 0.4275
-+ 44000n 0.4275 44001n 0.4750 48400n 0.4750 48401n 0.5225
-+ 52800n 0.5225 52801n 0.5700)
+vpkt pkt 0 pwl(0 0 4400n 0 4401n 0.0478
++ 8800n 0.0478 8801n 0.0956 13200n 0.0956 13201n 0.1434
++ 17600n 0.1434 17601n 0.1912 22000n 0.1912 22001n 0.2390
++ 26400n 0.2390 26401n 0.2868 30800n 0.2868 30801n 0.3346
++ 35200n 0.3346 35201n 0.3824 39600n 0.3824 39601n 0.4302
++ 44000n 0.4302 44001n 0.4780 48400n 0.4780 48401n 0.5258
++ 52800n 0.5258 52801n 0.5736)
 
 * KLU gives the same figures as the default solver in about a tenth less time
 .options klu

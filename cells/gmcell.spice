@@ -10,8 +10,9 @@
 xcs x fd vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58 m={rows} mult={rows}
 * row-select cascode, 0.5 um long for off-row leakage and drain conductance. Its
 * drain is most of what an unselected row adds to col (1.3 of 2.1 fF at 4 um wide),
-* so it is 1 um wide, which still leaves Mcs 65 mV of saturation at ss_cold
-xrs col rs x vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 m={rows} mult={rows}
+* so it is 1.5 um wide, which leaves Mcs 80 mV of saturation at ss_cold. At 1 um it
+* limits the pixel's current so that a 250 ns row cannot reach the swing at ss_cold
+xrs col rs x vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.5 ad=0.435 as=0.435 pd=3.58 ps=3.58 m={rows} mult={rows}
 * reset, nfet_01v8_lvt for 0.1 V of overdrive at fast pfet with slow nfet,
 * 1.98 V and 85 C (0.084 V with nfet_01v8). 0.6 um wide as before, which keeps
 * the reset loop's margin and start-up, and 0.5 um long for off-row leakage and
