@@ -455,3 +455,9 @@ missed at some corner) or *minor*.
        the layout, tables, timing and pytest targets depend on it.
      - ``make packages`` into a fresh virtual environment without the
        packages.
+   * - D9
+     - ngspice dropped m=255 on gmcell's X instance, so every bench carried
+       one unselected row; with all 255, gain_1us read 9.60 at ss_hot.
+     - serious
+     - Each device takes m; Mrs 1.5 um; clamp through Reset's first clock.
+     - ``offrows``, ``column``, ``startup``.

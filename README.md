@@ -6,7 +6,7 @@ floating diffusion. During a row read the selected pixel's current, less the
 column sink current, is integrated on a 2 pF capacitor for a charging period
 Tch. The reset level is integrated on Cr and the signal level on Cs, so the
 correlated double sample Vs - Vr grows as gm·Tch/C and the pixel's gain is set
-by Tch alone, from about 3.8 at 250 ns to about 53 at 4 us at the typical
+by Tch alone, from about 3.5 at 250 ns to about 48 at 4 us at the typical
 corner. The technique follows Ge and Theuwissen, *A 0.5 e- Temporal Noise CMOS
 Image Sensor With Gm-Cell-Based Pixel and Period-Controlled Variable
 Conversion Gain* (IEEE Trans. Electron Devices, 2017), Sections II and III.
@@ -15,7 +15,7 @@ Conversion Gain* (IEEE Trans. Electron Devices, 2017), Sections II and III.
  vdd ──┬───────────────────────────────────────────────┐
        │ gmcell (selected row; 255 more rows on col)   │
   fd ─┤ Mcs  pfet_01v8 6/0.5, fd near 16 fF            │
-  rs ─┤ Mrs  pfet_01v8 4/0.5 cascode (vcas)            │
+  rs ─┤ Mrs  pfet_01v8 1.5/0.5 cascode (vcas)          │
        │                                               │
  col ──┴──┬── Mrst nfet_01v8_lvt 0.6/0.5 (rst) ── fd, dummy nfet_01v8_lvt on rst_b
           │ ─────────────────── colcore (drawn) ──────────────────────
@@ -42,11 +42,11 @@ both windows. The dark level is then the column's own, and the reference's
 noise no longer reaches the held levels. A small mirror of the reference takes
 60 nA from col during the Zero only, so the held sink carries that much less
 than the pixel in both windows. That pedestal lifts both held levels by about
-the same amount (80 to 100 mV at 4 us), which keeps a dark row's col above the
+the same amount (70 to 85 mV at 4 us), which keeps a dark row's col above the
 sink's knee, and it cancels in Vs - Vr.
 
-fd is 15 to 17 fF, mostly the gate of a 6 by 0.5 um Mcs, so an electron moves
-it by about 10 uV and the 4 us noise is 2.1 to 2.4 e-.
+fd is 15 to 18 fF, mostly the gate of a 6 by 0.5 um Mcs, so an electron moves
+it by about 10 uV and the 4 us noise is 2.3 to 2.5 e-.
 
 ![colcore layout](doc/colcore_layout.png)
 
@@ -62,9 +62,11 @@ between units, and the two 160 um followers mirrored side by side, each in
 its own n-well tied to its output. The pixel (gmcell) stays a schematic.
 
 The row sequencer makes the reset, Zero, transfer, clamp and sample pulses of
-a row from an 8-bit count of the 40 MHz clock. In every transistor bench it
-runs in ngspice through d_cosim (Icarus), and its outputs reach the switches
-through sky130_fd_sc_hd drivers and estimated row lines.
+a row from an 8-bit count of the 40 MHz clock. The clamp opens one clock into
+Reset, so col and the selected fd start the reset loop from vrst whatever
+state they were left in. In every transistor bench the sequencer runs in
+ngspice through d_cosim (Icarus), and its outputs reach the switches through
+sky130_fd_sc_hd drivers and estimated row lines.
 
 The gain of a row is the specification's figure: Vs - Vr at the ADC loads
 divided by the row's fd step, the fd level at the end of Settle less its
@@ -76,8 +78,8 @@ step does not explain, mostly fd drooping between the two windows.
 ## Results
 
 Worst value over the corners tt, ss_cold, ss_hot and ff_hot, from one
-`bash .ci/run` on a clean clone of this design (commit e03603d, with an empty
-HOME, on this session's 8-core AMD EPYC virtual machine): `signoff run` of
+`bash .ci/run` on a clean clone of this design (commit 667da4f, with an empty
+HOME, on an 8-core Intel Xeon virtual machine at 2.0 GHz): `signoff run` of
 signoff/colcore.toml, then of signoff/discas.toml, both with gmin at 1e-15.
 In both configurations the core is simulated as extracted from its layout by
 Magic (capacitance only), and the pixel, the unselected rows and the column
@@ -88,38 +90,39 @@ gives min, typical and max of every figure.
 
 | Row | Limit | Worst | Corner | Bench | Core |
 |---|---|---|---|---|---|
-| Gain at Tch = 1 us, tt (main function) | at least 10 | 13.93 | tt | column | extracted |
-| Gain at Tch = 1 us, every corner | at least 10 | 11.49 | ss_hot | column | extracted |
-| Gain ratio, Tch = 4 us against 250 ns | 13.6 to 18.4 | 14.07 to 16.04 | ss_cold, ss_hot | ratio | extracted |
+| Gain at Tch = 1 us, tt (main function) | at least 10 | 12.58 | tt | column | extracted |
+| Gain at Tch = 1 us, every corner | at least 10 | 10.34 | ss_hot | column | extracted |
+| Gain ratio, Tch = 4 us against 250 ns | 13.6 to 18.4 | 14.00 to 15.90 | tt, ss_hot | ratio | extracted |
 | Full CDS row at Tch = 4 us, outputs settled within 1 mV | at most 10 us | 9.34 us | ff_hot | ratio | extracted |
-| Input-referred noise at Tch = 4 us, estimate from .noise | at most 80 uV | 25.0 uV | ss_hot | noise | extracted |
-| Nonlinearity at Tch = 1 us over 0.4 V | at most 4 % | 2.96 % | ss_hot | linearity | extracted |
-| Gain sigma over mean at Tch = 1 us, 30 samples | at most 3 % | 2.15 % | tt | column | extracted |
+| Input-referred noise at Tch = 4 us, estimate from .noise | at most 80 uV | 25.7 uV | ss_hot | noise | extracted |
+| Nonlinearity at Tch = 1 us over 0.4 V | at most 4 % | 3.00 % | ss_hot | linearity | extracted |
+| Gain sigma over mean at Tch = 1 us, 30 samples | at most 3 % | 2.36 % | tt | column | extracted |
 | Power over a sequenced row | at most 0.8 mW | 0.102 mW | tt | column | extracted |
-| Model against transistors at 250 ns, 1 us and 4 us | at most 5 % | 0.96 % | ss_hot | model | model against extracted |
-| Reset loop phase margin | at least 60 deg | 87.6 deg | ss_hot | loop | extracted |
-| Reset start-up from the worst fd and col states | at most 400 ns | 320 ns | ss_hot | startup | extracted |
+| Model against transistors at 250 ns, 1 us and 4 us | at most 5 % | 0.94 % | ss_hot | model | model against extracted |
+| Reset loop phase margin | at least 60 deg | 88.5 deg | ss_hot | loop | extracted |
+| Reset start-up from the worst fd and col states | at most 400 ns | 331 ns | ss_hot | startup | extracted |
 | Sequencer testbench failures | 0 | 0 | | logic | Icarus |
 | Sequencer outputs unknown after reset | 0 | 0 | | logic | Icarus |
-| Sequencer setup slack, slow and fast, 5 % derate | at least 0 | 7.91 ns | | flow | routed |
-| Sequencer hold slack, slow and fast, 5 % derate | at least 0 | 0.232 ns | | flow | routed |
+| Sequencer setup slack, slow and fast, 5 % derate | at least 0 | 7.90 ns | | flow | routed |
+| Sequencer hold slack, slow and fast, 5 % derate | at least 0 | 0.239 ns | | flow | routed |
 | Sequencer routing and DRC violations | 0 | 0 | | flow | routed |
-| Stretch: noise at Tch = 4 us | at most 40 uV | 25.0 uV | ss_hot | noise | extracted |
+| Stretch: noise at Tch = 4 us | at most 40 uV | 25.7 uV | ss_hot | noise | extracted |
 | Stretch: full CDS row at Tch = 1 us | at most 3.5 us | 3.34 us | ff_hot | column | extracted |
-| Noise at Tch = 4 us in electrons on the measured fd | at most 3 e- | 2.42 e- | ss_hot | noise | extracted |
+| Noise at Tch = 4 us in electrons on the measured fd | at most 3 e- | 2.51 e- | ss_hot | noise | extracted |
 | R1: Mrst overdrive, loop closed | at least 0.1 V | 0.28 V | ff_hot | headroom | extracted |
-| R2: dark Vr at 4 us, near and far on the row line | -50 to +150 mV | +83.8 to +109.7 mV | ss_cold, ff_hot | dark | extracted |
-| R3: Mcs margin while integrating | at least 0 V | 0.12 V | ss_cold | headroom | extracted |
-| R3: vcas window around 0.25 V | low edge at most 0.25 V, high edge at least 0.25 V | 0.131 to 0.399 V | ff_hot, ss_cold | headroom | extracted |
+| R2: dark Vr at 4 us, near and far on the row line | -50 to +150 mV | +77.4 to +100.0 mV | ss_cold, ff_hot | dark | extracted |
+| R3: Mcs margin while integrating | at least 0 V | 0.080 V | ss_cold | headroom | extracted |
+| R3: vcas window around 0.25 V | low edge at most 0.25 V, high edge at least 0.25 V | 0.149 to 0.357 V | ff_hot, ss_cold | headroom | extracted |
 | R4: sink output resistance at col = 0.25 V | at least 200 MOhm | 4.1 MOhm, missed | ss_hot | headroom | schematic |
-| R5: held Vs with two more buffers on shs | at most 0.1 % | 0.035 % | ss_cold | skew | extracted |
-| R6: conductance of the 255 unselected rows | at most 2 nS | 0.0016 nS | ff_hot | headroom | not in the bench |
+| R5: held Vs with two more buffers on shs | at most 0.1 % | 0.036 % | ss_cold | skew | extracted |
+| R6: conductance of the 255 unselected rows | at most 2 nS | 0.82 nS | ff_hot | headroom | schematic |
+| R6: capacitance of the 255 unselected rows on col, in rows | 254.9 to 255.1 | 255 | every corner | offrows | schematic |
 | R8: follower gain change over the swing | at most 0.5 % | 0.40 % | ff_hot | follower | schematic |
-| S1: gain change from half to full swing at 4 us | within 4 % | 3.31 % | ss_hot | swing | extracted |
-| T1: Zero loop phase margin, broken at the sink's gates | at least 60 deg | 64.5 deg | ss_cold | zloop | extracted |
-| V1: dark Vr at 4 us, 3 sigma about the mean, 30 samples | -50 to +150 mV | +78.9 to +102.3 mV | tt | darkmc | extracted |
-| V1: dark Vr and Vs at 4 us with fd and the held gates moved by 3 sigma | -50 to +150 mV | -16.2 to +133.3 mV | tt near, ff_hot near | dark | extracted |
-| V1: lit gain change with fd moved by 3 sigma | within 4 % | 2.71 % | ff_hot, near | dark | extracted |
+| S1: gain change from half to full swing at 4 us | within 4 % | 2.51 % | ss_hot | swing | extracted |
+| T1: Zero loop phase margin, broken at the sink's gates | at least 60 deg | 68.0 deg | ss_cold | zloop | extracted |
+| V1: dark Vr at 4 us, 3 sigma about the mean, 30 samples | -50 to +150 mV | +72.0 to +93.4 mV | tt | darkmc | extracted |
+| V1: dark Vr and Vs at 4 us with fd and the held gates moved by 3 sigma | -50 to +150 mV | -12.8 to +120.2 mV | tt near, ff_hot near | dark | extracted |
+| V1: lit gain change with fd moved by 3 sigma | within 4 % | 2.66 % | ff_hot, near | dark | extracted |
 
 The one missed row is the project's own and stands in signoff/pending: the
 sink's output resistance is out of reach with vrst at 0.3 V after three
@@ -127,25 +130,25 @@ recorded attempts, and fell from 28.8 to 4.1 MOhm when the units' drains were
 raised to 0.19 V for the gain ratio (design notes, The 4 us gain bought back).
 The drawn core passes DRC with zero errors in KLayout and Magic and matches
 its schematic in netgen (signoff/colcore.toml, SIGNOFF PASS in the same run,
-gain_1us 11.50 to 14.12 with the core extracted). The headroom bench reads the
+gain_1us 10.35 to 12.62 with the core extracted). The headroom bench reads the
 pixel's margins in columns with the extracted core and sweeps the sink as a
 schematic of its own, and the follower bench sweeps one follower alone (R4,
 R8).
 
 The gain rows read the specification's figure. The black level, the dark
 row's output that its own fd step does not explain, is now the kit's junction
-leakage on fd: 1.6 to 2.5 mV at 4 us at tt and ss_cold, and 20 and 27 mV at
-ss_hot and ff_hot, where fd droops by 79 and 81 uV/us at 85 C. Before gmin was
+leakage on fd: 1.2 to 2.2 mV at 4 us at tt and ss_cold, and 18 and 24 mV at
+ss_hot and ff_hot, where fd droops by 78 and 80 uV/us at 85 C. Before gmin was
 set to 1e-15, ngspice's default gmin across fd's four junctions made most of
 it (design notes, gmin on fd and the held gates). The gain ratio on the
-specification's figure is 14.07 at ss_cold, 3.5 % inside its limit, and 14.30
-to 15.10 dark-referenced. The model bench splits what the column costs the
-4 us gain: the held gates 1.8 to 3.2 %, the col to fd coupling 1.4 to 2.2 %,
-the sink 0.4 to 0.8 % and the selected pixel 0.2 to 0.3 %.
+specification's figure is 14.00 at tt, 3.0 % inside its limit, and 14.31
+to 14.92 dark-referenced. The model bench splits what the column costs the
+4 us gain: the held gates 1.6 to 2.9 %, the col to fd coupling 1.3 to 2.1 %,
+the sink 0.3 to 0.7 % and the selected pixel 0.2 to 0.3 %.
 
 The dark spread at 4 us, over the corners, both row-line ends and 3 sigma of
-reset noise, pair mismatch and the noise sampled on the held gates, is -16.2
-to +133.3 mV, inside the -50 to +150 mV window. On the 16 fF fd the transfer
+reset noise, pair mismatch and the noise sampled on the held gates, is -12.8
+to +120.2 mV, inside the -50 to +150 mV window. On the 16 fF fd the transfer
 gate's own charge puts -1.0 to -1.6 mV on fd in an empty transfer, which the
 4 us gain carries onto the dark Vs, and the 60 nA pedestal lifts both held
 levels to keep that clear of the sink's knee.
@@ -157,33 +160,39 @@ and splits the 4 us noise by block from the netlist that it ran.
 
 | Corner | fd capacitance | Conversion gain | Noise at Tch = 4 us | Pixel | Sink output units | Sink reference (vbp, vcn) | Rest | fd reset noise |
 |---|---|---|---|---|---|---|---|---|
-| tt | 16.0 fF | 10.0 uV/e- | 22.2 uV, 2.21 e- | 41 % | 54 % | 4.2 % (3.0, 1.2) | 1.0 % | 496 uV |
-| ss_cold | 17.2 fF | 9.3 uV/e- | 19.6 uV, 2.11 e- | 40 % | 54 % | 5.3 % (3.7, 1.6) | 0.9 % | 437 uV |
-| ss_hot | 15.5 fF | 10.4 uV/e- | 25.0 uV, 2.42 e- | 40 % | 56 % | 2.9 % (2.1, 0.8) | 1.2 % | 558 uV |
-| ff_hot | 15.1 fF | 10.6 uV/e- | 24.9 uV, 2.34 e- | 42 % | 54 % | 2.9 % (2.1, 0.8) | 1.1 % | 561 uV |
+| tt | 16.1 fF | 9.9 uV/e- | 22.6 uV, 2.27 e- | 39 % | 52 % | 4.1 % (2.9, 1.1) | 4.1 % | 487 uV |
+| ss_cold | 17.9 fF | 8.9 uV/e- | 20.1 uV, 2.25 e- | 37 % | 54 % | 5.2 % (3.7, 1.5) | 4.2 % | 428 uV |
+| ss_hot | 15.6 fF | 10.2 uV/e- | 25.7 uV, 2.51 e- | 38 % | 54 % | 2.8 % (2.1, 0.8) | 5.2 % | 547 uV |
+| ff_hot | 15.2 fF | 10.5 uV/e- | 25.3 uV, 2.40 e- | 40 % | 53 % | 2.8 % (2.1, 0.8) | 4.1 % | 552 uV |
 
 The shares are of the noise power. The sink's reference reaches the held
 levels through vbp (its units, xp1 and the vbp diode) and through the
 cascode's gate bias vcn. The open reference switch and the Zero switches give
-under 0.00001 % of it, and the followers under 0.03 %. With fd at 57 fF the same
-column read 6.9 to 7.9 e-. The sink's output units are now the larger share,
-and the lever toward 2 e-.
+under 0.00001 % of it, and the followers under 0.03 %. The rest is almost all
+the column line's 800 Ohm, whose noise reaches col through the 255 unselected
+rows' capacitance at the selected pixel's end of the line (design notes, The
+255 unselected rows). With fd at 57 fF the same column read 6.9 to 7.9 e-.
+The sink's output units are now the larger share, and the lever toward 2 e-.
 
-Six planted faults, each a patch under tests/faults/ applied to a copy, are
+Seven planted faults, each a patch under tests/faults/ applied to a copy, are
 caught in the same run: the follower's body on vdd (R8's flat-gain row, on
 the follower bench), Mcs entered ten times too wide (the electron row on the
-noise bench), the column line's wire load entered as 1p (gain_1us fails at
-ss_hot), Integrate s one clock short and az still high on the clock that
-caprst rises (logic bench), and the sink dummies' drains left open in the
-layout (LVS).
+noise bench), the unselected rows' count written as m=255 on the instance,
+which ngspice does not pass down to the kit's devices (the rows' capacitance
+row, on the offrows bench), the column line's wire load entered as 1p
+(gain_1us fails at ss_hot), Integrate s one clock short and az still high on
+the clock that caprst rises (logic bench), and the sink dummies' drains left
+open in the layout (LVS).
 
-CI took 26 minutes on this 8-core machine, against the 30 minutes that the
-specification aims at: pytest (316 passed) in 87 s, the core's configuration
-in 44 s and the whole column in 1374 s (130.0 CPU-minutes). The same machine
-ran commit 126205e's whole column in 1243 s and 121.6 CPU-minutes earlier in
-the session, so this version takes 107 % of that, against the aim of 60 %,
-which is not met (design notes, CI time against commit 126205e;
-signoff/pending). A 2-core host would need about 70 minutes.
+CI took 25 minutes on this 8-core machine, against the 30 minutes that the
+specification aims at: pytest (316 passed) in 109 s, the core's configuration
+in 37 s and the whole column in 1296 s (140.9 CPU-minutes). The same machine
+ran five benches at tt (column, ratio, linearity, dark and headroom) of the
+column with the rows in and a 1 um Mrs, and of commit 2b82cbe, which carried
+one unselected row, side by side in 1545 CPU-seconds each, so the 255 rows
+cost no CPU time. The aim of 60 % of commit 126205e's CPU time was not
+measured again on this machine and stays open (signoff/pending). A 2-core
+host would need about 75 minutes.
 
 ## Conditions on the array
 
@@ -196,10 +205,11 @@ The figures hold with these parts of the array as the benches model them.
 | Row lines | 1 kOhm and 1 pF in eight sections, pixel near the driver or at the far end |
 | tg row driver | sky130_fd_sc_hd__buf_4 |
 | Column line | 800 Ohm and 500 fF, selected pixel at the far end |
+| Unselected rows | 255 rows of gmcell with rs at vdd, rst low and fd at 0.6 V, at the selected pixel's end of the line: 0.26 to 0.31 pF on col |
 | col to fd coupling | 0.01 fF in the benches; at most 0.037 fF for the gain ratio (model) |
-| vcas | 0.25 V, inside the window of every corner (0.131 to 0.399 V over the four) |
+| vcas | 0.25 V, inside the window of every corner (0.149 to 0.357 V over the four) |
 | ibias | 1 uA from vdd |
-| vrst | 0.3 V behind 200 Ohm |
+| vrst | 0.3 V behind 200 Ohm; it sinks 6 to 47 uA a column in the first clock of Reset |
 
 ## Use
 

@@ -7,7 +7,7 @@ pixel's current, less the column sink's, is integrated on a 2 pF capacitor
 for a charging period Tch, first for the reset level on Cr and then, after
 the charge transfer, for the signal level on Cs. The correlated double sample
 Vs - Vr therefore grows as gm·Tch/C, and the pixel's gain is set by Tch
-alone: about 3.8 at 250 ns, 14 at 1 us and 53 at 4 us at the typical corner.
+alone: about 3.5 at 250 ns, 12.6 at 1 us and 48 at 4 us at the typical corner.
 There is no trim, so every gain below is raw. Two PMOS followers drive the
 held levels into the ADC.
 
@@ -21,7 +21,7 @@ Gain* (IEEE Trans. Electron Devices, 2017), Sections II and III.
  vdd ──┬───────────────────────────────────────────────┐
        │ gmcell (selected row; 255 more rows on col)   │
   fd ─┤ Mcs  pfet_01v8 6/0.5, fd near 16 fF            │
-  rs ─┤ Mrs  pfet_01v8 4/0.5 cascode (vcas)            │
+  rs ─┤ Mrs  pfet_01v8 1.5/0.5 cascode (vcas)          │
        │                                               │
  col ──┴──┬── Mrst nfet_01v8_lvt 0.6/0.5 (rst) ── fd, dummy nfet_01v8_lvt on rst_b
           │ ─────────────────── colcore (drawn) ──────────────────────
@@ -66,7 +66,7 @@ the column line and the core):
 |---|---|---|---|
 | vdd, vss | supply | 1.62 to 1.98 V | one supply for pixel and core |
 | ibias | current in | 1 uA from vdd | sets the sink (2.5 uA) and the followers (20 uA each) |
-| vrst | in | 0.3 V, source of 200 Ohm or less | clamp and integration start level of col |
+| vrst | in | 0.3 V, source of 200 Ohm or less | clamp and integration start level of col; sinks the selected pixel's current, 6 to 47 uA, in the first clock of Reset |
 | vcas | in | 0.25 V | row-select cascode gate of the selected row (vdd for unselected rows) |
 | rst, rst_b | in, row line | 0 / vdd | reset of the selected row and its complement for the injection dummy |
 | tg | in, row line | 0 / vdd | transfer gate of the selected row |
@@ -96,7 +96,7 @@ Row sequencer (rtl/row_sequencer.sv):
 | Temperature | -20 C | 27 C | 85 C |
 | ibias | | 1 uA | |
 | vrst | | 0.3 V | |
-| vcas | 0.061 V | 0.25 V | 0.404 V |
+| vcas | 0.149 V | 0.25 V | 0.357 V |
 | Clock | | 40 MHz | |
 | Tch | 100 ns | | 6.375 us |
 | ADC load on each output | | 1 kOhm and 2 pF | |
@@ -117,7 +117,8 @@ clocks long, and they start tch + 21 clocks apart.
 
 | Phase | Clocks | rst | az | azhold | tg | caprst | shr | shs | What happens |
 |---|---|---|---|---|---|---|---|---|---|
-| Reset | 16 | 1 | 0 | 0 | 0 | 0 | 0 | 0 | Mrst closes the loop and fd settles where the pixel current equals the sink's |
+| Reset | 1 | 1 | 0 | 0 | 0 | 1 | 0 | 0 | the clamp still holds col at vrst, and Mrst pulls fd there too |
+| | 15 | 1 | 0 | 0 | 0 | 0 | 0 | 0 | Mrst closes the loop and fd settles where the pixel current equals the sink's |
 | Gap | 2 | 0 | 0 | 1 | 0 | 0 | 0 | 0 | Mrst turns fully off; the sink's output gates leave their reference |
 | Zero | 10 | 0 | 1 | 1 | 0 | 0 | 0 | 0 | col drives the output gates until the sink carries exactly the pixel's current |
 | Gap | 1 | 0 | 0 | 1 | 0 | 0 | 0 | 0 | the gates hold the Zero level |
@@ -133,6 +134,14 @@ clocks long, and they start tch + 21 clocks apart.
 
 A start is taken only in Hold after at least one Hold clock. The row time
 below is the opening of shs plus the followers' settling within 1 mV.
+
+The clamp opens one clock into Reset. In that clock col is held at vrst while
+Mrst is already on, so fd goes to vrst as well, and the reset loop starts from
+the same state whatever the previous row or power-up left on col and fd. With
+the 255 unselected rows on col, the sink's 2.5 uA alone would need more than
+the 400 ns of Reset to bring col down from the supply. vrst carries the
+selected pixel's current during that clock, 6 uA a column at ss_cold and up
+to 47 uA at ff_hot.
 
 The Zero is what sets the dark level. When Mrst opens it leaves an error on
 fd (its injection less the dummy's, their threshold mismatch and the reset
@@ -153,7 +162,7 @@ row's Vs, which would take col below the sink's knee. A pedestal keeps it
 clear. A mirror of the reference units takes 60 nA from col through a switch
 on az, during the Zero only, so the Zero leaves the held sink carrying 60 nA
 less than the pixel and col rises by that current in both windows. Both held
-levels sit higher by the same amount, about 80 to 100 mV at 4 us, and it
+levels sit higher by the same amount, about 70 to 85 mV at 4 us, and it
 cancels in Vs - Vr. The pedestal follows ibias and Ctot, not the pixel.
 
 ## Electrical characteristics
@@ -165,70 +174,74 @@ step; the dark-referenced gain takes a dark row's output and step off first.
 only), with the pixel, the unselected rows and the column line as schematics
 with estimated wire loads. "Model" means discas/model.py with its parameters
 from the model bench's block simulations at that corner. Every figure comes
-from one `bash .ci/run` on a clean clone of commit e03603d (both
-configurations with gmin at 1e-15), and the model curves from the same run's
-model bench (doc/model_curves.csv).
+from one `bash .ci/run` on a clean clone of commit 667da4f (both
+configurations with gmin at 1e-15), and the model curves from `make curves`
+of the same commit (doc/model_curves.csv).
 
 | Parameter | Min | Typ (tt) | Max | Unit | Source, bench |
 |---|---|---|---|---|---|
-| Gain at Tch = 250 ns | 3.04 | 3.78 | 3.83 | V/V | extracted, ratio |
-| Gain at Tch = 1 us | 11.49 | 13.93 | 14.11 | V/V | extracted, column |
-| Gain at Tch = 1 us, dark-referenced | 10.91 | 13.51 | 13.97 | V/V | extracted, column |
-| Gain at Tch = 4 us | 48.8 | 53.4 | 58.7 | V/V | extracted, ratio |
-| Gain ratio, 4 us against 250 ns | 14.07 | 14.14 | 16.04 | V/V | extracted, ratio |
-| Gain ratio, dark-referenced | 14.30 | 14.49 | 15.10 | V/V | extracted, ratio |
-| Black level at Tch = 1 us | -0.9 | 2.9 | 3.9 | mV | extracted, column |
-| Black level at Tch = 4 us | 1.6 | 2.5 | 27.2 | mV | extracted, ratio |
-| Gain sigma over mean at 1 us, 30 mismatch samples | | 2.15 | | % | extracted, column |
-| Nonlinearity at 1 us over 0.4 V, best-fit line | 2.06 | 2.65 | 2.96 | % of full scale | extracted, linearity |
-| Gain change from half to full swing at 4 us | -1.88 | -1.79 | 3.31 | % | extracted, swing |
+| Gain at Tch = 250 ns | 2.77 | 3.45 | 3.45 | V/V | extracted, ratio |
+| Gain at Tch = 1 us | 10.34 | 12.58 | 12.58 | V/V | extracted, column |
+| Gain at Tch = 1 us, dark-referenced | 9.81 | 12.20 | 12.51 | V/V | extracted, column |
+| Gain at Tch = 4 us | 44.0 | 48.4 | 53.2 | V/V | extracted, ratio |
+| Gain ratio, 4 us against 250 ns | 14.00 | 14.00 | 15.90 | V/V | extracted, ratio |
+| Gain ratio, dark-referenced | 14.31 | 14.31 | 14.92 | V/V | extracted, ratio |
+| Black level at Tch = 1 us | 0.0 | 2.6 | 3.5 | mV | extracted, column |
+| Black level at Tch = 4 us | 1.2 | 2.2 | 24.5 | mV | extracted, ratio |
+| Gain sigma over mean at 1 us, 30 mismatch samples | | 2.36 | | % | extracted, column |
+| Nonlinearity at 1 us over 0.4 V, best-fit line | 2.20 | 2.74 | 3.00 | % of full scale | extracted, linearity |
+| Gain change from half to full swing at 4 us | -1.92 | -1.92 | 2.51 | % | extracted, swing |
 | Output swing above vrst | 0.4 | | | V | extracted, swing |
 | Full CDS row at Tch = 1 us, settled within 1 mV | 3.334 | 3.341 | 3.343 | us | extracted, column |
 | Full CDS row at Tch = 4 us, settled within 1 mV | 9.334 | 9.341 | 9.343 | us | extracted, ratio |
-| Input-referred noise at Tch = 4 us | 19.6 | 22.2 | 25.0 | uV rms at fd | extracted, noise (estimate from .noise) |
-| Input-referred noise at Tch = 4 us | 2.11 | 2.21 | 2.42 | e- rms | extracted, noise (estimate from .noise) |
-| fd capacitance | 15.1 | 16.0 | 17.2 | fF | extracted, noise (.ac admittance) |
-| Conversion gain on fd | 9.29 | 10.04 | 10.61 | uV/e- | extracted, noise |
-| fd reset noise of the closed loop | 437 | 496 | 561 | uV rms | extracted, noise |
-| Noise sampled on the held gates | 91 | 100 | 112 | uV rms | extracted, dark |
-| Dark Vr less vrst at 4 us, pixel near or far on the row line | 83.8 | 90.0 | 109.7 | mV | extracted, dark |
-| Dark Vr and Vs less vrst at 4 us with 3 sigma of fd and gate shifts | -16.2 | | 133.3 | mV | extracted, dark |
-| Dark Vr less vrst at 4 us, 3 sigma about the mean of 30 samples | 78.9 | | 102.3 | mV | extracted, darkmc |
-| Dark Vr less vrst at 1 us | 16.9 | 20.3 | 20.3 | mV | extracted, column |
-| Dark Vr per mV of fd shift before the Zero, 4 us | -0.44 | -0.30 | -0.30 | mV/mV | extracted, dark |
-| Lit gain change at 4 us with fd moved by 3 sigma | 2.35 | 2.55 | 2.71 | % | extracted, dark |
-| Supply power over a sequenced 1 us row | 0.086 | 0.102 | 0.118 | mW | extracted, column |
-| Reset loop phase margin | 87.6 | 87.9 | 87.9 | deg | extracted, loop |
-| Reset loop unity-gain frequency | 9.02 | 10.42 | 11.52 | MHz | extracted, loop |
-| Zero loop phase margin | 64.5 | 68.3 | 69.7 | deg | extracted, zloop |
-| Zero loop unity-gain frequency | 5.25 | 6.14 | 6.91 | MHz | extracted, zloop |
-| Reset start-up from the worst fd and col states | 297 | 297 | 320 | ns | extracted, startup |
+| Input-referred noise at Tch = 4 us | 20.1 | 22.6 | 25.7 | uV rms at fd | extracted, noise (estimate from .noise) |
+| Input-referred noise at Tch = 4 us | 2.25 | 2.27 | 2.51 | e- rms | extracted, noise (estimate from .noise) |
+| fd capacitance | 15.2 | 16.1 | 17.9 | fF | extracted, noise (.ac admittance) |
+| Conversion gain on fd | 8.93 | 9.94 | 10.53 | uV/e- | extracted, noise |
+| fd reset noise of the closed loop | 428 | 487 | 552 | uV rms | extracted, noise |
+| Noise sampled on the held gates | 84 | 93 | 103 | uV rms | extracted, dark |
+| Dark Vr less vrst at 4 us, pixel near or far on the row line | 77.4 | 82.1 | 100.0 | mV | extracted, dark |
+| Dark Vr and Vs less vrst at 4 us with 3 sigma of fd and gate shifts | -12.8 | | 120.2 | mV | extracted, dark |
+| Dark Vr less vrst at 4 us, 3 sigma about the mean of 30 samples | 72.0 | | 93.4 | mV | extracted, darkmc |
+| Dark Vr less vrst at 1 us | 16.4 | 18.5 | 18.5 | mV | extracted, column |
+| Dark Vr per mV of fd shift before the Zero, 4 us | -0.46 | -0.28 | -0.28 | mV/mV | extracted, dark |
+| Lit gain change at 4 us with fd moved by 3 sigma | -2.16 | 2.50 | 2.66 | % | extracted, dark |
+| Supply power over a sequenced 1 us row | 0.086 | 0.102 | 0.119 | mW | extracted, column |
+| Reset loop phase margin | 88.5 | 88.7 | 88.7 | deg | extracted, loop |
+| Reset loop unity-gain frequency | 5.94 | 7.07 | 7.59 | MHz | extracted, loop |
+| Zero loop phase margin | 68.0 | 71.6 | 72.7 | deg | extracted, zloop |
+| Zero loop unity-gain frequency | 4.36 | 5.18 | 5.78 | MHz | extracted, zloop |
+| Reset start-up from the worst fd and col states | 252 | 276 | 331 | ns | extracted, startup |
 | Sink output resistance at col = 0.25 V | 4.1 | 7.1 | 16.2 | MOhm | schematic sink, headroom |
 | Mrst overdrive in Reset | 0.28 | 0.37 | 0.44 | V | extracted, headroom |
-| Model against transistors, worst of 250 ns, 1 us, 4 us | 0.26 | 0.45 | 0.96 | % | model and extracted, model |
+| Capacitance of the 255 unselected rows on col at vrst | 258 | 278 | 306 | fF | schematic, offrows |
+| Conductance of the 255 unselected rows, col from 0.25 to 1.2 V | | | 0.82 | nS | schematic, headroom |
+| Model against transistors, worst of 250 ns, 1 us, 4 us | 0.26 | 0.37 | 0.94 | % | model and extracted, model |
 | Core area (19.8 by 355.2 um) | | 7033 | | um2 | layout |
-| Sequencer worst setup slack, slow and fast corners, 5 % derate | | 7.91 | | ns | flow |
-| Sequencer worst hold slack, slow and fast corners, 5 % derate | | 0.232 | | ns | flow |
+| Sequencer worst setup slack, slow and fast corners, 5 % derate | | 7.90 | | ns | flow |
+| Sequencer worst hold slack, slow and fast corners, 5 % derate | | 0.239 | | ns | flow |
 
 The specification's limits on these figures, and where each is checked, are
 in the README's results table. The noise is an estimate from .noise, since
 ngspice has no periodic noise analysis: the input-referred spectrum at fd at
 the integration bias, with the sink's gates held at the Zero level, is
 weighted by the sinc and CDS transfer below. At tt the sink's output units
-give 54 % of its power, the pixel 41 %, the sink's reference 4.2 % (3.0 %
-through vbp and 1.2 % through the cascode's gate bias vcn; the open reference
-switch gives almost none) and the rest 1 %.
+give 52 % of its power, the pixel 39 %, the sink's reference 4.1 % (2.9 %
+through vbp and 1.1 % through the cascode's gate bias vcn; the open reference
+switch gives almost none) and the rest 4.1 %. The rest is almost all the
+column line's 800 Ohm, whose noise reaches col through the unselected rows'
+capacitance at the selected pixel's end of the line.
 
 The black level is the dark row's CDS output that its own fd step does not
 explain. It is fd drooping between the two windows by the kit's junction
-leakage: 1.6 to 2.5 mV at 4 us at tt and ss_cold, and 20 and 27 mV at ss_hot
+leakage: 1.2 to 2.2 mV at 4 us at tt and ss_cold, and 18 and 24 mV at ss_hot
 and ff_hot, where fd droops by about 80 uV/us. The gain on the
 specification's definition carries it, so at 4 us and 85 C that gain reads
 about 11 % above the dark-referenced one for the ratio bench's small packet.
 Before the benches set gmin to 1e-15, ngspice's default gmin across fd's four
 junctions made most of the black level at every corner, not the leakage.
 
-The sequencer has 156 cells after synthesis (28 flops) on a die of 5652 um2
+The sequencer has 174 cells after synthesis (28 flops) on a die of 5861 um2
 after the stock flow on sky130hd, with no routing or antenna violation. It is
 timed with the kit's ss 100 C 1.60 V and ff -40 C 1.95 V libraries.
 
@@ -237,7 +250,7 @@ timed with the kit's ss 100 C 1.60 V and ff -40 C 1.95 V libraries.
 The curves come from `make curves`: the model bench at every corner with the
 core extracted, then the model's sweeps (doc/model_curves.csv holds their
 figures). The model agrees with the extracted column's sequenced rows
-within 0.31 % at 250 ns, 1 us and 4 us at every corner of that run.
+within 0.94 % at 250 ns, 1 us and 4 us at every corner of that run.
 
 ### Gain against Tch
 
@@ -251,14 +264,14 @@ conductance and the col to fd coupling take their share at long Tch.
 
 | Corner | gm | Ctot | Asf | d | Column conductance (sink, pixel) | Held gates | Cc in the windows | Cfd | fd droop |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | 38.5 uS | 2.73 pF | 0.966 | -0.4 ns | 8.6 nS (6.4, 2.3) | 28 nS | 0.0115 fF | 16.0 fF | 0.4 uV/us |
-| ss_cold | 43.2 uS | 2.98 pF | 0.967 | +0.7 ns | 9.5 nS (5.7, 3.9) | 27 nS | 0.0134 fF | 17.2 fF | 0.1 uV/us |
-| ss_hot | 33.7 uS | 3.03 pF | 0.966 | -1.3 ns | 12.3 nS (10.1, 2.6) | 40 nS | 0.0099 fF | 15.4 fF | 78.6 uV/us |
-| ff_hot | 33.9 uS | 2.52 pF | 0.964 | -2.7 ns | 11.8 nS (9.7, 2.1) | 41 nS | 0.0084 fF | 15.1 fF | 80.9 uV/us |
+| tt | 38.4 uS | 3.01 pF | 0.966 | -0.1 ns | 8.9 nS (6.4, 2.5) | 28 nS | 0.0117 fF | 16.1 fF | 0.4 uV/us |
+| ss_cold | 42.4 uS | 3.28 pF | 0.967 | +0.8 ns | 11.3 nS (5.7, 5.6) | 27 nS | 0.0149 fF | 17.9 fF | 0.1 uV/us |
+| ss_hot | 33.4 uS | 3.35 pF | 0.966 | -0.7 ns | 12.8 nS (10.1, 3.1) | 40 nS | 0.0103 fF | 15.6 fF | 77.7 uV/us |
+| ff_hot | 34.2 uS | 2.78 pF | 0.964 | -2.0 ns | 12.2 nS (9.7, 2.2) | 41 nS | 0.0085 fF | 15.3 fF | 80.2 uV/us |
 
 Parameters of the model at each corner (model bench of the same run, core
 extracted). Ctot is the charge integrated per volt of col, from a ramp of a
-known current. The held gates follow col through the output units'
+known current, and holds the 255 unselected rows' 0.26 to 0.31 pF. The held gates follow col through the output units'
 gate-drain capacitance while az is open, which the model carries as a
 current against col (the conductance over col = 0.3 to 0.5 V is given). fd
 droops between the windows by the kit's junction leakage, which at 85 C makes
@@ -270,28 +283,28 @@ coupling as gm·Cc/Cfd):
 
 | Corner | Held gates | Sink | Selected pixel | Off rows | Coupling | Sum | Model's whole loss |
 |---|---|---|---|---|---|---|---|
-| tt | 2.01 % | 0.46 % | 0.17 % | 0.0000 % | 2.01 % | 4.66 % | 4.56 % |
-| ss_cold | 1.76 % | 0.38 % | 0.26 % | 0.0000 % | 2.22 % | 4.62 % | 4.53 % |
-| ss_hot | 2.59 % | 0.66 % | 0.17 % | 0.0000 % | 1.41 % | 4.82 % | 4.71 % |
-| ff_hot | 3.19 % | 0.77 % | 0.17 % | 0.0000 % | 1.48 % | 5.61 % | 5.48 % |
+| tt | 1.83 % | 0.42 % | 0.17 % | 0.0045 % | 1.82 % | 4.25 % | 4.17 % |
+| ss_cold | 1.60 % | 0.35 % | 0.34 % | 0.0008 % | 2.12 % | 4.41 % | 4.33 % |
+| ss_hot | 2.35 % | 0.60 % | 0.18 % | 0.0008 % | 1.30 % | 4.43 % | 4.33 % |
+| ff_hot | 2.90 % | 0.70 % | 0.16 % | 0.0196 % | 1.36 % | 5.13 % | 5.03 % |
 
 The held gates and the col to fd coupling are the two terms that matter. The
-ratio also carries the pixel's expansion: the 250 ns row needs a 16 mV fd
-step for 50 mV of output, and Mcs's mean gm over that step is 10 to 14 %
+ratio also carries the pixel's expansion: the 250 ns row needs a 17 to 20 mV
+fd step for 50 mV of output, and Mcs's mean gm over that step is 9 to 15 %
 above its small-signal gm, against 1 to 4 % for the 4 us row's smaller step
 at tt and ss_cold (at the hot corners the 4 us figure also holds the black
 level).
 
 | Corner | Black level at 250 ns | at 1 us | at 4 us | Dark Vr less vrst at 4 us | Expansion at 250 ns | at 4 us |
 |---|---|---|---|---|---|---|
-| tt | 0.4 mV | 0.7 mV | 2.5 mV | 90 mV | 12.2 % | 4.2 % |
-| ss_cold | 0.3 mV | 0.5 mV | 1.7 mV | 84 mV | 9.7 % | 1.4 % |
-| ss_hot | 0.3 mV | 1.7 mV | 20.3 mV | 86 mV | 13.9 % | 20.7 % |
-| ff_hot | 0.5 mV | 2.5 mV | 27.1 mV | 109 mV | 13.8 % | 20.4 % |
+| tt | 0.3 mV | 0.6 mV | 2.2 mV | 82 mV | 13.3 % | 3.9 % |
+| ss_cold | 0.2 mV | 0.4 mV | 1.2 mV | 78 mV | 9.2 % | 1.1 % |
+| ss_hot | 0.2 mV | 1.5 mV | 18.1 mV | 79 mV | 14.7 % | 20.0 % |
+| ff_hot | 0.4 mV | 2.2 mV | 24.4 mV | 99 mV | 13.7 % | 18.6 % |
 
 The black level is a dark row's CDS output less what its own fd step gives,
 from the model bench's transistor rows at 250 ns, 1 us and 4 us. The dark Vr
-at 4 us holds the pedestal, about 65 to 90 mV of it. The gain on the
+at 4 us holds the pedestal, about 70 to 85 mV of it. The gain on the
 specification's definition, (Vs - Vr) over a row's own fd step, carries it,
 so a small packet reads a higher gain at 4 us than the signal gain above.
 
@@ -311,20 +324,22 @@ level and its low-frequency noise.
 The noise falls as Tch grows, since each window averages the pixel's and
 the sink's current noise over a longer time. It falls a little slower than
 1/sqrt(Tch) at long Tch, where flicker noise, which the CDS difference only
-partly removes, has a larger share. In electrons it is the noise at fd
-divided by the conversion gain on fd.
+partly removes, has a larger share. At short Tch the column line's
+resistance, whose noise reaches col through the unselected rows' capacitance,
+takes a larger share as well. In electrons it is the noise at fd divided by
+the conversion gain on fd.
 
 | Corner | Tch = 250 ns | Tch = 1 us | Tch = 4 us |
 |---|---|---|---|
-| tt | 80.5 uV, 8.02 e- | 39.2 uV, 3.91 e- | 22.2 uV, 2.21 e- |
-| ss_cold | 69.6 uV, 7.48 e- | 34.3 uV, 3.68 e- | 19.6 uV, 2.11 e- |
-| ss_hot | 94.6 uV, 9.10 e- | 45.1 uV, 4.34 e- | 25.0 uV, 2.41 e- |
-| ff_hot | 92.7 uV, 8.76 e- | 44.6 uV, 4.21 e- | 24.9 uV, 2.35 e- |
+| tt | 106.8 uV, 10.74 e- | 43.0 uV, 4.32 e- | 22.7 uV, 2.28 e- |
+| ss_cold | 94.8 uV, 10.59 e- | 38.1 uV, 4.25 e- | 20.1 uV, 2.25 e- |
+| ss_hot | 131.0 uV, 12.76 e- | 50.6 uV, 4.93 e- | 25.7 uV, 2.50 e- |
+| ff_hot | 120.7 uV, 11.49 e- | 48.6 uV, 4.63 e- | 25.4 uV, 2.42 e- |
 
 Input-referred rms noise at fd (model, estimate from .noise spectra of the
 column with the sink's gates held at the Zero level, interpolated on the
 model's grid of Tch). At 4 us and tt the pixel gives 14.2 uV and the sink's
-output units 16.3 uV of the 22.2 uV (noise bench).
+output units 16.4 uV of the 22.6 uV (noise bench).
 
 ### Photon transfer
 
@@ -337,9 +352,9 @@ electrons.
 
 | Tch | Small-signal gain | At the output | Read noise | Full well | Dynamic range |
 |---|---|---|---|---|---|
-| 250 ns | 3.40 | 34.1 uV/e- | 8.0 e- | 7,390 e- | 59.3 dB |
-| 1 us | 13.5 | 135.9 uV/e- | 3.9 e- | 2,490 e- | 56.1 dB |
-| 4 us | 53.1 | 533 uV/e- | 2.2 e- | 716 e- | 50.2 dB |
+| 250 ns | 3.07 | 30.5 uV/e- | 10.7 e- | 8,067 e- | 57.5 dB |
+| 1 us | 12.2 | 121.0 uV/e- | 4.3 e- | 2,743 e- | 56.0 dB |
+| 4 us | 47.1 | 469 uV/e- | 2.3 e- | 795 e- | 50.9 dB |
 
 Photon-transfer figures at tt (model). The full well counts the electrons
 that bring the held signal to the swing, with the pixel's gm against fd.
@@ -349,18 +364,20 @@ noise that grows with the signal; the photon-transfer curves carry it
 
 | Tch | Gain noise from reset noise | Against shot noise at full well | Equal to shot noise at |
 |---|---|---|---|
-| 250 ns | 0.51 to 0.61 % rms | 0.46 to 0.53 | 27,000 to 39,000 e- |
-| 1 us | 0.58 to 0.65 % rms | 0.30 to 0.33 | 24,000 to 30,000 e- |
-| 4 us | 0.59 to 0.64 % rms | 0.16 to 0.18 | 24,000 to 29,000 e- |
+| 250 ns | 0.08 to 0.59 % rms | 0.10 to 0.53 | 29,000 to 1,540,000 e- |
+| 1 us | 0.49 to 0.63 % rms | 0.28 to 0.33 | 25,000 to 41,000 e- |
+| 4 us | 0.53 to 0.63 % rms | 0.16 to 0.18 | 25,000 to 36,000 e- |
 
 The range is over the four corners. The gain noise equals the shot noise
-only above the full well at every Tch, so it never sets the noise floor.
+only above the full well at every Tch, so it never sets the noise floor. At
+250 ns and ss_cold the full swing takes 126 mV of fd, where the pixel's
+current has flattened, so its gm hardly moves with the reset noise there.
 
 ### Linearity
 
 ![linearity](linearity.png)
 
-The model's transfer at 1 us over the swing bends by 2.4 to 3.3 % of full
+The model's transfer at 1 us over the swing bends by 2.3 to 2.9 % of full
 scale from its best-fit line, from the pixel's gm against fd, which grows as
 fd falls. The extracted column's linearity bench, with its rows evenly spaced
 in fd step over the swing, is given under Electrical characteristics.
@@ -371,13 +388,13 @@ The figures above hold with the parts of the array that the benches model.
 
 | Item | Requirement |
 |---|---|
-| col to fd coupling Cc | at most 0.037 fF; the gain ratio reaches its lower limit of 13.6 at 0.037 fF at tt and ss_cold (model, 0.13 and 0.11 fF at the hot corners), so the drawn pixel's budget of 0.03 fF fits; the benches carry 0.01 fF plus the pixel's own (0.008 to 0.013 fF in all over the windows). On the 16 fF fd each 0.01 fF costs about 1.7 % of the 4 us gain |
-| Column line | 800 Ohm and 500 fF for 256 rows at 10 um; the 1 us gain falls as 1/Ctot, so every 0.1 pF above this costs about 3.5 % of it, and ss_hot has 11.6 % to spare |
+| col to fd coupling Cc | at most 0.034 fF; the gain ratio reaches its lower limit of 13.6 at 0.034 fF at tt and 0.045 fF at ss_cold (model, 0.14 and 0.11 fF at the hot corners), so the drawn pixel's budget of 0.03 fF fits; the benches carry 0.01 fF plus the pixel's own (0.008 to 0.015 fF in all over the windows). On the 16 fF fd each 0.01 fF costs about 1.6 % of the 4 us gain |
+| Column line | 800 Ohm and 500 fF for 256 rows at 10 um; the 1 us gain falls as 1/Ctot, so every 0.1 pF above this costs about 3 % of it, and ss_hot has 3.4 % to spare |
 | rst and rst_b row lines | driven by cells like sky130_fd_sc_hd__buf_1 and inv_1, an edge of about 10 ns, through at most 1 kOhm and 1 pF; the reset injection and the dark level were set with these edges at both ends of the line |
 | tg row line | driven like sky130_fd_sc_hd__buf_4 through 1 kOhm and 1 pF |
-| vcas | within 0.131 to 0.399 V at every corner, 0.25 V nominal |
-| fd capacitance | 15 to 17 fF, as gmcell's Mcs of 6 by 0.5 um gives with the reset pair and the bench transfer gate; a larger fd lowers the conversion gain, a smaller one raises the gain shift that the frozen error on fd causes (review_dark_gain_shift, 2.7 % at worst against 4 %) and the transfer gate's step on the dark Vs |
-| Unselected rows | rs at vdd, rst low and fd at a reset level; together they add 0.0036 nS or less to col |
+| vcas | within 0.149 to 0.357 V at every corner, 0.25 V nominal |
+| fd capacitance | 15 to 18 fF, as gmcell's Mcs of 6 by 0.5 um gives with the reset pair and the bench transfer gate; a larger fd lowers the conversion gain, a smaller one raises the gain shift that the frozen error on fd causes (review_dark_gain_shift, 2.7 % at worst against 4 %) and the transfer gate's step on the dark Vs |
+| Unselected rows | 255, with rs at vdd, rst low and fd at a reset level; together they add 0.26 to 0.31 pF and at most 0.82 nS to col, which Ctot and the column conductance above include |
 
 ## Known limits
 
@@ -389,5 +406,5 @@ analysis in the design notes. When the sink's gates rejoin their reference in
 Hold, both held outputs move together for about 300 ns, while Vs - Vr moves by
 a few uV, so the benches read a row 300 ns later than the sequencer needs; an
 ADC that samples the two outputs at once does not see it. The reset noise on
-fd moves the pixel's gm from row to row by 0.57 to 0.66 % rms, which the
+fd moves the pixel's gm from row to row by up to 0.63 % rms, which the
 photon-transfer curves carry.

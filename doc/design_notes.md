@@ -117,7 +117,9 @@ the one ngspice loads.
 ## Mcs at the edge of saturation at ss_cold
 
 With a 2 um wide Mrs, the drain of Mcs sat 19 mV below Mcs's Vdsat during
-integration at ss_cold (``headroom``). Mrs is 4 um wide, which gives +20 mV.
+integration at ss_cold (``headroom``). Mrs was made 4 um wide, which gave
++20 mV with the 12 by 1 um Mcs of that pixel. With the 6 by 0.5 um Mcs, Mrs
+is 1 um wide (The 255 unselected rows).
 
 ## Dark level at the near end of the row line
 
@@ -610,6 +612,32 @@ With the 160 um follower the same run reads 12 of the 14 rows met. R8 is
 worst (sf_hot_lv), start-up 351 ns (sf_cold_lv) and the phase margin 78.6 deg
 (fs_hot_hv). R1 at fs_hot_hv and R4 stay missed, and doc/crossed_corners.csv
 holds this second run.
+
+### With the 255 unselected rows
+
+The crossings were run again on commit 667da4f (``make crossed``, core
+extracted), with ss_hot_hv (slow, 1.98 V, 85 C, high capacitors) added. The
+headroom bench at fs_cold_hv found no operating point at vcas = 0.92 V in its
+vcas sweep (gmin stepping, source stepping and the transient operating point
+all failed, also with larger iteration limits, gmin steps or node guesses on
+the cascode nodes in a copy), so signoff voided that run and the generator
+wrote no table. KLU in the headroom deck converged there but took 221 CPU-s
+at ss_hot against 70, so it was not kept. doc/crossed_corners.csv still holds the run above, with one
+unselected row, and signoff/pending lists the crossings. With a 1 um Mrs the
+same sweep had failed at ss_cold_hv instead. The other benches gave every
+figure:
+
+| Row | Limit | Worst | Crossing | Next |
+|---|---|---|---|---|
+| Gain at Tch = 1 us | at least 10 | 9.95, missed | sf_hot_lv | 10.31 (ff_hot_lv), 10.64 (ss_hot_hv) |
+| Reset start-up | at most 400 ns | 324 ns | fs_hot_hv | |
+| Reset loop phase margin | at least 60 deg | 88.1 deg | fs_hot_hv | |
+| Stretch: full CDS row at Tch = 1 us | at most 3.5 us | 3.54 us, missed | sf_cold_lv | 3.34 us |
+
+sf_hot_lv has the slow pfet of ss_hot with a fast sink, and reads 3.8 % below
+ss_hot (10.34 at the locked corner). The slow pfet with the high MIM
+capacitors sets the 1 us gain, as at ss_hot, so the mixed corner is the
+lowest. Neither crossing is a corner of the specification.
 
 ### Mrst overdrive at fs_hot_hv
 
@@ -1215,6 +1243,20 @@ run of its own and is not in this version. The wall time
 is under the 30 minutes that the specification aims at on this host, but a
 2-core host would take about 70 minutes for the whole of `.ci/run`.
 
+The version with the 255 unselected rows ran on another host, an 8-core
+Intel Xeon virtual machine at 2.0 GHz, where the whole column took 1296 s and
+140.9 CPU-minutes in a clean-clone `bash .ci/run` of commit 667da4f with
+nothing else running. On that host the column, ratio, linearity, dark and
+headroom benches at tt of commit cb9a6c3 (the rows in, Mrs 1 um) and of
+commit 2b82cbe, which carried one unselected row, ran side by side in 1544.8
+and 1544.7 CPU-seconds (56 and 58 for column, 153 and 152 for ratio, 372 and
+361 for linearity, 923 and 932 for dark, 40 and 43 for headroom). The rows
+cost no CPU time on that host, and its figures are not comparable with those
+above. Commit 126205e was not timed on it. An earlier clean-clone run of
+commit cb9a6c3 on the same host read 225.1 CPU-minutes, with pytest and the
+core's configuration also about twice as slow as in the later run, so the
+host was loaded then and that time is not quoted.
+
 ## Time step at the opening of Mrst
 
 On the smaller fd, a 1 ns maximum step leaves fd's frozen level 0.2 to 0.6 mV
@@ -1243,3 +1285,124 @@ each placed from those runs' row levels so that one row at every corner ends
 in the top 10 % of the swing. The ratio packet went back from 0.32 to 0.305 fC, which
 gives 51 mV at ss_hot without the hold capacitor. The next clean-clone run
 (commit e03603d) passed every post.
+
+## The 255 unselected rows
+
+colwire stood for the 255 unselected rows with one gmcell instance carrying
+m=255. ngspice 45 passes an m on an X instance down to the lines of the
+subcircuit, but a kit device, itself a subcircuit, takes it only when some X
+line of the deck already calls that kit subcircuit with an m of its own. No
+line of the column's decks did, so every bench simulated one unselected row,
+2.1 fF on col where the array has 0.54 pF, and ngspice said nothing. In a deck
+of a few lines the same instance read 255 times one row's admittance as soon
+as one more line called a kit device with m, and one row's without it.
+
+gmcell now gives each device the multiplier itself (m, and the kit's mult for
+the mismatch of independent rows, from a parameter rows), and offrows
+instantiates it with rows = 255. review_off_rows_capacitance holds the rows'
+capacitance at vrst to 255 times one row's (``offrows``), and the planted
+fault tests/faults/offrows_multiplier_dropped.patch, which is the netlist as
+it was, fails it. With the rows in, the column bench read gain_1us 9.60 at
+ss_hot and 11.63 at tt (core extracted, ``signoff sim`` without mismatch
+samples), against 11.49 and 13.93 with one row.
+
+### What a row adds to col
+
+One unselected row's capacitance on col, from its 1 MHz admittance at
+col = 0.3 V at tt (``offrows`` and a split of the same deck):
+
+| Part | Capacitance |
+|---|---|
+| Mrs drain junction, Mrs 4 um wide | 1.34 fF |
+| Mrs overlaps | 0.32 fF |
+| Mrst and its dummy | 0.44 fF |
+| Whole row, Mrs 4 um | 2.10 fF |
+| Whole row, Mrs 2 um | 1.29 fF |
+| Whole row, Mrs 1.5 um (kept) | 1.09 fF |
+| Whole row, Mrs 1 um | 0.89 fF |
+
+Mrs was 4 um wide to keep an earlier 12 by 1 um Mcs saturated at ss_cold
+(Mcs at the edge of saturation at ss_cold). With the 6 by 0.5 um Mcs a
+narrower one leaves enough margin. The variants below are the column bench at
+ss_hot with its 0.116 fC packet and with 0.1 fC (about 5 mV on fd), at 1.62 V
+and at 1.98 V, and the headroom bench at ss_cold, all with the core
+extracted.
+
+| Mrs | Rows on col, tt | Gain, 0.116 fC | Gain, 0.1 fC | At 1.98 V, 0.116 and 0.1 fC | Mcs margin, ss_cold | vcas high edge, ss_cold |
+|---|---|---|---|---|---|---|
+| 4 um | 536 fF | 9.60 | | | 0.115 V | 0.399 V |
+| 2 um | 329 fF | 10.20 | 10.16 | 10.49, 10.44 | 0.092 V | 0.370 V |
+| 1.5 um (kept) | 278 fF | 10.34 | 10.30 | 10.64, 10.59 | 0.080 V | 0.357 V |
+| 1 um | 226 fF | 10.46 | 10.41 | 10.79, 10.73 | 0.065 V | 0.339 V |
+
+A 1 um Mrs was tried first and ran through a whole CI run (commit cb9a6c3),
+where every row held. It also limits the pixel's current: with fd 0.25 V
+below its reset level, the pixel gives 5.1 uA more than the sink at ss_cold
+with 1 um, 7.2 uA with 1.5 um and 9.0 uA with 2 um, where the 4 um pixel of
+the one-row netlist gave 10.1 uA at 0.15 V (model bench, pixel curve against
+fd, ss_cold). A 250 ns row needs 5.2 uA for the 0.4 V swing on the larger
+Ctot, which the 1 um pixel cannot give at ss_cold at any fd drop that the
+model bench sweeps (0.3 V), so the model's photon-transfer curve stopped
+there. The 1.5 um pixel reaches the swing at 250 ns with 126 mV of fd drop at
+ss_cold (101 mV with 2 um) and keeps 3 % of room on the 1 us gain at ss_hot
+with the small packet, so it is kept. With the hard reset below, the kept
+pixel reads 12.49, 12.49, 10.30 and 12.44 with 0.1 fC at tt, ss_cold, ss_hot
+and ff_hot, and 10.65 and 10.59 with 0.116 and 0.1 fC at ss and 85 C with
+1.98 V (``column`` with each packet, core extracted).
+
+Other levers were weighed and not taken. The column line's 500 fF is the
+array's estimate and stays. A larger sink current lowers the sink's output
+resistance in proportion, and that row is already missed (4.1 MOhm at
+ss_hot). A narrower Mrst saves about 0.1 fF a row and moves the reset
+injection that the dummy balances.
+
+The larger Ctot eases the 4 us losses, since the column's conductance and
+the col to fd coupling take a smaller share of it: the model's loss at 4 us is
+4.2 to 5.0 % against 4.5 to 5.5 % before. The gain ratio reads 14.00 to
+15.90 and the nonlinearity 2.20 to 3.00 % (whole CI run of commit 667da4f).
+The packets of the ratio, linearity and swing benches were placed again from
+runs at every corner.
+
+### Start-up with the rows
+
+The rows broke reset_startup, which the one-row netlist met with 20 % to
+spare. With Mrs at 1 um the startup bench read 412 ns at tt, 445 ns at
+ss_cold, 412 ns at ss_hot and 378 ns at ff_hot. The slowest case starts with
+col and fd at vdd. The sink's 2.5 uA must pull col from the supply down to
+fd's reset level, 1.1 V at ss_cold, and fd stays at vdd for the first 200 ns,
+until col is low enough for Mrst to conduct. col carries 0.82 pF in Reset at
+ss_cold (64 fF of core, 516 fF of column line and 241 fF of rows, ``.ac`` at
+0.7 V), where the one-row netlist had about 0.58 pF. A narrower Mrs would take
+back at most 60 fF and leave Mcs out of saturation at ss_cold, and a larger
+sink current is ruled out as above, so no change of size holds the row.
+
+The sequencer now keeps the clamp closed through the first clock of Reset.
+In that clock rst is already high and col sits at vrst, so fd is pulled to
+vrst too (a hard reset), and the reset loop starts from the same state
+whatever col and fd were left in. The startup bench drives the clamp the same
+way and reads 252 to 331 ns (ss_cold, ss_hot), with col starting at 0 V now
+the slowest case. During that clock vrst carries the selected pixel's current
+with fd at vrst, 5.9 uA a column at ss_cold, 12.6 uA at ss_hot, 23 uA at tt
+and 47 uA at ff_hot (the startup bench's six columns with i(vrst) saved, in a
+copy), where Hold draws 0 to 1.3 uA a column. The loop still has more than
+240 ns of the 400 ns after the hard reset, and the end of Reset, which sets
+the dark level, is unchanged.
+
+### Operating point of the model bench's rows
+
+The model bench's rows deck then found no operating point at ss_cold with the
+default solver: gmin stepping, source stepping and the transient operating
+point all failed (whole run of the working tree). It converges at once on KLU,
+which the other sequenced benches already used.
+
+### Noise with the rows
+
+The noise bench's rest, the part that no transistor of the column claims,
+rose from about 1 % of the 4 us noise power to 5.2 % at ss_hot (25.7 uV in
+all, 2.51 e-, whole CI run of commit 667da4f). It is the column line's
+800 Ohm. Its noise divides onto col through the rows' capacitance, which the
+bench places at the selected pixel's end of the line, and rises with
+frequency at fd in step with the weighting's fall, so its share grows with
+the square of that capacitance. With the two wire resistors at 1 Ohm in a copy with the
+1 um Mrs, the rest read 1.6 uV (0.4 %) against 5.9 uV, and the noise
+25.05 uV, 2.47 e- (``noise``, ss_hot).
