@@ -1255,7 +1255,10 @@ cost no CPU time on that host, and its figures are not comparable with those
 above. Commit 126205e was not timed on it. An earlier clean-clone run of
 commit cb9a6c3 on the same host read 225.1 CPU-minutes, with pytest and the
 core's configuration also about twice as slow as in the later run, so the
-host was loaded then and that time is not quoted.
+host was loaded then and that time is not quoted. A second clean-clone run,
+of commit 8f43410 (documents only after 667da4f), gave the same figures in
+1432 s and 162.0 CPU-minutes on the same host, so runs of one design on it
+differ by about 15 %.
 
 ## Time step at the opening of Mrst
 
