@@ -324,10 +324,12 @@ level and its low-frequency noise.
 The noise falls as Tch grows, since each window averages the pixel's and
 the sink's current noise over a longer time. It falls a little slower than
 1/sqrt(Tch) at long Tch, where flicker noise, which the CDS difference only
-partly removes, has a larger share. At short Tch the column line's
-resistance, whose noise reaches col through the unselected rows' capacitance,
-takes a larger share as well. In electrons it is the noise at fd divided by
-the conversion gain on fd.
+partly removes, has a larger share. The resistors take a larger share at
+short Tch: 36 % of the noise power at 250 ns at tt and 43 % at ss_hot, against
+3 to 4 % at 4 us (model). At 4 us that share is almost all the column line's
+800 Ohm, whose noise reaches col through the unselected rows' capacitance
+(design notes, The 255 unselected rows). In electrons it is the noise at fd
+divided by the conversion gain on fd.
 
 | Corner | Tch = 250 ns | Tch = 1 us | Tch = 4 us |
 |---|---|---|---|
