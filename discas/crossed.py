@@ -55,7 +55,7 @@ CROSSINGS = (
     Crossing("sf_hot_lv", "sf", "low", "hot", "high",
              "slow pfet with fast nfet, hot with high MIM capacitors, the least pixel gm and gain"),
     Crossing("ss_hot_hv", "ss", "high", "hot", "high",
-             "slow and hot at high supply with high MIM capacitors, the gain corner ss_hot at the other end of the supply range"),
+             "slow and hot at high supply with high MIM capacitors, ss_hot at the other end of the supply"),
 )
 
 

@@ -11,8 +11,8 @@ SEQUENCER = ROOT / "rtl" / "row_sequencer.sv"
 WRAPPER = ROOT / "rtl" / "row_sequencer_cosim.sv"
 BENCH = ROOT / "rtl" / "tb" / "row_sequencer_tb.sv"
 
-PHASES = ["hold", "reset_clamp", "reset", "gap", "zero", "gap", "clamp_r", "integrate_r", "gap", "clamp_s",
-          "transfer", "settle", "integrate_s", "gap", "row"]
+PHASES = ["hold", "reset_clamp", "reset", "gap", "zero", "gap", "clamp_r", "integrate_r", "gap",
+          "clamp_s", "transfer", "settle", "integrate_s", "gap", "row"]
 
 
 def tool(name):
