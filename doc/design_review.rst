@@ -461,3 +461,10 @@ missed at some corner) or *minor*.
      - serious
      - Each device takes m; Mrs 1.5 um; clamp through Reset's first clock.
      - ``offrows``, ``column``, ``startup``.
+   * - D10
+     - The datasheet gave vcas 0.149 to 0.357 V, but gain_1us reads 8.36 at
+       0.357 V, ss_cold; the ratio lacked its packets (0.04 fC: above 18.4 at
+       85 C).
+     - serious
+     - vcas 0.25 V; packets stated.
+     - ``column``, ``ratio``, run once moved.

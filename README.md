@@ -135,16 +135,25 @@ pixel's margins in columns with the extracted core and sweeps the sink as a
 schematic of its own, and the follower bench sweeps one follower alone (R4,
 R8).
 
-The gain rows read the specification's figure. The black level, the dark
-row's output that its own fd step does not explain, is now the kit's junction
+The gain rows read the specification's figure. The black level, the dark row's
+output that its own fd step does not explain, is now the kit's junction
 leakage on fd: 1.2 to 2.2 mV at 4 us at tt and ss_cold, and 18 and 24 mV at
 ss_hot and ff_hot, where fd droops by 78 and 80 uV/us at 85 C. Before gmin was
 set to 1e-15, ngspice's default gmin across fd's four junctions made most of
 it (design notes, gmin on fd and the held gates). The gain ratio on the
-specification's figure is 14.00 at tt, 3.0 % inside its limit, and 14.31
-to 14.92 dark-referenced. The model bench splits what the column costs the
-4 us gain: the held gates 1.6 to 2.9 %, the col to fd coupling 1.3 to 2.1 %,
-the sink 0.3 to 0.7 % and the selected pixel 0.2 to 0.3 %.
+specification's figure is 14.00 at tt, 3.0 % inside its limit, and 14.31 to
+14.92 dark-referenced. The ratio is read with the ratio bench's packets, 0.34
+fC at 250 ns and 0.0725 fC at 4 us. At 85 C the black level adds to the 4 us
+output, so a smaller 4 us packet reads a higher ratio on the specification's
+figure, and a smaller 250 ns packet reads a lower 250 ns gain, as Mcs's mean
+gm over a smaller fd step is nearer its small-signal gm. With 0.04 fC at both
+periods the ratio is above the limit of 18.4: 19.35 at ss_hot and 19.94 at
+ff_hot, against 15.86 at tt and 15.64 at ss_cold (ratio bench with the packets
+changed, signoff sim of commit fd046b4, core extracted; its 250 ns row then
+gives 4 mV of output, under the bench's own floor of 50 mV). The model bench
+splits what the column costs the 4 us gain: the held gates 1.6 to 2.9 %, the
+col to fd coupling 1.3 to 2.1 %, the sink 0.3 to 0.7 % and the selected pixel
+0.2 to 0.3 %.
 
 The dark spread at 4 us, over the corners, both row-line ends and 3 sigma of
 reset noise, pair mismatch and the noise sampled on the held gates, is -12.8
@@ -207,7 +216,7 @@ The figures hold with these parts of the array as the benches model them.
 | Column line | 800 Ohm and 500 fF, selected pixel at the far end |
 | Unselected rows | 255 rows of gmcell with rs at vdd, rst low and fd at 0.6 V, at the selected pixel's end of the line: 0.26 to 0.31 pF on col |
 | col to fd coupling | 0.01 fF in the benches; at most 0.037 fF for the gain ratio (model) |
-| vcas | 0.25 V, inside the window of every corner (0.149 to 0.357 V over the four) |
+| vcas | 0.25 V |
 | ibias | 1 uA from vdd |
 | vrst | 0.3 V behind 200 Ohm; it sinks 6 to 47 uA a column in the first clock of Reset |
 

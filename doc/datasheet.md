@@ -96,15 +96,20 @@ Row sequencer (rtl/row_sequencer.sv):
 | Temperature | -20 C | 27 C | 85 C |
 | ibias | | 1 uA | |
 | vrst | | 0.3 V | |
-| vcas | 0.149 V | 0.25 V | 0.357 V |
+| vcas | | 0.25 V | |
 | Clock | | 40 MHz | |
 | Tch | 100 ns | | 6.375 us |
 | ADC load on each output | | 1 kOhm and 2 pF | |
 
-The vcas range is the window that keeps Mcs saturated while integrating and
-Mrs saturated in Reset at every corner (headroom bench). The corners are tt
-(1.8 V, 27 C), ss_cold (1.62 V, -20 C, resistors and capacitors high), ss_hot
-(1.62 V, 85 C, high) and ff_hot (1.98 V, 85 C, low).
+The figures hold at vcas = 0.25 V. The headroom bench's window, 0.149 to 0.357
+V over the corners, is where Mcs and Mrs keep a saturation margin. It is not
+an operating range: toward its high end Mcs nears the edge of saturation, and
+at 0.357 V at ss_cold the 1 us gain reads 8.36, below 10, against 12.56 at
+0.25 V. At its low end, 0.149 V at ff_hot, the 1 us gain reads 12.55 against
+12.51 (column bench with vcas moved, signoff sim of commit fd046b4, core
+extracted; the 0.25 V figures are from the whole run of 667da4f). The corners
+are tt (1.8 V, 27 C), ss_cold (1.62 V, -20 C, resistors and capacitors high),
+ss_hot (1.62 V, 85 C, high) and ff_hot (1.98 V, 85 C, low).
 
 ## Row timing
 
@@ -235,11 +240,20 @@ capacitance at the selected pixel's end of the line.
 The black level is the dark row's CDS output that its own fd step does not
 explain. It is fd drooping between the two windows by the kit's junction
 leakage: 1.2 to 2.2 mV at 4 us at tt and ss_cold, and 18 and 24 mV at ss_hot
-and ff_hot, where fd droops by about 80 uV/us. The gain on the
-specification's definition carries it, so at 4 us and 85 C that gain reads
-about 11 % above the dark-referenced one for the ratio bench's small packet.
-Before the benches set gmin to 1e-15, ngspice's default gmin across fd's four
-junctions made most of the black level at every corner, not the leakage.
+and ff_hot, where fd droops by about 80 uV/us. The gain on the specification's
+definition carries it, so at 4 us and 85 C that gain reads about 11 % above
+the dark-referenced one for the ratio bench's small packet. The ratio is read
+with the ratio bench's packets, 0.34 fC at 250 ns and 0.0725 fC at 4 us. At 85
+C the black level adds to the 4 us output, so a smaller 4 us packet reads a
+higher ratio on the specification's figure, and a smaller 250 ns packet reads
+a lower 250 ns gain, as Mcs's mean gm over a smaller fd step is nearer its
+small-signal gm. With 0.04 fC at both periods the ratio is above the limit of
+18.4: 19.35 at ss_hot and 19.94 at ff_hot, against 15.86 at tt and 15.64 at
+ss_cold (ratio bench with the packets changed, signoff sim of commit fd046b4,
+core extracted; its 250 ns row then gives 4 mV of output, under the bench's
+own floor of 50 mV). Before the benches set gmin to 1e-15, ngspice's default
+gmin across fd's four junctions made most of the black level at every corner,
+not the leakage.
 
 The sequencer has 174 cells after synthesis (28 flops) on a die of 5861 um2
 after the stock flow on sky130hd, with no routing or antenna violation. It is
@@ -394,7 +408,7 @@ The figures above hold with the parts of the array that the benches model.
 | Column line | 800 Ohm and 500 fF for 256 rows at 10 um; the 1 us gain falls as 1/Ctot, so every 0.1 pF above this costs about 3 % of it, and ss_hot has 3.4 % to spare |
 | rst and rst_b row lines | driven by cells like sky130_fd_sc_hd__buf_1 and inv_1, an edge of about 10 ns, through at most 1 kOhm and 1 pF; the reset injection and the dark level were set with these edges at both ends of the line |
 | tg row line | driven like sky130_fd_sc_hd__buf_4 through 1 kOhm and 1 pF |
-| vcas | within 0.149 to 0.357 V at every corner, 0.25 V nominal |
+| vcas | 0.25 V |
 | fd capacitance | 15 to 18 fF, as gmcell's Mcs of 6 by 0.5 um gives with the reset pair and the bench transfer gate; a larger fd lowers the conversion gain, a smaller one raises the gain shift that the frozen error on fd causes (review_dark_gain_shift, 2.7 % at worst against 4 %) and the transfer gate's step on the dark Vs |
 | Unselected rows | 255, with rs at vdd, rst low and fd at a reset level; together they add 0.26 to 0.31 pF and at most 0.82 nS to col, which Ctot and the column conductance above include |
 
